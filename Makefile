@@ -3,6 +3,7 @@
 # Build, benches and sign-off of babyradiometer
 # ----------------------------------------------------------------------
 CONFIG     := signoff/babyradiometer.toml
+CONFIGS    := signoff/radiometer_core.toml $(CONFIG)
 BUILD      := build
 CORNER     ?= tt
 BENCHES    ?= det s11 amp startup chan nep wake pd main
@@ -13,7 +14,7 @@ RTL        := rtl/sequencer.sv
 COSIM_TOP  := benches/cosim/sequencer_cosim.sv
 LOGIC_TB   := benches/logic/sequencer_tb.sv
 
-.PHONY: all cosim logic-bench lint unit benches test signoff mismatch30 crossings plots clean
+.PHONY: all cosim logic-bench lint unit benches test signoff mismatch30 crossings plots layout layout-plot clean
 
 all: cosim benches
 
@@ -45,27 +46,29 @@ lint:
 unit:
 	$(PYTHON) -m pytest -q tests
 
-benches: cosim
+benches: cosim layout
 	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; done
 	@echo; echo "Results at $(CORNER):"
 	@for bench in $(BENCHES); do cat $(BUILD)/signoff/babyradiometer.sim.$$bench/spec/table.md || exit 1; done
 
-signoff: cosim
-	signoff run $(CONFIG)
+signoff: cosim layout
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-test: unit lint cosim
-	@status=0; signoff run $(CONFIG) || status=$$?; \
+# Every configuration in signoff/ is run, the drawn core's first, and any
+# failure fails the target after the open items are printed.
+test: unit lint cosim layout
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo; echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 # ----------------------------------------------------------------------
 # Longer sweeps, recorded in runs/
 # ----------------------------------------------------------------------
-mismatch30: cosim
+mismatch30: cosim layout
 	@mkdir -p runs
 	@echo "Written by make mismatch30 on $$(date +%F): 30 fixed-seed samples of chan at tt." > runs/chan_mismatch30.log
 	signoff sim $(CONFIG) chan --corner tt --samples 30 -j 4 --out $(BUILD)/mismatch30 | tee -a runs/chan_mismatch30.log
 
-crossings: cosim
+crossings: cosim layout
 	@mkdir -p runs
 	$(PYTHON) tools/crossings.py | tee runs/crossings.log
 
@@ -73,6 +76,23 @@ crossings: cosim
 plots:
 	$(MAKE) benches BENCHES=wake CORNER=tt
 	$(PYTHON) tools/plot_wake.py
+
+# ----------------------------------------------------------------------
+# Layout of the core
+# ----------------------------------------------------------------------
+# Magic exits 0 after a script error, so the size line it prints last is
+# the sign of a complete GDS.
+layout:
+	@mkdir -p $(BUILD)/gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
+		layout/radiometer_core.tcl < /dev/null > $(BUILD)/gds/radiometer_core.magic.log 2>&1
+	@grep 'radiometer_core: ' $(BUILD)/gds/radiometer_core.magic.log \
+		|| { tail -20 $(BUILD)/gds/radiometer_core.magic.log; exit 1; }
+	$(or $(PYTHON_EXE),python3) tools/resistor_layers.py $(BUILD)/gds/radiometer_core.gds
+
+# Datasheet picture, doc/radiometer_core_layout.png
+layout-plot: layout
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r tools/plot_layout.py
 
 clean:
 	rm -rf $(BUILD)
