@@ -1,7 +1,7 @@
-amp: loop gain, closed-loop gain and noise of the difference amplifier
+amp: loop gain, closed-loop gain, output range and noise of the difference amplifier
 * ----------------------------------------------------------------------
 * amp.sp
-* Difference amplifier loop gain, gain and noise
+* Difference amplifier loop gain, gain, range and noise
 * ----------------------------------------------------------------------
 
 .include ip/input_match.spice
@@ -39,7 +39,8 @@ Vrf       rf_source 0 0
 Rrf       rf_source rf_in 50
 Xmatch    rf_in rf base_rf vb_rf 0 input_match
 Xcore     rf base_rf vb_rf det_out rep_out vref iamp en en_b pre pre_b
-+         trim0 trim1 trim2 trim3 trim4 trim5 vdd 0 radiometer_core
++         trim0 trim1 trim2 trim3 trim4 trim5 det_emitter vdd 0 radiometer_core
+Vemitter  det_emitter 0 0
 Xamp      rep_out det_out vref iamp out en_b vdd_amp 0 difference_amp
 Cadc      out 0 2p
 
@@ -101,7 +102,7 @@ set i_null = $&i_null
 alter Isig dc = $i_null
 op
 let r_unit  = @n.xamp.xrf1.nr1[r_dc]
-let r_sense = @n.xamp.xbuf_rs.nr1[r_dc]
+let r_sense = @n.xamp.xbuf_sense.nr1[r_dc]
 let i_bias  = @n.xamp.xbias0.nsg13_hv_nmos[ids] + @n.xamp.xbias1.nsg13_hv_nmos[ids]
 let i_amp   = i_bias - i(Vdd_amp)
 let v_det   = v(det_out)
@@ -190,6 +191,23 @@ set gain_cl = $&gain_cl
 alter Isig acmag=0
 
 * ----------------------------------------------------------------------
+* Output range
+* ----------------------------------------------------------------------
+* Isig is stepped from the trimmed point until the output rails. The range
+* is the largest out - vref at which the slope gain is still within 1 dB of
+* its small-signal value.
+let i_stop = $i_null + 4u
+set i_stop = $&i_stop
+dc Isig $i_null $i_stop 5n
+let v_in     = v(rep_out) - v(det_out)
+let g_slope  = deriv(v(out)) / deriv(v_in)
+let g_dev_db = abs(db(g_slope / $gain_cl))
+let swing    = v(out) - v(vref)
+meas dc i_linear_edge when g_dev_db=1 rise=1
+meas dc out_linear find swing at=i_linear_edge
+set out_linear = $&out_linear
+
+* ----------------------------------------------------------------------
 * Noise of the amplifier alone at 1 kHz
 * ----------------------------------------------------------------------
 alter Vn_p dc = $v_rep
@@ -203,19 +221,20 @@ let inoise_nv = inoise_spectrum * 1e9
 * ----------------------------------------------------------------------
 * Figures
 * ----------------------------------------------------------------------
-let pm_deg      = $pm_deg
-let gbw_mhz     = $gbw_mhz
-let gain_cl     = $gain_cl
-let dc_gain_db  = $dc_gain_db
-let f_cross_mhz = $f_cross_mhz
-let r_unit_kohm = $r_unit / 1e3
-let i_null_ua   = $i_null * 1e6
-let pm_buf_deg  = $pm_buf_deg
-let i_amp_ua    = $i_amp * 1e6
-let out_v       = $v_out
-let vref_v      = $v_ref
-let det_v       = $v_det
-print pm_deg gbw_mhz gain_cl dc_gain_db inoise_nv f_cross_mhz pm_buf_deg i_amp_ua out_v vref_v det_v r_unit_kohm i_null_ua
+let pm_deg       = $pm_deg
+let gbw_mhz      = $gbw_mhz
+let gain_cl      = $gain_cl
+let dc_gain_db   = $dc_gain_db
+let f_cross_mhz  = $f_cross_mhz
+let r_unit_kohm  = $r_unit / 1e3
+let i_null_ua    = $i_null * 1e6
+let pm_buf_deg   = $pm_buf_deg
+let i_amp_ua     = $i_amp * 1e6
+let out_v        = $v_out
+let vref_v       = $v_ref
+let det_v        = $v_det
+let out_linear_v = $out_linear
+print pm_deg gbw_mhz gain_cl dc_gain_db inoise_nv f_cross_mhz pm_buf_deg i_amp_ua out_v vref_v det_v r_unit_kohm i_null_ua out_linear_v
 .endc
 
 .end
