@@ -1,11 +1,12 @@
 pd: power-down current of the sequenced channel
 * ----------------------------------------------------------------------
 * pd.sp
-* Power-down current on the 3.3 V rail in three phases
+* Power-down current on the 3.3 V rail in four phases
 * ----------------------------------------------------------------------
 * Phases: vdd up with vdd_logic absent, vdd_logic up with the sequencer
-* held in reset, and after one wake and power-down. The worst phase is the
-* figure. Each window starts after the rails and the clamped nodes settle.
+* held in reset, after one wake and power-down, and after vdd_logic is lost
+* during a second wake. The worst phase is the figure. Each window starts
+* after the rails and the clamped nodes settle.
 
 .param t_reset   = 60u
 .param t_enable  = 62u
@@ -15,18 +16,22 @@ pd: power-down current of the sequenced channel
 .param t_rf      = 0
 
 Vdd_src       vdd_source       0 pwl(0 0 5u {vdd})
-Vdd_logic_src vdd_logic_source 0 pwl(0 0 35u 0 40u {vdd_logic})
+Vdd_logic_src vdd_logic_source 0 pwl(0 0 35u 0 40u {vdd_logic} 110u {vdd_logic} 115u 0)
 
 .include benches/common/sequenced_channel.spice
+
+* Set after the include, so that it replaces the shared deck's default.
+.param t_enable_again = 100u
 
 .control
 save v(vdd) i(vdd_src)
 .include benches/common/hbt_saves.ctl
-tran 5n 95u
-.include benches/common/hbt_forms.ctl
+tran 5n 140u
+write pd.raw
+
 let i_vdd = i(vdd_src)
 set wr_singlescale
 set wr_vecnames
 option numdgt = 9
-wrdata pd.txt i_vdd $hbt_vectors
+wrdata pd.txt i_vdd
 .endc

@@ -3,7 +3,7 @@
 * 1.2 V logic to 3.3 V latch with a low default
 * ----------------------------------------------------------------------
 
-.subckt level_shifter in out out_b vdd_logic vdd vss
+.subckt level_shifter in reset out out_b vdd_logic vdd vss
 
 * ----------------------------------------------------------------------
 * Input inverter
@@ -24,6 +24,10 @@ Xup     latch   latch_b vdd vdd sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17
 
 * Weak default pull-down, on only while latch_b is high
 Xhold   latch   latch_b vss vss sg13_hv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* Reset to power-down when vdd_logic is lost while awake, sized to overcome
+* Xup with the gate at vdd
+Xreset  latch   reset   vss vss sg13_hv_nmos w=1u   l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * Start-up asymmetry
 Xc_out  latch   vss cap_cmim w=4u l=4u

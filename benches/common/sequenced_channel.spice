@@ -17,7 +17,11 @@ Rvdd_logic vdd_logic_source vdd_logic 2
 * Reset, enable and trim code at logic level
 * ----------------------------------------------------------------------
 Vrst    rst_source    0 pwl(0 0 {t_reset} 0 {t_reset + 1n} {vdd_logic})
-Venable enable_source 0 pwl(0 0 {t_enable} 0 {t_enable + 1n} {vdd_logic} {t_disable} {vdd_logic} {t_disable + 1n} 0)
+* Second wake, off by default. A deck that needs it sets t_enable_again
+* after its include, because a later .param replaces this one.
+.param t_enable_again = 1
+Venable enable_source 0 pwl(0 0 {t_enable} 0 {t_enable + 1n} {vdd_logic} {t_disable} {vdd_logic} {t_disable + 1n} 0
++                           {t_enable_again} 0 {t_enable_again + 1n} {vdd_logic})
 Rrst    rst_source    rst_n    50
 Renable enable_source enable   50
 
@@ -67,7 +71,8 @@ Cready     ready     0 5f
 * Channel, RF source and ADC load
 * ----------------------------------------------------------------------
 Xchan rf_in bias_en precharge trim0 trim1 trim2 trim3 trim4 trim5
-+     out det_out rep_out vdd vdd_logic 0 radiometer_channel
++     out vref det_out rep_out det_emitter vdd vdd_logic 0 radiometer_channel
+Vemitter det_emitter 0 0
 
 Vrf   rf_source 0 sin(0 {rf_amp} 94G {t_rf})
 Rrf   rf_source rf_in 50
