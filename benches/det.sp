@@ -54,18 +54,22 @@ Rrf       rf_source rf_in 50
 
 Xmatch    rf_in rf base_rf vb_rf 0 input_match
 Xcore     rf base_rf vb_rf det_out rep_out vref iamp en en_b pre pre_b
-+         trim0 trim1 trim2 trim3 trim4 trim5 vdd 0 radiometer_core
++         trim0 trim1 trim2 trim3 trim4 trim5 det_emitter vdd 0 radiometer_core
+Vemitter  det_emitter 0 0
 Xamp      rep_out det_out vref iamp out en_b vdd 0 difference_amp
 Cadc      out 0 2p
 
 .control
-save v(vdd) v(det_out) v(base_rf) v(xcore.xdet.coll) @q.xcore.xdet.xq1.qnpn13g2[ic]
+* Q1's current is read at the core's det_emitter port. The load is taken as
+* the drop over the emitter current, so the base current cancels in the
+* responsivity for a constant beta.
+save v(vdd) v(det_out) v(base_rf) v(xcore.xdet.coll) i(vemitter)
 
 * ----------------------------------------------------------------------
 * RF-off operating point and load
 * ----------------------------------------------------------------------
 op
-let ic_op  = @q.xcore.xdet.xq1.qnpn13g2[ic]
+let ic_op  = i(vemitter)
 let r_load = (v(vdd) - v(det_out)) / ic_op
 let vc_v   = v(xcore.xdet.coll)
 set r_load = $&r_load
@@ -75,7 +79,7 @@ set vc_v   = $&vc_v
 * 94 GHz transient, about 80 points a cycle
 * ----------------------------------------------------------------------
 tran 0.125p $&t_stop 0 0.125p
-let icq = @q.xcore.xdet.xq1.qnpn13g2[ic]
+let icq = i(vemitter)
 meas tran ic_off avg icq from=10p to=$&t_on
 let t_from = $&t_stop - $&n_cycles / $&f_rf
 meas tran ic_on avg icq from=$&t_from to=$&t_stop

@@ -26,12 +26,12 @@ Vdd_logic_src vdd_logic_source 0 {vdd_logic}
 .include benches/common/sequenced_channel.spice
 
 .control
-save v(out) v(xchan.vref) v(ready)
+save v(out) v(vref) v(ready)
 tran 2n 6.3u
 meas tran ready_at   when v(ready) = 0.5 rise=1
 meas tran out_before find v(out) at=5.99u
 meas tran out_after  find v(out) at=6.3u
 let resp_mvw = (out_after - out_before) / 100n / 1e6
-let out_rest_mv = (out_before - v(xchan.vref)[length(time) - 1]) * 1e3
+let out_rest_mv = (out_before - v(vref)[length(time) - 1]) * 1e3
 print resp_mvw out_rest_mv ready_at
 .endc

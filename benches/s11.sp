@@ -42,7 +42,8 @@ Rspare    spare 0 50
 
 Xmatch    rf_in rf base_rf vb_rf 0 input_match
 Xcore     rf base_rf vb_rf det_out rep_out vref iamp en en_b pre pre_b
-+         trim0 trim1 trim2 trim3 trim4 trim5 vdd 0 radiometer_core
++         trim0 trim1 trim2 trim3 trim4 trim5 det_emitter vdd 0 radiometer_core
+Vemitter  det_emitter 0 0
 Xamp      rep_out det_out vref iamp out en_b vdd 0 difference_amp
 Cadc      out 0 2p
 

@@ -31,8 +31,8 @@ Vprecharge_b  precharge_b_source 0 pwl(0 0 {t_release} 0 {t_release + 1n} {vdd_l
 Rbias_en      bias_en_source     bias_en     1k
 Rprecharge_b  precharge_b_source precharge_b 1k
 
-Xls_en  bias_en     en    en_b vdd_logic vdd_load 0 level_shifter
-Xls_pre precharge_b pre_b pre  vdd_logic vdd_load 0 level_shifter
+Xls_en  bias_en     0 en    en_b vdd_logic vdd_load 0 level_shifter
+Xls_pre precharge_b 0 pre_b pre  vdd_logic vdd_load 0 level_shifter
 
 * Mid trim code
 Vtrim_high trim_high 0 pwl(0 0 1u {vdd})
@@ -49,26 +49,22 @@ Rtrim5 trim_high trim5 1k
 Rrf    rf_in 0 50
 Xmatch rf_in rf base_rf vb_rf 0 input_match
 Xcore  rf base_rf vb_rf det_out rep_out vref iamp en en_b pre pre_b
-+      trim0 trim1 trim2 trim3 trim4 trim5 vdd 0 radiometer_core
++      trim0 trim1 trim2 trim3 trim4 trim5 det_emitter vdd 0 radiometer_core
+Vemitter  det_emitter 0 0
 Xamp   rep_out det_out vref iamp out en_b vdd_load 0 difference_amp
 Cadc   out 0 2p
 
 .control
-set hbts = ( xqa xqb1 xqb2 xqb3 xqb4 xqb5 xqb6 xqb7 xqb8 xqv1 xqx xqr )
-save v(vb_rf) v(xcore.vcas) v(vref) i(vdd_src) @q.xcore.xdet.xq1.qnpn13g2[ic]
-foreach dev xdet xrep
-  save @q.xcore.{$dev}.xq1.qnpn13g2[vbe] @q.xcore.{$dev}.xq1.qnpn13g2[vbc]
-end
-foreach dev $hbts
-  save @q.xcore.xbias.{$dev}.qnpn13g2[vbe] @q.xcore.xbias.{$dev}.qnpn13g2[vbc]
-end
-
+save v(vb_rf) v(xcore.vcas) v(vref) i(vdd_src) i(vemitter)
+.include benches/common/hbt_saves_core.ctl
 tran 5n $&t_stop 0 10n uic
+write startup.raw
 
 * ----------------------------------------------------------------------
 * Settled values
 * ----------------------------------------------------------------------
-let ic_q1     = @q.xcore.xdet.xq1.qnpn13g2[ic]
+* Q1's current is read at the core's det_emitter port.
+let ic_q1     = i(vemitter)
 let ic_q1_ua  = ic_q1 * 1e6
 let i_rail_ua = -i(vdd_src) * 1e6
 let i_rail_na = -i(vdd_src) * 1e9
@@ -97,31 +93,6 @@ meas tran idd_pd_na avg i_rail_na from=$&t_pd_on to=$&t_pd_off
 let outside    = abs(ic_q1_ua - i_core_ua) gt 0.01 * i_core_ua
 let t_start_us = (vecmax(outside * time) - t_en) * 1e6
 
-* ----------------------------------------------------------------------
-* Largest HBT junction or collector-emitter voltage
-* ----------------------------------------------------------------------
-let vhbt = 0 * time
-foreach dev $hbts
-  let vbe  = @q.xcore.xbias.{$dev}.qnpn13g2[vbe]
-  let vbc  = @q.xcore.xbias.{$dev}.qnpn13g2[vbc]
-  let vhbt = vhbt + (abs(vbe) - vhbt) * (abs(vbe) gt vhbt)
-  let vhbt = vhbt + (abs(vbc) - vhbt) * (abs(vbc) gt vhbt)
-  let vhbt = vhbt + (abs(vbe - vbc) - vhbt) * (abs(vbe - vbc) gt vhbt)
-end
-let vhbt_max_v = vecmax(vhbt)
-
-* Q1 of both detectors, whose collectors follow vcas while vb is low
-let vq1 = 0 * time
-foreach dev xdet xrep
-  let vbe = @q.xcore.{$dev}.xq1.qnpn13g2[vbe]
-  let vbc = @q.xcore.{$dev}.xq1.qnpn13g2[vbc]
-  let vq1 = vq1 + (abs(vbe) - vq1) * (abs(vbe) gt vq1)
-  let vq1 = vq1 + (abs(vbc) - vq1) * (abs(vbc) gt vq1)
-  let vq1 = vq1 + (abs(vbe - vbc) - vq1) * (abs(vbe - vbc) gt vq1)
-end
-let vhbt_q1_max_v = vecmax(vq1)
-
 let vb_err_mv = abs(vb_release_v - vb_v) * 1e3
-print t_start_us vhbt_max_v vhbt_q1_max_v vb_err_mv
+print t_start_us vb_err_mv
 .endc
-.end

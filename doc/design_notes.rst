@@ -45,6 +45,35 @@ the code model with 0.1 ns edges into the logic buffers. The bridge edges are
 now 1 ns, as for every other logic edge of the benches, and the run
 completes.
 
+1.5 HBT probes failed on the extracted core
+------------------------------------------
+
+The wake, pd and startup decks saved each HBT's junction voltages by device
+name (``@q.xchan.xcore.xdet.xq1.qnpn13g2[vbe]``). Extraction flattens and
+renumbers the core, and the eight parallel devices of the 1:8 pair lose
+their names, so the decks stopped. The decks now save every HBT terminal
+node by both its schematic and its extracted name (ngspice ignores the one
+that does not exist), and tools/hbt_voltages.py finds the devices and their
+nets in the run's own netlist and takes the largest voltage from the raw
+file.
+
+1.6 A large-signal vector lost between operating points
+-------------------------------------------------------
+
+The first compression measure of chan formed its probe current with ``let``
+before the ``op`` that used it, and ngspice stopped with "vector
+probe_large is not available". The current is now held in a control
+variable, as the trim search holds its codes.
+
+1.7 Q1's current read inside the core
+-------------------------------------
+
+det, chan, nep and startup read ``@q...xq1...[ic]``, which has no name on
+the extracted core. Q1's emitter now has a port of the core (det_emitter),
+returned through a 0 V source in every bench, and the load is taken as the
+drop over that current, so the base current cancels in the responsivity
+for a constant beta.
+
 2 Detector, match and core
 ==========================
 
@@ -86,6 +115,25 @@ A 0.25 ps step (about 40 points a cycle) read the responsivity 2.5% low
 against 0.0625 ps. det uses 0.125 ps, within 0.2% of the finer step. chan and
 nep keep 0.25 ps for their run time, so their current change is a lower
 bound by about 2.5%.
+
+2.6 Match detuned by the drawn core
+-----------------------------------
+
+With the core's estimated wire loads removed and the extracted core in
+their place (6.7 fF at base_rf and 4.7 fF at rf), the worst S11 fell from
+-11.85 dB to -4.64 dB (ss_cold). Q1's input capacitance is only about 5 fF,
+so a few femtofarads move the resonances. The match was fitted again on the
+extracted core at the four corners: L0 34 pH, C0 7.87 um square, L1 336 pH
+and L2 551 pH, for -11.05 dB at worst.
+
+2.7 Trim switches slowed every RF transient
+-------------------------------------------
+
+The extracted core carried each 200 um trim switch as twenty one-finger
+devices, 240 PMOS in all, and det at tt took about twice as long as on the
+schematic. The switches are now 40 um in four fingers (106 to 224 ohm on
+over the corners), and each segment carries an allowance of 160 ohm, which
+keeps the step at a carry within 0.2 LSB. det at tt runs in 97 s again.
 
 3 Bias generator and switches
 =============================
@@ -222,3 +270,42 @@ where the direct channel took 19, and about 10 s of CPU time for each
 nanosecond of RF. main now sets xtrtol=15, about 14 steps a cycle, and reads
 the detector current 2% low against a 0.125 ps fixed step on the direct
 channel.
+
+6 Drawn core
+============
+
+6.1 Via landings under the minimum area
+---------------------------------------
+
+Lone 0.3 um landings in a via stack broke M2.d and M3.d (0.09 um2 against
+0.144 um2). Every landing above Metal1 is 0.4 um square.
+
+6.2 Untied substrate
+--------------------
+
+The npn13G2 cell of the kit has no substrate contact, so LVS found the HBT
+substrate and an nMOS body on a net of their own when one guard ring missed
+its vss track. Every nMOS ring is wired to vss.
+
+6.3 Metal2 spacing at the gates
+-------------------------------
+
+The bulk tap of the ten-finger trim switches landed 0.2 um from the gate
+stub, and the 0.4 um source and drain landings of 0.5 um wide devices came
+within 0.125 um of the generator's gate metal (M2.b). Taps are placed at the
+far end of the ring, narrow devices use 0.2 um tall landings, and stubs start
+exactly at their terminal.
+
+6.4 Notches between tracks and stubs
+------------------------------------
+
+0.4 um landings on 0.3 um tracks left 0.06 um notches where two stubs of one
+net met a track (M3.b). Tracks and stubs are 0.4 um wide.
+
+6.5 Magic exits 0 after a script error
+--------------------------------------
+
+A Tcl error in the layout script left a partial GDS and a zero exit code.
+``make layout`` checks for the size line that the script prints last. A proc
+named ``port`` also replaced Magic's own command, so the script uses no such
+name.

@@ -23,20 +23,23 @@ def write_table(path, names, rows):
 
 
 def exponential_wake(tau, edge, stop, sign=1.0, step=1e-9):
-    """out - vref rises as 0.15 (1 - exp(-(t - edge - 0.5 us) / tau)) after the enable edge."""
+    """out is clamped at 0 V in power-down and rises to vref + 0.15 V as
+    1 - exp(-(t - edge - 0.5 us) / tau) after the enable edge."""
     rows, moment = [], 0.0
     while moment <= stop:
         enable = 1.2 if moment >= edge else 0.0
         precharge = 0.0 if edge + 0.3e-6 <= moment else 1.2
+        ready = 1.2 if edge + 0.4e-6 <= moment else 0.0
         delay = edge + 0.5e-6
-        level = 0.15 * sign * (1 - math.exp(-(moment - delay) / tau)) if moment > delay else 0.0
+        final = 1.4 + 0.15 * sign
+        level = final * (1 - math.exp(-(moment - delay) / tau)) if moment > delay else 0.0
         vref = 1.4 + (0.02 if edge + 1e-6 <= moment < edge + 1.1e-6 else 0.0)
-        rows.append([moment, enable, precharge, 1.4 + level, vref, 3.3, -100e-6, 1.2, -10e-6, 1.0])
+        rows.append([moment, enable, precharge, ready, level, vref, 3.3, -100e-6, 1.2, -10e-6])
         moment += step
     return rows
 
 
-WAKE_NAMES = ["time", "enable", "precharge", "out", "vref", "vdd_rail", "i_vdd", "vdd_logic_rail", "i_vdd_logic", "hbt_q1_ce"]
+WAKE_NAMES = ["time", "enable", "precharge", "ready", "out", "vref", "vdd_rail", "i_vdd", "vdd_logic_rail", "i_vdd_logic"]
 
 
 def test_settle_time_of_an_exponential(tmp_path):
@@ -44,11 +47,33 @@ def test_settle_time_of_an_exponential(tmp_path):
     table = figures.read_table(write_table(tmp_path / "wake.txt", WAKE_NAMES, exponential_wake(tau, 1e-6, 12e-6)))
     result = figures.wake_figures(table, 0.6, 0.01, 10.0, 2.0, 1, 0.3)
     assert result["wake_valid"] == 1
-    expected = 0.5 + tau * math.log(100) * 1e6
-    assert result["t_wake_us"] == pytest.approx(expected, rel=0.01)
+
+    # 1% of the whole step from 0 V for the wake, 1% of the 150 mV offset for the detectors
+    assert result["t_wake_us"] == pytest.approx(0.5 + tau * math.log(100) * 1e6, rel=0.01)
+    assert result["t_settle_us"] == pytest.approx(0.5 + tau * math.log(1.55 / 0.0015) * 1e6, rel=0.01)
     assert result["out_settled_mv"] == pytest.approx(150, rel=0.001)
+    assert result["t_ready_us"] == pytest.approx(0.4, abs=0.002)
+    assert result["out_after_ready_us"] == pytest.approx(result["t_wake_us"] - 0.4, abs=0.002)
     assert result["t_release_us"] == pytest.approx(0.3, abs=0.002)
     assert result["vref_excursion_mv"] == pytest.approx(20, rel=0.001)
+
+
+def test_wake_ignores_vref_on_the_pin(tmp_path):
+    rows = exponential_wake(0.3e-6, 1e-6, 12e-6)
+    for row in rows:
+        row[5] += 0.5 if 5e-6 < row[0] < 6e-6 else 0.0
+    table = figures.read_table(write_table(tmp_path / "wake.txt", WAKE_NAMES, rows))
+    result = figures.wake_figures(table, 0.6, 0.01, 10.0, 2.0, 1, 0.3)
+    assert result["t_wake_us"] == pytest.approx(0.5 + 0.3 * math.log(100), rel=0.01)
+
+
+def test_late_step_on_the_pin_counts(tmp_path):
+    rows = exponential_wake(0.3e-6, 1e-6, 12e-6)
+    for row in rows:
+        row[4] += 0.05 if 4e-6 < row[0] < 4.5e-6 else 0.0
+    table = figures.read_table(write_table(tmp_path / "wake.txt", WAKE_NAMES, rows))
+    result = figures.wake_figures(table, 0.6, 0.01, 10.0, 2.0, 1, 0.3)
+    assert result["t_wake_us"] == pytest.approx(3.5, abs=0.01)
 
 
 def test_active_power_of_known_currents(tmp_path):
@@ -62,14 +87,14 @@ def test_wake_fails_on_the_wrong_sign(tmp_path):
                                            exponential_wake(0.3e-6, 1e-6, 12e-6, sign=-1.0)))
     result = figures.wake_figures(table, 0.6, 0.01, 10.0, 2.0, 1, 0.3)
     assert result["wake_valid"] == 0
-    assert result["t_wake_us"] == 10.0
+    assert (result["t_wake_us"], result["t_settle_us"]) == (10.0, 10.0)
     assert result["out_settled_mv"] == pytest.approx(-150, rel=0.001)
 
 
 def test_wake_fails_on_a_railed_output(tmp_path):
     rows = exponential_wake(0.3e-6, 1e-6, 12e-6)
     for row in rows:
-        row[3] = 3.0 if row[0] > 2e-6 else row[3]
+        row[4] = 3.0 if row[0] > 2e-6 else row[4]
     table = figures.read_table(write_table(tmp_path / "wake.txt", WAKE_NAMES, rows))
     result = figures.wake_figures(table, 0.6, 0.01, 10.0, 2.0, 1, 0.3)
     assert (result["wake_valid"], result["t_wake_us"]) == (0, 10.0)
@@ -87,6 +112,8 @@ def test_late_excursion_counts():
     values = [1.0] * 101
     values[70] = 1.5
     assert figures.settle_time(time, values, 0.0, 10.0, 0.01) == pytest.approx(7.1, abs=0.01)
+    with pytest.raises(figures.FigureError, match="no width"):
+        figures.settle_time(time, values, 0.0, 10.0, 0.0)
 
 
 def test_window_average_of_a_ramp():
@@ -103,12 +130,11 @@ def test_powerdown_takes_the_worst_phase(tmp_path, first, second):
     for index in range(401):
         moment = index * 0.1e-6
         current = first if moment < 20e-6 else second
-        rows.append([moment, -current * 1e-9, 0.2 if index < 300 else -1.1])
-    table = figures.read_table(write_table(tmp_path / "pd.txt", ["time", "i_vdd", "hbt_q1_ce"], rows))
+        rows.append([moment, -current * 1e-9])
+    table = figures.read_table(write_table(tmp_path / "pd.txt", ["time", "i_vdd"], rows))
     result, phase = figures.pd_figures(table, [("a", 5e-6, 15e-6), ("b", 25e-6, 35e-6)])
     assert result["i_pd_na"] == pytest.approx(max(first, second), rel=1e-6)
     assert phase == ("a" if first > second else "b")
-    assert result["vhbt_max_v"] == pytest.approx(1.1)
 
 
 @pytest.mark.parametrize("first, second", [(1.0, 2.0), (2.0, 1.0)])
@@ -148,7 +174,7 @@ onoise_spectrum = 2.0000000000e-07
 
 
 def test_noise_share_of_known_densities():
-    share = figures.noise_share(NOISE_LOG, r"xcore\.x(det|rep)\.xr")
+    share = figures.noise_share(NOISE_LOG, ["xchan.xcore.xdet.xr1", "xchan.xcore.xrep.xr1"])
     assert share["flicker_nv"] == pytest.approx(50.0)
     assert share["flicker_share"] == pytest.approx(0.0625)
     assert share["flicker_devices"] == 2
@@ -156,13 +182,22 @@ def test_noise_share_of_known_densities():
 
 def test_noise_share_fails_without_total_or_devices():
     with pytest.raises(figures.FigureError, match="onoise_spectrum"):
-        figures.noise_share(NOISE_LOG.replace("onoise_spectrum", "other"), r"xcore")
+        figures.noise_share(NOISE_LOG.replace("onoise_spectrum", "other"), ["xchan.xcore.xdet.xr1"])
     with pytest.raises(figures.FigureError, match="no flicker"):
-        figures.noise_share(NOISE_LOG, r"xbias")
+        figures.noise_share(NOISE_LOG, ["xchan.xcore.xbias"])
+    with pytest.raises(figures.FigureError, match="no flicker"):
+        figures.noise_share(NOISE_LOG, ["xchan.xcore.xdet.xr"])
     with pytest.raises(figures.FigureError):
-        figures.noise_share(NOISE_LOG.replace("4.0000000000e-08", "nan"), r"xcore")
+        figures.noise_share(NOISE_LOG.replace("4.0000000000e-08", "nan"), ["xchan.xcore.xrep.xr1"])
     with pytest.raises(figures.FigureError, match="not a number"):
-        figures.noise_share(NOISE_LOG.replace("2.0000000000e-07", "2.0e-07x"), r"xcore")
+        figures.noise_share(NOISE_LOG.replace("2.0000000000e-07", "2.0e-07x"), ["xchan.xcore.xdet.xr1"])
+
+
+def test_load_paths_by_width():
+    netlists = [os.path.join(CASES, "hbt_run.sp"), os.path.join(CASES, "hbt_cells.spice")]
+    assert figures.load_paths(netlists, "rhigh", 2e-6, "xtop.") == ["xtop.xr"]
+    with pytest.raises(figures.FigureError, match="no rhigh"):
+        figures.load_paths(netlists, "rhigh", 4e-6, "xtop.")
 
 
 def test_hbt_probes_match_the_netlists():

@@ -2,16 +2,15 @@
 # figures.py
 # Figures of the whole-channel benches from wrdata tables
 # ----------------------------------------------------------------------
-"""Reads the tables that the wake and pd decks write with wrdata, and the
-noise listing that the nep deck prints, and prints their figures as
-'name = value' lines for signoff. Any input that cannot be
-read, or a window that the run does not cover, is an error (exit 1)."""
+"""Wake, power-down and noise figures of the channel benches."""
 
 import argparse
 import math
 import os
 import re
 import sys
+
+import netlist
 
 
 class FigureError(Exception):
@@ -83,12 +82,11 @@ def crossing(time, values, level, rising, after=0.0):
     raise FigureError(f"no {'rising' if rising else 'falling'} crossing of {level:g} after {after:g} s")
 
 
-def settle_time(time, values, start, final, tolerance):
-    """Time from start until values stay within tolerance times |value at final| of it."""
+def settle_time(time, values, start, final, band):
+    """Time from start until values stay within band of their value at final."""
     target = value_at(time, values, final)
-    band = tolerance * abs(target)
-    if band == 0:
-        raise FigureError("the settled value is zero, so a relative band has no width")
+    if not band > 0:
+        raise FigureError("the settling band has no width")
     settled = start
     for index in range(1, len(time)):
         if time[index] <= start or time[index - 1] >= final:
@@ -114,14 +112,6 @@ def window_average(time, values, start, stop):
     return area / (stop - start)
 
 
-def largest_magnitude(table, prefix):
-    """Largest |value| over every column whose name starts with prefix."""
-    names = [name for name in table if name.startswith(prefix)]
-    if not names:
-        raise FigureError(f"the table has no vector named {prefix}*")
-    return max(max(abs(value) for value in table[name]) for name in names)
-
-
 def worst(named_values):
     """The (name, value) pair with the largest value."""
     if not named_values:
@@ -134,31 +124,41 @@ def worst(named_values):
 # ----------------------------------------------------------------------
 def wake_figures(table, threshold, tolerance, settle_us, awake_window_us, expected_sign, window_v):
     time = column(table, "time")
+    out, vref = column(table, "out"), column(table, "vref")
     enable_edge = crossing(time, column(table, "enable"), threshold, rising=True)
-    output = [out - ref for out, ref in zip(column(table, "out"), column(table, "vref"))]
     final = enable_edge + settle_us * 1e-6
-    settled = value_at(time, output, final)
-    figures = {"out_settled_mv": settled * 1e3}
-    if settled * expected_sign <= 0 or abs(settled) > window_v:
+    out_final = value_at(time, out, final)
+    offset = out_final - value_at(time, vref, final)
+    figures = {"out_settled_mv": offset * 1e3}
+
+    # Wake on the pin
+    if offset * expected_sign <= 0 or abs(offset) > window_v:
         # A railed or inverted output has not woken within the run, so the whole
         # run is the wake time and the row fails on its figure.
-        figures["t_wake_us"] = settle_us
-        figures["wake_valid"] = 0
+        figures.update(t_wake_us=settle_us, t_settle_us=settle_us, wake_valid=0)
     else:
-        figures["t_wake_us"] = settle_time(time, output, enable_edge, final, tolerance) * 1e6
+        step = out_final - value_at(time, out, enable_edge)
+        figures["t_wake_us"] = settle_time(time, out, enable_edge, final, tolerance * abs(step)) * 1e6
+        figures["t_settle_us"] = settle_time(time, out, enable_edge, final, tolerance * abs(offset)) * 1e6
         figures["wake_valid"] = 1
+
+    # Ready against the pin
+    ready = crossing(time, column(table, "ready"), threshold, rising=True, after=enable_edge)
+    figures["t_ready_us"] = (ready - enable_edge) * 1e6
+    figures["out_after_ready_us"] = figures["t_wake_us"] - figures["t_ready_us"]
+
+    # Active power
     awake_start, awake_stop = (final - awake_window_us * 1e-6, final)
     power = [-(vdd * supply + logic * logic_supply) for vdd, supply, logic, logic_supply in zip(
         column(table, "vdd_rail"), column(table, "i_vdd"), column(table, "vdd_logic_rail"), column(table, "i_vdd_logic"))]
     figures["p_active_mw"] = window_average(time, power, awake_start, awake_stop) * 1e3
+
+    # Precharge release and vref
     release = crossing(time, column(table, "precharge"), threshold, rising=False, after=enable_edge)
-    vref = column(table, "vref")
     vref_settled = value_at(time, vref, final)
     figures["t_release_us"] = (release - enable_edge) * 1e6
     figures["vref_excursion_mv"] = max(abs(value - vref_settled) for moment, value in zip(time, vref)
                                        if release <= moment <= final) * 1e3
-    if any(name.startswith("hbt_") for name in table):
-        figures["vhbt_max_v"] = largest_magnitude(table, "hbt_")
     return figures
 
 
@@ -169,8 +169,6 @@ def pd_figures(table, windows):
     name, value = worst(phases)
     figures = {f"i_pd_{phase}_na": current for phase, current in phases.items()}
     figures["i_pd_na"] = value
-    if any(key.startswith("hbt_") for key in table):
-        figures["vhbt_max_v"] = largest_magnitude(table, "hbt_")
     return figures, name
 
 
@@ -181,28 +179,41 @@ def number(text, name):
         raise FigureError(f"{name} is {text!r}, not a number") from None
 
 
-def noise_share(text, device_pattern):
+def noise_share(text, device_paths):
     """Share of the output noise power at the single .noise frequency that the
-    flicker terms of the devices matching device_pattern give."""
+    flicker terms of the devices at device_paths give."""
     totals = re.findall(r"(?m)^onoise_spectrum\s*=\s*(\S+)\s*$", text)
     if not totals:
         raise FigureError("the log has no onoise_spectrum line")
     total = number(totals[-1], "onoise_spectrum")
     if not total > 0:
         raise FigureError(f"the output noise is {total:g}, not a positive density")
-    pattern = re.compile(device_pattern)
+    prefixes = tuple(f"n.{path}." for path in device_paths)
     power = 0.0
     found = 0
     for name, value in re.findall(r"(?m)^onoise_(\S+) 1/f noise\s*=\s*(\S+)\s*$", text):
-        if pattern.search(name):
+        if prefixes and name.startswith(prefixes):
             density = number(value, name)
             if not math.isfinite(density) or density < 0:
                 raise FigureError(f"the flicker density of {name} is {value}")
             power += density ** 2
             found += 1
     if not found:
-        raise FigureError(f"no flicker contribution of a device matching {device_pattern}")
+        raise FigureError("no flicker contribution of the chosen devices")
     return {"flicker_share": power / total ** 2, "flicker_nv": math.sqrt(power) * 1e9, "flicker_devices": found}
+
+
+def load_paths(netlists, leaf, width, under):
+    """Instance paths of the kit device leaf of the given width below the path under."""
+    try:
+        devices = netlist.leaf_devices(*netlist.read_netlists(netlists), leaf)
+        paths = [path for path, _, parameters in devices if path.startswith(under)
+                 and math.isclose(netlist.spice_number(parameters.get("w", "0")), width, rel_tol=1e-6)]
+    except netlist.NetlistError as error:
+        raise FigureError(str(error)) from None
+    if not paths:
+        raise FigureError(f"no {leaf} of width {width:g} m below {under}")
+    return paths
 
 
 def parse_window(text):
@@ -229,7 +240,9 @@ def main(arguments=None):
     powerdown.add_argument("--window", type=parse_window, action="append", required=True)
     noise = commands.add_parser("noise")
     noise.add_argument("table", help="the ngspice log with the noise plot printed")
-    noise.add_argument("--device", required=True, help="regular expression of the device names")
+    noise.add_argument("--leaf", required=True, help="kit device of the loads, such as rhigh")
+    noise.add_argument("--width", type=netlist.spice_number, required=True, help="width of the loads, such as 2u")
+    noise.add_argument("--under", required=True, help="instance path that holds the loads, such as xchan.xcore.")
     noise.add_argument("--prefix", default="rl")
     options = parser.parse_args(arguments)
     path = options.table if os.path.isabs(options.table) else os.path.join(os.environ.get("SIGNOFF_DIR", "."), options.table)
@@ -240,7 +253,10 @@ def main(arguments=None):
                     text = handle.read()
             except OSError as error:
                 raise FigureError(f"cannot read {path}: {error.strerror}") from None
-            share = noise_share(text, options.device)
+            folder = os.path.dirname(path)
+            paths = load_paths([os.path.join(folder, "run.sp"), os.path.join(folder, "cells.spice")],
+                               options.leaf, options.width, options.under)
+            share = noise_share(text, paths)
             for name, value in share.items():
                 print(f"{options.prefix}_{name} = {value:.6g}")
             return 0

@@ -2,11 +2,9 @@
 * channel_response.ctl
 * Trim search, current change and transimpedance
 * ----------------------------------------------------------------------
-* Control lines for a deck built on direct_channel.spice. Prints the
-* untrimmed offset, the trim found, the change of Q1's mean current at
-* 94 GHz and the transimpedance at 1 kHz, and leaves the channel
-* responsivity in V/W in the variable response. The RF timing is held in
-* variables, because each op of the search opens a plot of its own.
+* Control lines for a deck built on direct_channel.spice. The channel
+* responsivity in V/W is left in the variable response. The RF timing is
+* held in variables, because each op of the search opens a plot of its own.
 
 let rf_start_value = 100p
 let rf_stop_value  = 100p + 400p + 300 / 94g
@@ -15,33 +13,64 @@ set rf_start = $&rf_start_value
 set rf_stop  = $&rf_stop_value
 set average_from = $&average_value
 
-save v(out) v(xchan.vref) v(vdd_logic_source) @q.xchan.xcore.xdet.xq1.qnpn13g2[ic]
+save v(out) v(vref) v(det_out) v(rep_out) v(vdd_logic_source) i(vemitter)
 
+* ----------------------------------------------------------------------
 * Offset before any trim
+* ----------------------------------------------------------------------
+* Taken ahead of the gain, because an untrimmed part can rail out.
 op
-let offset_mv = (v(out) - v(xchan.vref)) * 1e3
+let offset_mv = 10 * (v(rep_out) - v(det_out)) * 1e3
 let logic_value = v(vdd_logic_source)
 set logic_level = $&logic_value
 print offset_mv
 
+* ----------------------------------------------------------------------
 * Trim search with RF off
+* ----------------------------------------------------------------------
 set balance_plus  = out
-set balance_minus = xchan.vref
+set balance_minus = vref
 .include benches/common/trim_search.ctl
 
-* Current change at 94 GHz, about 40 points a cycle
+* ----------------------------------------------------------------------
+* Current change at 94 GHz
+* ----------------------------------------------------------------------
+* About 40 points a cycle. Q1's current is read at the det_emitter port.
 tran 0.25p $rf_stop 0 0.25p
-let ic_q1 = @q.xchan.xcore.xdet.xq1.qnpn13g2[ic]
+let ic_q1 = i(vemitter)
 meas tran ic_off avg ic_q1 from=10p to=$rf_start
 meas tran ic_on avg ic_q1 from=$average_from to=$rf_stop
 let delta_ic = ic_on - ic_off
 set delta_ic = $&delta_ic
 
+* ----------------------------------------------------------------------
 * Transimpedance at 1 kHz
+* ----------------------------------------------------------------------
 ac lin 1 1k 1k
 let response_value = $delta_ic * real(v(out)) / 100n
 set response = $&response_value
-let zt_kohm = real(v(out)) / 1e3
+let zt_value = real(v(out))
+set zt = $&zt_value
+let zt_kohm = zt_value / 1e3
 let resp_mvw = response_value / 1e6
 let delta_ic_na = $delta_ic * 1e9
 print delta_ic_na zt_kohm resp_mvw
+
+* ----------------------------------------------------------------------
+* Large signal, 2 dB above the row's input
+* ----------------------------------------------------------------------
+* The rectified current is a DC change, so a DC probe of 10^0.2 times the
+* current change stands in for -38 dBm. The output change is compared with
+* the small-signal transimpedance at the same operating point.
+op
+let out_rest = v(out)
+set out_rest = $&out_rest
+let probe_value = $delta_ic * 10^0.2
+set probe_large = $&probe_value
+alter iprobe dc = $probe_large
+op
+let out_large_value = v(out)
+let out_large_mv = (out_large_value - v(vref)) * 1e3
+let large_signal_db = 20 * log10((out_large_value - $out_rest) / ($probe_large * $zt))
+print out_large_mv large_signal_db
+alter iprobe dc = 0

@@ -37,7 +37,8 @@ Rcode5  code5 trim5 1k
 * Channel, RF source, probe and ADC load
 * ----------------------------------------------------------------------
 Xchan  rf_in bias_en precharge trim0 trim1 trim2 trim3 trim4 trim5
-+      out det_out rep_out vdd vdd_logic 0 radiometer_channel
++      out vref det_out rep_out det_emitter vdd vdd_logic 0 radiometer_channel
+Vemitter det_emitter 0 0
 
 Vrf    rf_source 0 dc 0 ac 0 sin(0 {rf_amp} 94G {t_rf})
 Rrf    rf_source rf_in 50

@@ -1,0 +1,8 @@
+# Configuration of the results table test
+include = "tests/cases/results.limits.toml"
+
+[[spec]]
+name   = "noise_row"
+figure = "bench.noise"
+max    = 5
+unit   = "nV"

@@ -1,0 +1,61 @@
+# ----------------------------------------------------------------------
+# test_results_tables.py
+# Known-answer tests of the results table generator
+# ----------------------------------------------------------------------
+import os
+import shutil
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "tools"))
+import results_tables  # noqa: E402
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+RUN = os.path.join(CASES, "results_run")
+CONFIG = "tests/cases/results.toml"
+
+
+def test_rows_of_a_known_run():
+    lines = results_tables.table_rows(results_tables.read_rows(CONFIG), results_tables.read_values(RUN),
+                                      results_tables.read_verdicts(RUN)[0])
+    assert lines == [
+        ["gain_row", "at least 9", "dB", "10.5", "9.25", "12", "11", "", "extracted core", "pass"],
+        ["spread_row", "at least 9", "dB", "", "", "", "", "9.75 to 11.5 (3)", "extracted core", "pass"],
+        ["noise_row", "at most 5", "nV", "7", "", "", "", "", "schematic", "pending"]]
+
+
+def test_readme_block_is_replaced(tmp_path):
+    readme = tmp_path / "README.md"
+    readme.write_text(f"intro\n{results_tables.README_START}\nold\n{results_tables.README_END}\nafter\n")
+    datasheet = tmp_path / "results.rst"
+    code = results_tables.main(["--run", f"{CONFIG}={RUN}", "--label", "test run",
+                                "--readme", str(readme), "--datasheet", str(datasheet)])
+    assert code == 0
+    text = readme.read_text()
+    assert "\nold\n" not in text and text.startswith("intro\n") and text.endswith("after\n")
+    assert "| gain_row | at least 9 | dB | 10.5 | 9.25 | 12 | 11 |" in text
+    assert "verdict OPEN, test run" in text
+    assert datasheet.read_text().startswith(".. Written by tools/results_tables.py")
+
+
+def test_missing_markers_fail(tmp_path, capsys):
+    readme = tmp_path / "README.md"
+    readme.write_text("no markers\n")
+    code = results_tables.main(["--run", f"{CONFIG}={RUN}", "--label", "x", "--readme", str(readme),
+                                "--datasheet", str(tmp_path / "r.rst")])
+    assert code == 1 and "markers" in capsys.readouterr().err
+
+
+def test_garbled_or_missing_values_fail(tmp_path):
+    shutil.copytree(RUN, tmp_path / "run")
+    values = tmp_path / "run" / "spec" / "values.csv"
+    values.write_text(values.read_text().replace("9.25", "nine"))
+    with pytest.raises(results_tables.ResultsError, match="line 3"):
+        results_tables.read_values(str(tmp_path / "run"))
+    values.unlink()
+    with pytest.raises(results_tables.ResultsError, match="cannot read"):
+        results_tables.read_values(str(tmp_path / "run"))
+    (tmp_path / "run" / "report.json").write_text("{}")
+    with pytest.raises(results_tables.ResultsError, match="no spec items"):
+        results_tables.read_verdicts(str(tmp_path / "run"))
