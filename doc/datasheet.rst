@@ -30,6 +30,13 @@ the output rises with RF power from a rest level near vref (1.4 V). An
 internal unity-gain buffer drives the feedback divider from vref, so no
 current is drawn from the bias generator's vref tap.
 
+The detector, replica, bias generator and switches form radiometer_core,
+the drawn cell (164.5 um by 379.9 um). Its layout is written by one Magic
+script from the kit's generators, with the two loads interleaved ABBA with
+dummies, the two Q1 side by side between dummy npn13G2, the cascodes
+interleaved and the 1:8 pair in common centroid. The lumped match stays
+outside the cell, and the amplifier and level shifters are schematics.
+
 The channel powers down between frames. A SystemVerilog sequencer on the
 1.2 V logic supply raises bias, holds precharge for 20 clock cycles (2 us at
 10 MHz), releases it and asserts ready. Level shifters with a power-down
@@ -67,10 +74,19 @@ The channel (radiometer_channel) has the pins listed in the following table.
      - output
      - 3.3 V analog
      - baseband output, rest near vref, 2 pF ADC load
+   * - vref
+     - output
+     - 3.3 V analog
+     - reference level of out for the ADC, about 135 kohm, no load
    * - det_out, rep_out
      - output
      - 3.3 V analog
      - detector and replica outputs, test pins
+   * - det_emitter
+     - return
+     - ground
+     - emitter of Q1, tied to vss at the pad, where Q1's current can be
+       measured
    * - vdd
      - supply
      -
@@ -127,6 +143,17 @@ detector and replica outputs are shorted, so the amplifier wakes at zero
 differential input under its own feedback. On a falling enable it drops
 ready, raises precharge and drops bias_en, one clock apart. An enable that
 falls during the count ends the wake the same way.
+
+ready marks the release of precharge, not a settled output. out settles to
+1% of its step from power-down (the wake time) and the detectors settle to
+1% of one trim step (the settling time) later than ready, by the amounts
+that section 4 lists for each corner (out_after_ready_us of the wake bench).
+A system that reads the channel at ready must wait that long first.
+
+If vdd_logic is lost while the channel is awake, a sense on the 3.3 V rail
+resets every level shifter to its power-down state once vdd_logic falls
+below about 0.65 V. The sense is supplied only while the channel is awake,
+so it draws nothing in power-down.
 
 3.2 Trim search
 ---------------
@@ -310,12 +337,13 @@ device in the source.
    * - detector
      - Q1 npn13G2 (Nx 1) at 10 uA, cascode sg13_hv_nmos 10 um by 0.5 um in
        two fingers, C_c 600 fF, C_in 170 fF, load of 2 um wide rhigh: a fixed
-       50.8 kohm part and six binary trim segments of 1.53 kohm per step,
-       each shorted by an sg13_hv_pmos of 200 um by 0.45 um
+       50.1 kohm part and six binary trim segments of 1.53 kohm per step,
+       each shorted by an sg13_hv_pmos of 40 um by 0.45 um in four fingers
    * - input_match
-     - shunt L0 31 pH with C0 97 fF at rf_in, series L1 376 pH, shunt L2
-       1.0 nH to vb_rf, every inductor with the series resistance of Q 15 at
-       94 GHz (lumped, outside the drawn core)
+     - shunt L0 34 pH with a 7.87 um square cap_cmim at rf_in, series L1
+       336 pH, shunt L2 551 pH to vb_rf, every inductor with the series
+       resistance of Q 15 at 94 GHz (lumped, outside the drawn core, fitted
+       on the extracted core)
    * - bias_generator
      - Delta-Vbe pair of 1 and 8 npn13G2 with an 11 kohm rhigh, 5 uA a
        branch, self-biased sg13_hv cascodes on both collectors, PMOS mirrors
@@ -326,24 +354,39 @@ device in the source.
      - vb and vcas clamps on en_b, precharge transmission gate of 2 um by
        0.5 um between det_out and rep_out
    * - difference_amp
-     - nMOS input pairs of 76 to 80 um by 10 um, PMOS mirror of 14 um by
-       16 um, PMOS output stage of 40 um by 1 um, Miller compensation with a
-       nulling resistor, vref buffer, feedback divider of ten 4 um wide
-       rhigh units (nine to one), output clamp on en_b
+     - nMOS input pairs of 24 um by 24 um, PMOS mirror of 14 um by 16 um,
+       PMOS output stage of 40 um by 1 um, Miller compensation of 0.44 pF
+       with a 208 kohm nulling resistor, signal-tail cascode on the buffered
+       reference, vref buffer with three sink units and 0.73 pF, feedback
+       divider of ten 4 um wide rhigh units (nine to one), output clamp on
+       en_b
    * - level_shifter
      - lv input inverter on vdd_logic, sg13_hv cross-coupled latch with 6 um
-       pull-downs, weak 0.5 um by 10 um default pull-down, output inverters
-       that keep large loads off the latch
+       pull-downs, weak 0.5 um by 10 um default pull-down, reset nMOS of
+       1 um by 0.45 um, output inverters that keep large loads off the latch
+   * - logic_sense
+     - pull-up of 0.5 um by 20 um on en_b, sense nMOS of 2 um by 0.45 um on
+       vdd_logic, clear nMOS on en_b
    * - sequencer
      - two-flop synchroniser, six-state machine, five-bit precharge count,
        registered outputs
+
+The drawn core is shown in the next figure, written by tools/plot_layout.py
+(``make layout-plot``) from the GDS of ``make layout``. From the bottom, its
+rows hold the detector's trim switches, the two loads interleaved ABBA, the
+replica's trim switches, the Q1 pair with the cascodes and capacitors, the
+bias generator's npn row with the 1:8 pair, its nMOS and PMOS rows, and at
+the top the rppd resistors and the 4 pF vb bypass.
+
+.. figure:: radiometer_core_layout.png
+
+   radiometer_core as drawn, 164.5 um by 379.9 um.
 
 6 Open items
 ============
 
 The items that are not built yet are listed in signoff/pending, which the
-continuous-integration command prints. They are the drawn and extracted core
-(and with it the rows that the specification holds on the extracted core,
-which are met here on the schematic core only), the real-number model with
-its bench and NETD, the sequencer's pass through the stock flow, and the
-planted faults of the layout and of the model.
+continuous-integration command prints. They are the real-number model with
+its bench and NETD (and with it model_agreement and the divider fault's
+effect on the model), and the sequencer's pass through the stock flow with
+its slack and routing rows.

@@ -309,3 +309,11 @@ A Tcl error in the layout script left a partial GDS and a zero exit code.
 ``make layout`` checks for the size line that the script prints last. A proc
 named ``port`` also replaced Magic's own command, so the script uses no such
 name.
+
+6.6 main ran past 40 minutes on the extracted core
+--------------------------------------------------
+
+With the extracted core in the channel, main stopped at its 40-minute limit
+with no figure. A run of 20 ns of RF took 187 s, so each nanosecond of RF
+costs about 8 s of CPU time against 6 s on the schematic. The RF window is
+now 0.2 us, and main's figure stays a lower bound of the settled response.

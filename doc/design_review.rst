@@ -151,15 +151,85 @@ plan as written and is listed in the next table.
      - wake at every corner: out settles 127 to 197 mV above vref, in
        3.38 to 4.58 us.
 
-3 Changes since the review
+3 Review of the channel as built
+================================
+
+The first cut of the channel changed the plan in three places: the vb filter
+was left out, the difference amplifier drives its divider and reference input
+from an internal buffer of vref, and the level shifters drive their outputs
+through inverters. The circuits, the benches and the sign-off logs of a whole
+run at the four corners were then read against the specification, with one
+DC sweep of the probe current at ff_cold. The cases of the next table were
+found and mended at their cause. No limit of the specification was eased, and
+each case is now a row or a phase of a bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 27 32
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test and what it shows now
+   * - A1
+     - ff_cold, a DC current drawn from det_out as RF would. out - vref
+       follows ten times the input only up to 1.15 V, then jumps to the
+       rail, because the vref buffer sinks one unit while the divider
+       returns up to 1.7 units into it. At -40 dBm out - vref is already
+       0.98 V at ff_cold. No bench saw it, because chan and nep use a
+       small-signal transimpedance.
+     - serious
+     - The buffer sinks three units. The input pairs are 24 um by 24 um,
+       near strong inversion, so each stays linear over the 0.2 V of input
+       at full swing.
+     - A1_TEST
+   * - A2
+     - ss_cold, wake. vref charged the 160 um by 10 um gate of the signal
+       tail's cascode from about 1.5 uA and was at 1.16 V when precharge was
+       released, against 1.337 V. Timed on v(out) alone, the wake took
+       5.31 us. The wake figure was out - vref, and vref is no pin.
+     - serious
+     - The cascode's gate is on the buffered reference and the cascode is
+       12 um by 6 um. Smaller compensation in the buffer (0.73 pF) and the
+       main loop (0.44 pF) let the amplifier wake under its own feedback
+       during precharge.
+     - A2_TEST
+   * - A3
+     - tt, mismatch. The untrimmed offset was read from out, which rails in
+       three of ten samples, so its 3 sigma was a statistic of clipped
+       values. One residual of the 30-sample record was -98 mV, more than
+       half a step, against the 55 mV that the datasheet gave.
+     - moderate
+     - The offset is ten times rep_out - det_out at the mid code, ahead of
+       the gain. The residual is quoted from the record.
+     - A3_TEST
+   * - A4
+     - Channel awake, vdd_logic lost. Both pull-downs of every level
+       shifter lose their drive and the weak default is gated off by
+       latch_b, so the channel stays awake at about 95 uA.
+     - moderate
+     - A sense on the 3.3 V rail, supplied only while en_b is low, resets
+       every latch through a small nMOS when vdd_logic falls below about
+       0.65 V, and releases itself in power-down.
+     - A4_TEST
+   * - A5
+     - Extracted core. det saved a net inside the core and every bench read
+       Q1 and the HBTs by their schematic device names, which extraction
+       renames or drops. The extracted-core rows would get no figure.
+     - moderate
+     - Q1's emitter is a port of the core (det_emitter), read through a 0 V
+       source, and vref is a pin of the channel. HBT terminal nodes are
+       saved by both names and the devices are found in the run's netlist.
+     - A5_TEST
+
+4 Changes since the review
 ==========================
 
-Three changes to the plan were made while the blocks were built, and none
-has had a review of its own yet. The difference amplifier drives its
-feedback divider and reference input from an internal unity-gain buffer of
-vref, because the vref tap of the bias generator has about 135 kohm of
-source impedance. The level shifters drive their outputs through inverters,
-so a large load cannot tip the latch while vdd rises. The vb filter of the
-plan was left out, because a filter resistor in the base-current path would
-relax after precharge, and the replica trim cancels the common vb noise at
-the output instead.
+The vb filter stays out, because a filter resistor in the base-current path
+would relax after precharge, and the replica trim cancels the common vb noise
+at the output instead. The review above read the vref buffer and the
+inverter outputs of the level shifters as built. The drawn core added no
+change of circuit beyond narrower trim switches (40 um in four fingers), whose
+on-resistance each trim segment now allows for, and a match fitted again on
+the extracted core.

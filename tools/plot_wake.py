@@ -2,8 +2,7 @@
 # plot_wake.py
 # Wake waveform plot for the datasheet
 # ----------------------------------------------------------------------
-"""Draws doc/wake_tt.png from the table that the wake bench writes at tt
-(make benches BENCHES=wake first). Needs matplotlib."""
+"""Draws doc/wake_tt.png from the wake bench's table at tt."""
 
 import os
 import sys
@@ -31,6 +30,7 @@ def main():
                                               gridspec_kw={"height_ratios": [1, 3]})
     logic.plot(time_us, table["enable"], label="enable")
     logic.plot(time_us, table["precharge"], label="precharge")
+    logic.plot(time_us, table["ready"], label="ready")
     logic.set_ylabel("V")
     logic.legend(loc="right", fontsize=8)
     analog.plot(time_us, table["out"], label="out")
