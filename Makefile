@@ -14,7 +14,7 @@ RTL        := rtl/sequencer.sv
 COSIM_TOP  := benches/cosim/sequencer_cosim.sv
 LOGIC_TB   := benches/logic/sequencer_tb.sv
 
-.PHONY: all cosim logic-bench lint unit benches test signoff mismatch30 crossings plots layout layout-plot clean
+.PHONY: all cosim logic-bench lint unit benches test signoff mismatch30 crossings plots layout layout-plot results clean
 
 all: cosim benches
 
@@ -71,6 +71,15 @@ mismatch30: cosim layout
 crossings: cosim layout
 	@mkdir -p runs
 	$(PYTHON) tools/crossings.py | tee runs/crossings.log
+
+# Results tables of the README and datasheet, from the last whole sign-off run
+WAKE_FIGURES := t_ready_us,t_wake_us,t_settle_us,out_after_ready_us,out_settled_mv,vref_excursion_mv
+results:
+	@test -n "$(LABEL)" || { echo "make results needs LABEL, the run that the tables name"; exit 1; }
+	$(PYTHON) tools/results_tables.py --label "$(LABEL)" \
+		--run signoff/radiometer_core.toml=$(BUILD)/signoff/radiometer_core \
+		--run $(CONFIG)=$(BUILD)/signoff/babyradiometer \
+		--figures "$(CONFIG)=wake:$(WAKE_FIGURES)"
 
 # Datasheet plot, from the wake table at tt; needs matplotlib
 plots:

@@ -37,26 +37,26 @@ following table.
      - Six-bit trim of the replica load, found by a trim search with RF off
        and held by the sequencer through a frame. Offset reported before the
        search.
-     - chan with ten mismatch samples at tt, trim search in the deck.
-       Untrimmed offsets of -1.40 to +1.87 V, every sample trimmed to within
-       55 mV of vref, 4.71 to 7.27 MV/W.
+     - chan with ten mismatch samples at tt, trim search in the deck:
+       4.60 to 7.00 MV/W. The 30-sample record leaves residuals of -93 to
+       +76 mV, each within half of that part's own step (case A3).
    * - R2
      - A single L-section match cannot hold S11 under -8 dB from 88 to
        100 GHz with inductors of Q 15 (best -4.7 to -5.6 dB).
      - serious
      - Double-tuned match with a shunt resonator ahead of L1, an rppd across
        L2 kept as the fallback, responsivity target raised to 400 kV/W.
-     - s11 and det at every corner on the schematic core: -11.85 dB and
-       350.9 kV/W at worst, without the rppd fallback. The extracted core is
-       not drawn yet.
+     - s11 and det at every corner on the extracted core, with the match
+       fitted again on it: -11.04 dB and 315.8 kV/W at worst (ss_hot),
+       without the rppd fallback.
    * - R3
      - rhigh loads at the default 0.5 um width give about 500 nV/rtHz of
        flicker noise at det_out, which breaks the NEP limit at the floor.
      - serious
      - Loads of 2 um wide rhigh.
      - nep at every corner, printing the share of the load flicker terms
-       (rl_flicker_share) from the per-device noise listing: 11 to 17% of the
-       output noise power, NEP 1.04 pW/rtHz at worst.
+       (rl_flicker_share) from the per-device noise listing: 10 to 16% of the
+       output noise power, NEP 1.20 pW/rtHz at worst (ss_hot).
    * - R4
      - main at 2 x 10^6 steps would take 20 to 40 minutes and the model
        bench another two hours of CPU time.
@@ -64,15 +64,16 @@ following table.
      - RF window of 0.5 us with the step capped only inside it, minutes =
        40, and one run per corner for each model parameter.
      - main at tt. The first two main decks did not finish or stopped (see
-       the design notes), and the RF window is now 0.3 us with the step set
-       by the truncation error. The model bench is not built yet.
+       the design notes). On the extracted core the RF window is 0.2 us with
+       the step set by the truncation error, and main takes 35.5 minutes
+       (1.46 MV/W, a lower bound). The model bench is not built yet.
    * - R5
      - At ss_cold the bias current is 6.1 uA, and charging the vb bypass
        takes past the precharge count.
      - moderate
      - Precharge count of 20 cycles at 10 MHz, with precharge bypassing the
        vb filter.
-     - startup and wake at ss_cold: 0.70 us and 4.58 us.
+     - startup and wake at ss_cold: 0.61 us and 3.08 us.
    * - R6
      - Forcing out to vref while the amplifier is powered opens its loop and
        drags the vref tap.
@@ -80,15 +81,15 @@ following table.
      - out is clamped only while bias_en is low. Precharge shorts det_out to
        rep_out.
      - wake at every corner, printing vref's largest excursion after the
-       precharge release (vref_excursion_mv): 20 to 176 mV, the largest at
-       ss_cold, where vref is still settling.
+       precharge release (vref_excursion_mv): 0.25 mV at most, since vref
+       no longer charges the cascode gate (case A2).
    * - R7
      - With vdd_logic absent at 3.6 V and 85 C, a level shifter can land
        awake and draw about 115 uA.
      - moderate
      - A weak long-channel pull-down in each shifter that settles it to its
        power-down state.
-     - pd at ss_hot and ff_cold at 85 C, worst of three phases: 3.5 nA.
+     - pd at ss_hot and ff_cold at 85 C, worst of four phases: 2.92 nA.
        The trim shifters failed this case at first (19.8 uA) and were
        mended.
    * - R8
@@ -139,17 +140,17 @@ plan as written and is listed in the next table.
        the largest junction and collector-emitter voltage of every HBT of
        the channel.
      - Rows hbt_voltage_awake and hbt_voltage_powerdown of the project's
-       configuration, at most 1.5 V: 1.16 V and 1.07 V at worst.
+       configuration, at most 1.5 V: 1.20 V and 1.09 V at worst.
    * - S3
      - With the detector and replica balanced, the output reaches vref as
        soon as the amplifier is up, whatever the detector currents do, so
        the wake row could not see the detectors settle.
      - moderate
      - wake runs the replica one code below the detector, so out settles
-       about 150 mV above vref, and out minus vref is timed to 1% of its own
-       settled value.
-     - wake at every corner: out settles 127 to 197 mV above vref, in
-       3.38 to 4.58 us.
+       about 150 mV above vref. Since case A2, out alone is timed to 1% of
+       that offset as the row detector_settling.
+     - wake at every corner: out settles 123 to 232 mV above vref, and
+       within 1% of that offset 3.22 to 3.88 us after the enable edge.
 
 3 Review of the channel as built
 ================================
@@ -183,7 +184,12 @@ each case is now a row or a phase of a bench.
      - The buffer sinks three units. The input pairs are 24 um by 24 um,
        near strong inversion, so each stays linear over the 0.2 V of input
        at full swing.
-     - A1_TEST
+     - Rows channel_compression at every corner and
+       channel_compression_mismatch in ten samples at tt: at -38 dBm the
+       output change is within 0.01 dB of its small-signal value, with out
+       0.50 V to 1.26 V above vref, in the whole sign-off run of 2026-12-23 (datasheet section 4). The amp bench's
+       out_linear_v reaches 1.48 V to 2.22 V, about 50 mV short of the
+       rail.
    * - A2
      - ss_cold, wake. vref charged the 160 um by 10 um gate of the signal
        tail's cascode from about 1.5 uA and was at 1.16 V when precharge was
@@ -194,7 +200,11 @@ each case is now a row or a phase of a bench.
        12 um by 6 um. Smaller compensation in the buffer (0.73 pF) and the
        main loop (0.44 pF) let the amplifier wake under its own feedback
        during precharge.
-     - A2_TEST
+     - wake_time on v(out) alone: 2.76 to 3.11 us (3.08 us at ss_cold).
+       Row detector_settling, 1% of the one-code step on the same pin: 3.22
+       to 3.88 us. vref moves by 0.25 mV at most after release. Both in
+       the whole sign-off run of 2026-12-23 (datasheet section 4), and at most 3.09 us and 3.89 us at the crossings
+       (runs/crossings.log).
    * - A3
      - tt, mismatch. The untrimmed offset was read from out, which rails in
        three of ten samples, so its 3 sigma was a statistic of clipped
@@ -203,7 +213,10 @@ each case is now a row or a phase of a bench.
      - moderate
      - The offset is ten times rep_out - det_out at the mid code, ahead of
        the gain. The residual is quoted from the record.
-     - A3_TEST
+     - channel_offset from ten samples: a 3 sigma band of -5.47 V to
+       +5.69 V. The 30-sample record of 2026-12-23 (runs/chan_mismatch30.log)
+       leaves residuals of -93 mV to +76 mV. The -93 mV sample is within half
+       of its own step (191 mV), which grows with the replica's current.
    * - A4
      - Channel awake, vdd_logic lost. Both pull-downs of every level
        shifter lose their drive and the weak default is gated off by
@@ -212,7 +225,9 @@ each case is now a row or a phase of a bench.
      - A sense on the 3.3 V rail, supplied only while en_b is low, resets
        every latch through a small nMOS when vdd_logic falls below about
        0.65 V, and releases itself in power-down.
-     - A4_TEST
+     - A fourth phase of pd, vdd_logic removed during a second wake: 0.15 nA
+       at ss_hot and 2.85 nA at ff_cold in the whole sign-off run of 2026-12-23 (datasheet section 4). With the
+       reset tied off in a scratch copy the phase read 115 uA and 193 uA.
    * - A5
      - Extracted core. det saved a net inside the core and every bench read
        Q1 and the HBTs by their schematic device names, which extraction
@@ -221,7 +236,10 @@ each case is now a row or a phase of a bench.
      - Q1's emitter is a port of the core (det_emitter), read through a 0 V
        source, and vref is a pin of the channel. HBT terminal nodes are
        saved by both names and the devices are found in the run's netlist.
-     - A5_TEST
+     - det, chan, nep, startup, wake, pd and main ran on the extracted core
+       at their corners in the whole sign-off run of 2026-12-23 (datasheet section 4), with Q1's current read at
+       det_emitter and the largest HBT voltage 1.20 V awake and 1.09 V in
+       power-down.
 
 4 Changes since the review
 ==========================

@@ -58,21 +58,22 @@ def test_settle_time_of_an_exponential(tmp_path):
     assert result["vref_excursion_mv"] == pytest.approx(20, rel=0.001)
 
 
-def test_wake_ignores_vref_on_the_pin(tmp_path):
+def bumped_wake(tmp_path, column, size, start, stop):
+    """Wake figures of the exponential wake with a step added to one column between start and stop."""
     rows = exponential_wake(0.3e-6, 1e-6, 12e-6)
     for row in rows:
-        row[5] += 0.5 if 5e-6 < row[0] < 6e-6 else 0.0
+        row[column] += size if start < row[0] < stop else 0.0
     table = figures.read_table(write_table(tmp_path / "wake.txt", WAKE_NAMES, rows))
-    result = figures.wake_figures(table, 0.6, 0.01, 10.0, 2.0, 1, 0.3)
+    return figures.wake_figures(table, 0.6, 0.01, 10.0, 2.0, 1, 0.3)
+
+
+def test_wake_ignores_vref_on_the_pin(tmp_path):
+    result = bumped_wake(tmp_path, WAKE_NAMES.index("vref"), 0.5, 5e-6, 6e-6)
     assert result["t_wake_us"] == pytest.approx(0.5 + 0.3 * math.log(100), rel=0.01)
 
 
 def test_late_step_on_the_pin_counts(tmp_path):
-    rows = exponential_wake(0.3e-6, 1e-6, 12e-6)
-    for row in rows:
-        row[4] += 0.05 if 4e-6 < row[0] < 4.5e-6 else 0.0
-    table = figures.read_table(write_table(tmp_path / "wake.txt", WAKE_NAMES, rows))
-    result = figures.wake_figures(table, 0.6, 0.01, 10.0, 2.0, 1, 0.3)
+    result = bumped_wake(tmp_path, WAKE_NAMES.index("out"), 0.05, 4e-6, 4.5e-6)
     assert result["t_wake_us"] == pytest.approx(3.5, abs=0.01)
 
 

@@ -18,11 +18,18 @@ CONFIG = "tests/cases/results.toml"
 
 def test_rows_of_a_known_run():
     lines = results_tables.table_rows(results_tables.read_rows(CONFIG), results_tables.read_values(RUN),
-                                      results_tables.read_verdicts(RUN)[0])
+                                      results_tables.read_verdicts(RUN)[0], results_tables.core_views(RUN))
     assert lines == [
-        ["gain_row", "at least 9", "dB", "10.5", "9.25", "12", "11", "", "extracted core", "pass"],
-        ["spread_row", "at least 9", "dB", "", "", "", "", "9.75 to 11.5 (3)", "extracted core", "pass"],
+        ["gain_row", "at least 9", "dB", "10.5", "9.25", "12", "11", "", "extracted", "pass"],
+        ["spread_row", "at least 9", "dB", "", "", "", "", "9.75 to 11.5 (3)", "extracted", "pass"],
         ["noise_row", "at most 5", "nV", "7", "", "", "", "", "schematic", "pending"]]
+
+
+def test_core_view_of_each_bench():
+    views = results_tables.core_views(RUN)
+    assert views["bench"] == "extracted"
+    assert views["noise"] == "schematic"
+    assert "wake" not in views
 
 
 def test_readme_block_is_replaced(tmp_path):
@@ -59,3 +66,16 @@ def test_garbled_or_missing_values_fail(tmp_path):
     (tmp_path / "run" / "report.json").write_text("{}")
     with pytest.raises(results_tables.ResultsError, match="no spec items"):
         results_tables.read_verdicts(str(tmp_path / "run"))
+
+
+def test_bench_figures_by_corner():
+    figures = results_tables.read_figures(RUN, "wake", ["t_wake_us"])
+    assert figures == {"t_wake_us": {"tt": 2.5, "ss_hot": 3.25}}
+    assert results_tables.figure_rows("wake", figures) == [["wake.t_wake_us", "2.5", "3.25", "", ""]]
+
+
+def test_missing_bench_figure_fails():
+    with pytest.raises(results_tables.ResultsError, match="no number t_settle_us"):
+        results_tables.read_figures(RUN, "wake", ["t_settle_us"])
+    with pytest.raises(results_tables.ResultsError, match="no corner"):
+        results_tables.read_figures(RUN, "pd", ["i_pd_na"])

@@ -8,12 +8,14 @@ import argparse
 import csv
 import json
 import os
+import re
 import sys
 import tomllib
 
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
-SOURCES = {"layout": "extracted core", "schematic": "schematic"}
+SOURCES = {"layout": "extracted core", "schematic": "schematic", "configured": "own command"}
+CORE = "radiometer_core"
 README_START = "<!-- results: written by tools/results_tables.py -->"
 README_END = "<!-- end of results -->"
 
@@ -40,7 +42,7 @@ def read_rows(config):
 
 
 def read_values(run):
-    """{row: {where: (value, source)}} of the run's spec/values.csv."""
+    """{row: [(where, value, source)]} of the run's spec/values.csv."""
     path = os.path.join(run, "spec", "values.csv")
     try:
         with open(path, newline="") as handle:
@@ -52,7 +54,7 @@ def read_values(run):
         try:
             value = float(record["value"])
             source = SOURCES[record["netlist"]]
-            values.setdefault(record["row"], {})[record["where"]] = (value, source)
+            values.setdefault(record["row"], []).append((record["where"], value, source))
         except (KeyError, TypeError, ValueError):
             raise ResultsError(f"{path}, line {number}: not a row, place, value and netlist") from None
     if not values:
@@ -74,6 +76,52 @@ def read_verdicts(run):
         raise ResultsError(f"{path} has no spec items and verdict") from None
 
 
+def core_views(run):
+    """{bench: "extracted" or "schematic"}, from how each run folder's cells.spice gives the drawn core."""
+    views = {}
+    spec = os.path.join(run, "spec")
+    for bench in sorted(os.listdir(spec)) if os.path.isdir(spec) else []:
+        found = set()
+        for folder in sorted(os.listdir(os.path.join(spec, bench))) if os.path.isdir(os.path.join(spec, bench)) else []:
+            try:
+                with open(os.path.join(spec, bench, folder, "cells.spice")) as handle:
+                    text = handle.read()
+            except FileNotFoundError:
+                continue
+            for line in text.splitlines():
+                match = re.match(r"\* (\w+)(, extracted by Magic)?$", line)
+                if match and match[1] == CORE:
+                    found.add("extracted" if match[2] else "schematic")
+        if found:
+            views[bench] = " and ".join(sorted(found))
+    return views
+
+
+def read_figures(run, bench, names):
+    """{name: {corner: value}} of figures that a bench printed in each corner's run folder."""
+    found = {name: {} for name in names}
+    folders = os.path.join(run, "spec", bench)
+    for corner in CORNERS:
+        folder = os.path.join(folders, corner)
+        if not os.path.isdir(folder):
+            continue
+        printed = {}
+        for log in ("run.log", "post.log"):
+            try:
+                with open(os.path.join(folder, log)) as handle:
+                    printed.update(re.findall(r"(?m)^(\w+) = (\S+)$", handle.read()))
+            except FileNotFoundError:
+                continue
+        for name in names:
+            try:
+                found[name][corner] = float(printed[name])
+            except (KeyError, ValueError):
+                raise ResultsError(f"{folder} has no number {name}") from None
+    if not any(found[name] for name in names):
+        raise ResultsError(f"{folders} holds no corner's run")
+    return found
+
+
 # ----------------------------------------------------------------------
 # Table
 # ----------------------------------------------------------------------
@@ -91,38 +139,50 @@ def limit_text(row):
     return f"{text} (stretch)" if row.get("stretch") else text
 
 
-def table_rows(rows, values, verdicts):
-    """Lines of cells: row, limit, unit, the four corners, samples, source, status."""
+def table_rows(rows, values, verdicts, views=None):
+    """Lines of cells: row, limit, unit, the four corners, samples, core, status."""
+    views = views or {}
     lines = []
     for name, row in rows:
-        measured = values.get(name, {})
+        measured = values.get(name, [])
         if not measured:
             continue
-        corners = [number(measured[corner][0]) if corner in measured else "" for corner in CORNERS]
-        samples = sorted(value for where, (value, _) in measured.items() if "sample" in where)
+        at_corner = {}
+        for where, value, _ in measured:
+            words = where.replace(",", " ").split()
+            if len(words) <= 2 and words[0] in CORNERS and "sample" not in where:
+                at_corner.setdefault(words[0], value)
+        corners = [number(at_corner[corner]) if corner in at_corner else "" for corner in CORNERS]
+        samples = sorted(value for where, value, _ in measured if "sample" in where.split(",")[0])
         spread = f"{number(samples[0])} to {number(samples[-1])} ({len(samples)})" if samples else ""
-        if row.get("samples") and not row.get("statistic"):
+        if row.get("statistic"):
+            band = sorted(value for _, value, _ in measured)
             corners = [""] * len(CORNERS)
-        elif row.get("statistic"):
-            corners, spread = [""] * len(CORNERS), f"{number(measured[next(iter(measured))][0])} ({row['statistic']})"
-        sources = sorted({source for _, source in measured.values()})
-        lines.append([name, limit_text(row), row.get("unit", ""), *corners, spread, " and ".join(sources),
-                      verdicts.get(name, "not judged")])
+            spread = f"{number(band[0])} to {number(band[-1])} ({row['statistic']} of {row.get('samples')})"
+        bench = row["figure"].split(".")[0]
+        core = views.get(bench, "none")
+        lines.append([name, limit_text(row), row.get("unit", ""), *corners, spread, core,
+                      verdicts.get(name, "stretch" if row.get("stretch") else "not judged")])
     return lines
 
 
-HEADER = ["Row", "Limit", "Unit", *CORNERS, "Mismatch samples", "Netlist", "Status"]
+HEADER = ["Row", "Limit", "Unit", *CORNERS, "Mismatch samples", "Core", "Status"]
 
 
-def markdown(lines):
-    text = ["| " + " | ".join(HEADER) + " |", "|" + "---|" * len(HEADER)]
+def figure_rows(bench, figures):
+    return [[f"{bench}.{name}", *[number(values[corner]) if corner in values else "" for corner in CORNERS]]
+            for name, values in figures.items()]
+
+
+def markdown(lines, header=HEADER):
+    text = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
     text += ["| " + " | ".join(line) + " |" for line in lines]
     return "\n".join(text)
 
 
-def restructured(lines):
+def restructured(lines, header=HEADER):
     text = [".. list-table::", "   :header-rows: 1", ""]
-    for line in [HEADER] + lines:
+    for line in [header] + lines:
         text.append(f"   * - {line[0]}")
         text += [f"     - {cell}" if cell else "     -" for cell in line[1:]]
     return "\n".join(text)
@@ -143,6 +203,8 @@ def main(arguments=None):
     parser.add_argument("--run", action="append", required=True, metavar="CONFIG=FOLDER",
                         help="a configuration and the folder of its whole run")
     parser.add_argument("--label", required=True, help="the run, as the tables name it")
+    parser.add_argument("--figures", action="append", default=[], metavar="CONFIG=BENCH:NAME,NAME",
+                        help="figures of a bench at each corner, for the datasheet only")
     parser.add_argument("--readme", default=os.path.join(ROOT, "README.md"))
     parser.add_argument("--datasheet", default=os.path.join(ROOT, "doc", "results.rst"))
     options = parser.parse_args(arguments)
@@ -153,12 +215,21 @@ def main(arguments=None):
             if not folder:
                 raise ResultsError(f"a run is CONFIG=FOLDER, not {pair!r}")
             verdicts, verdict = read_verdicts(folder)
-            lines = table_rows(read_rows(config), read_values(folder), verdicts)
+            lines = table_rows(read_rows(config), read_values(folder), verdicts, core_views(folder))
             if not lines:
                 raise ResultsError(f"no row of {config} has a value in {folder}")
             title = f"{os.path.basename(config)} (verdict {verdict}, {options.label})"
             markdown_parts.append(f"{title}:\n\n{markdown(lines)}")
             rst_parts.append(f"{title}:\n\n{restructured(lines)}")
+        runs = dict(pair.partition("=")[::2] for pair in options.run)
+        for request in options.figures:
+            config, _, wanted = request.partition("=")
+            bench, _, names = wanted.partition(":")
+            if config not in runs or not names:
+                raise ResultsError(f"figures are CONFIG=BENCH:NAME,NAME of a given run, not {request!r}")
+            lines = figure_rows(bench, read_figures(runs[config], bench, names.split(",")))
+            rst_parts.append(f"Figures of the {bench} bench ({options.label}):\n\n"
+                             f"{restructured(lines, ['Figure', *CORNERS])}")
         with open(options.readme) as handle:
             readme = handle.read()
         readme = replace_block(readme, "\n\n".join(markdown_parts))

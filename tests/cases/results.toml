@@ -3,6 +3,6 @@ include = "tests/cases/results.limits.toml"
 
 [[spec]]
 name   = "noise_row"
-figure = "bench.noise"
+figure = "noise.density"
 max    = 5
 unit   = "nV"

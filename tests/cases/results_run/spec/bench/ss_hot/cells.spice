@@ -1,0 +1,4 @@
+* The cells of bench bench
+* radiometer_core, extracted by Magic
+.subckt radiometer_core a b
+.ends

@@ -17,13 +17,45 @@ babyradiometer is one pixel of a passive millimetre-wave imager on IHP SG13G2: a
 
 ## Results
 
-The detector, replica, bias generator and switches are drawn (radiometer_core, 164.5 um by 379.9 um, layout/radiometer_core.tcl), and every bench that holds the core simulates its Magic extraction with capacitance, so the rows that the specification holds on the extracted core are judged there. The amplifier and the level shifters are schematics with junction areas and estimated wire loads, and no figure comes from the real-number model, which is not built yet. The corners are tt (3.3 V, 27 C), ss_hot (ss, 3.0 V, 85 C, wcs passives and HBT), ss_cold (ss, 3.0 V, -20 C, wcs) and ff_cold (ff, 3.6 V, -20 C, bcs).
+The detector, replica, bias generator and switches are drawn (radiometer_core, 164.5 um by 379.6 um, layout/radiometer_core.tcl), and every bench that holds the core simulates its Magic extraction with capacitance, so the rows that the specification holds on the extracted core are judged there. The amplifier and the level shifters are schematics with junction areas and estimated wire loads, and no figure comes from the real-number model, which is not built yet. The corners are tt (3.3 V, 27 C), ss_hot (ss, 3.0 V, 85 C, wcs passives and HBT), ss_cold (ss, 3.0 V, -20 C, wcs) and ff_cold (ff, 3.6 V, -20 C, bcs).
 
-RUN_PARAGRAPH
+The tables come from the whole sign-off run of `make test` in `.ci/run` on a clean clone of faf9790 on 2026-12-23, which took 39 minutes of wall time on 8 cores, 35.5 of them in main. The core's configuration ended in SIGNOFF PASS (zero DRC errors, an LVS match, its row met on the extracted netlist and its layout fault caught), and the channel's in SIGNOFF OPEN, where only the rows of the model and of the stock flow failed, all of them pending.
 
-The tables below are written by tools/results_tables.py from the values of that run (spec/values.csv and report.json of each configuration). The Netlist column is signoff's own word for the run of each row, which says "schematic" wherever an undrawn block (the amplifier) takes part, even with the extracted core in the same netlist.
+The tables below are written by tools/results_tables.py (`make results`) from the values of that run (spec/values.csv and report.json of each configuration). The Core column says whether the bench's run folders held the extracted core, as their cells.spice files name it.
 
 <!-- results: written by tools/results_tables.py -->
+radiometer_core.toml (verdict PASS, make test in .ci/run on a clean clone of faf9790, 2026-12-23):
+
+| Row | Limit | Unit | tt | ss_hot | ss_cold | ff_cold | Mismatch samples | Core | Status |
+|---|---|---|---|---|---|---|---|---|---|
+| q1_bias_current | at least 5 and at most 15 | uA | 9.87 | 10.81 | 5.929 | 9.919 |  | extracted | pass |
+
+babyradiometer.toml (verdict OPEN, make test in .ci/run on a clean clone of faf9790, 2026-12-23):
+
+| Row | Limit | Unit | tt | ss_hot | ss_cold | ff_cold | Mismatch samples | Core | Status |
+|---|---|---|---|---|---|---|---|---|---|
+| detector_responsivity | at least 100 | kV/W | 520.6 | 315.8 | 486.9 | 809 |  | extracted | pass |
+| channel_nep | at most 5 | pW/rtHz | 0.6281 | 1.199 | 0.6926 | 0.3399 |  | extracted | pass |
+| input_match | at most -8 | dB | -11.52 | -11.04 | -11.07 | -11.2 |  | extracted | pass |
+| wake_time | at most 5 | us | 2.93 | 3.114 | 3.083 | 2.761 |  | extracted | pass |
+| powerdown_current | at most 200 | nA |  | 0.1813 |  | 2.918 |  | extracted | pass |
+| active_power | at most 1 | mW | 0.3543 |  |  |  |  | extracted | pass |
+| amplifier_phase_margin | at least 55 | deg | 77.27 | 81.35 | 78.17 | 73.58 |  | extracted | pass |
+| detector_responsivity_stretch | at least 300 (stretch) | kV/W | 520.6 |  |  |  |  | extracted | stretch |
+| channel_responsivity_typical | at least 1 | MV/W | 1.458 |  |  |  |  | extracted | pass |
+| channel_responsivity | at least 1 | MV/W | 5.093 | 3.09 | 4.751 | 7.907 |  | extracted | pass |
+| channel_responsivity_mismatch | at least 1 | MV/W |  |  |  |  | 4.598 to 6.999 (10) | extracted | pass |
+| channel_offset | reported (stretch) | mV |  |  |  |  | -5473 to 5687 (3sigma of 10) | extracted | stretch |
+| bias_startup | at most 5 | us | 0.5665 | 0.4374 | 0.6105 | 0.5524 |  | extracted | pass |
+| sequencer_bench | at most 0 |  | 0 |  |  |  |  | none | pass |
+| sequencer_reset | at most 0 |  | 0 |  |  |  |  | none | pass |
+| hbt_voltage_awake | at most 1.5 | V | 1.135 | 1.069 | 1.134 | 1.197 |  | extracted | pass |
+| hbt_voltage_powerdown | at most 1.5 | V |  | 1.069 |  | 1.088 |  | extracted | pass |
+| channel_compression | at least -1 and at most 1 | dB | -0.003919 | -0.003713 | -0.00607 | 8.598e-05 |  | extracted | pass |
+| channel_compression_mismatch | at least -1 and at most 1 | dB |  |  |  |  | -0.008032 to 0.003699 (10) | extracted | pass |
+| detector_settling | at most 5 | us | 3.452 | 3.673 | 3.88 | 3.219 |  | extracted | pass |
+| amplifier_gain | at least 9.9 and at most 10.1 |  | 9.982 | 9.967 | 10 | 9.989 |  | extracted | pass |
+| vref_buffer_phase_margin | at least 55 | deg | 76.4 | 80.4 | 77.78 | 72.35 |  | extracted | pass |
 <!-- end of results -->
 
 The datasheet (doc/datasheet.rst) gives the same tables with the figures that are not rows.
@@ -43,6 +75,7 @@ Not built yet, and listed in `signoff/pending`: the real-number model with its b
 | `make logic-bench` | self-checking sequencer testbench in Icarus |
 | `make mismatch30` | 30 mismatch samples of chan at tt, recorded in runs/ |
 | `make crossings` | each block's shortest bench at the corner crossings, recorded in runs/ |
+| `make results LABEL=...` | the results tables of the README and datasheet, from the last whole sign-off run in build/signoff |
 | `make plots` | wake bench at tt and the datasheet's wake plot (needs matplotlib) |
 
 ## Required tools
