@@ -315,5 +315,7 @@ name.
 
 With the extracted core in the channel, main stopped at its 40-minute limit
 with no figure. A run of 20 ns of RF took 187 s, so each nanosecond of RF
-costs about 8 s of CPU time against 6 s on the schematic. The RF window is
-now 0.2 us, and main's figure stays a lower bound of the settled response.
+costs about 8 s of CPU time against 6 s on the schematic. A 0.2 us window
+then took 35.5 minutes inside a whole sign-off run (about 10 s for each
+nanosecond there), too near the limit, so the window is now 0.18 us, and
+main's figure stays a lower bound of the settled response.
