@@ -179,7 +179,7 @@ are schematics with junction areas and estimated wire loads, and the lumped
 match is outside the core. No figure comes from the real-number model, which
 is not built yet. The figures below come from the whole sign-off run of the
 continuous-integration command (``make test`` in .ci/run) on a clean clone
-of faf9790 on 2026-12-23, which took 39 minutes on 8 cores and ended in
+of 8c4a555 on 2026-12-23, which took 37 minutes on 8 cores and ended in
 SIGNOFF PASS for the core and SIGNOFF OPEN for the channel.
 
 The tables of this section are written by tools/results_tables.py from the
@@ -221,9 +221,10 @@ sample (channel_compression). On the amp bench the slope gain stays within
 50 mV short of the rail at each supply.
 
 The whole sequenced channel at tt (main) wakes through the sequencer, ready
-rises at 3.33 us, and a 0.2 us RF step then raises out by 146 mV, a lower
-bound of 1.46 MV/W against the 5.09 MV/W of chan. main took 35.5 minutes of
-the run. The shortest benches at four crossings outside the corner set
+rises at 3.33 us, and a 0.18 us RF step then raises out by 121 mV, a lower
+bound of 1.21 MV/W against the 5.09 MV/W of chan. main took 32.7 minutes of
+the run, and its RF window was cut from 0.3 us because each nanosecond of RF
+costs about 10 s of CPU time on the extracted core. The shortest benches at four crossings outside the corner set
 (``make crossings``, runs/crossings.log, 2026-12-23) met every row. There,
 det gives 486 kV/W or more, S11 -11.08 dB or less, the phase margin 76.7 deg
 or more, the gain 9.945 to 10.053, the wake 3.09 us and the detector

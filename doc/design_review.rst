@@ -64,9 +64,9 @@ following table.
      - RF window of 0.5 us with the step capped only inside it, minutes =
        40, and one run per corner for each model parameter.
      - main at tt. The first two main decks did not finish or stopped (see
-       the design notes). On the extracted core the RF window is 0.2 us with
-       the step set by the truncation error, and main takes 35.5 minutes
-       (1.46 MV/W, a lower bound). The model bench is not built yet.
+       the design notes). On the extracted core the RF window is 0.18 us with
+       the step set by the truncation error, and main takes 32.7 minutes
+       (1.21 MV/W, a lower bound). The model bench is not built yet.
    * - R5
      - At ss_cold the bias current is 6.1 uA, and charging the vb bypass
        takes past the precharge count.

@@ -1,6 +1,6 @@
 .. Written by tools/results_tables.py from the values of a whole sign-off run. Do not edit.
 
-radiometer_core.toml (verdict PASS, make test in .ci/run on a clean clone of faf9790, 2026-12-23):
+radiometer_core.toml (verdict PASS, make test in .ci/run on a clean clone of 8c4a555, 2026-12-23):
 
 .. list-table::
    :header-rows: 1
@@ -26,7 +26,7 @@ radiometer_core.toml (verdict PASS, make test in .ci/run on a clean clone of faf
      - extracted
      - pass
 
-babyradiometer.toml (verdict OPEN, make test in .ci/run on a clean clone of faf9790, 2026-12-23):
+babyradiometer.toml (verdict OPEN, make test in .ci/run on a clean clone of 8c4a555, 2026-12-23):
 
 .. list-table::
    :header-rows: 1
@@ -124,7 +124,7 @@ babyradiometer.toml (verdict OPEN, make test in .ci/run on a clean clone of faf9
    * - channel_responsivity_typical
      - at least 1
      - MV/W
-     - 1.458
+     - 1.21
      -
      -
      -
@@ -262,7 +262,7 @@ babyradiometer.toml (verdict OPEN, make test in .ci/run on a clean clone of faf9
      - extracted
      - pass
 
-Figures of the wake bench (make test in .ci/run on a clean clone of faf9790, 2026-12-23):
+Figures of the wake bench (make test in .ci/run on a clean clone of 8c4a555, 2026-12-23):
 
 .. list-table::
    :header-rows: 1

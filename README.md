@@ -19,18 +19,18 @@ babyradiometer is one pixel of a passive millimetre-wave imager on IHP SG13G2: a
 
 The detector, replica, bias generator and switches are drawn (radiometer_core, 164.5 um by 379.6 um, layout/radiometer_core.tcl), and every bench that holds the core simulates its Magic extraction with capacitance, so the rows that the specification holds on the extracted core are judged there. The amplifier and the level shifters are schematics with junction areas and estimated wire loads, and no figure comes from the real-number model, which is not built yet. The corners are tt (3.3 V, 27 C), ss_hot (ss, 3.0 V, 85 C, wcs passives and HBT), ss_cold (ss, 3.0 V, -20 C, wcs) and ff_cold (ff, 3.6 V, -20 C, bcs).
 
-The tables come from the whole sign-off run of `make test` in `.ci/run` on a clean clone of faf9790 on 2026-12-23, which took 39 minutes of wall time on 8 cores, 35.5 of them in main. The core's configuration ended in SIGNOFF PASS (zero DRC errors, an LVS match, its row met on the extracted netlist and its layout fault caught), and the channel's in SIGNOFF OPEN, where only the rows of the model and of the stock flow failed, all of them pending.
+The tables come from the whole sign-off run of `make test` in `.ci/run` on a clean clone of 8c4a555 on 2026-12-23, which took 37 minutes of wall time on 8 cores, 32.7 of them in main. The core's configuration ended in SIGNOFF PASS (zero DRC errors, an LVS match, its row met on the extracted netlist and its layout fault caught), and the channel's in SIGNOFF OPEN, where only the rows of the model and of the stock flow failed, all of them pending.
 
 The tables below are written by tools/results_tables.py (`make results`) from the values of that run (spec/values.csv and report.json of each configuration). The Core column says whether the bench's run folders held the extracted core, as their cells.spice files name it.
 
 <!-- results: written by tools/results_tables.py -->
-radiometer_core.toml (verdict PASS, make test in .ci/run on a clean clone of faf9790, 2026-12-23):
+radiometer_core.toml (verdict PASS, make test in .ci/run on a clean clone of 8c4a555, 2026-12-23):
 
 | Row | Limit | Unit | tt | ss_hot | ss_cold | ff_cold | Mismatch samples | Core | Status |
 |---|---|---|---|---|---|---|---|---|---|
 | q1_bias_current | at least 5 and at most 15 | uA | 9.87 | 10.81 | 5.929 | 9.919 |  | extracted | pass |
 
-babyradiometer.toml (verdict OPEN, make test in .ci/run on a clean clone of faf9790, 2026-12-23):
+babyradiometer.toml (verdict OPEN, make test in .ci/run on a clean clone of 8c4a555, 2026-12-23):
 
 | Row | Limit | Unit | tt | ss_hot | ss_cold | ff_cold | Mismatch samples | Core | Status |
 |---|---|---|---|---|---|---|---|---|---|
@@ -42,7 +42,7 @@ babyradiometer.toml (verdict OPEN, make test in .ci/run on a clean clone of faf9
 | active_power | at most 1 | mW | 0.3543 |  |  |  |  | extracted | pass |
 | amplifier_phase_margin | at least 55 | deg | 77.27 | 81.35 | 78.17 | 73.58 |  | extracted | pass |
 | detector_responsivity_stretch | at least 300 (stretch) | kV/W | 520.6 |  |  |  |  | extracted | stretch |
-| channel_responsivity_typical | at least 1 | MV/W | 1.458 |  |  |  |  | extracted | pass |
+| channel_responsivity_typical | at least 1 | MV/W | 1.21 |  |  |  |  | extracted | pass |
 | channel_responsivity | at least 1 | MV/W | 5.093 | 3.09 | 4.751 | 7.907 |  | extracted | pass |
 | channel_responsivity_mismatch | at least 1 | MV/W |  |  |  |  | 4.598 to 6.999 (10) | extracted | pass |
 | channel_offset | reported (stretch) | mV |  |  |  |  | -5473 to 5687 (3sigma of 10) | extracted | stretch |
