@@ -96,3 +96,5 @@ let t_start_us = (vecmax(outside * time) - t_en) * 1e6
 let vb_err_mv = abs(vb_release_v - vb_v) * 1e3
 print t_start_us vb_err_mv
 .endc
+
+.end

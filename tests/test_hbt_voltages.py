@@ -105,3 +105,11 @@ def test_netlist_without_hbt_fails(tmp_path, capsys):
     (folder / "cells.spice").write_text(".subckt pair vdd shared vss\nXR vdd shared vss rhigh w=2u l=10u\n.ends pair\n")
     code, output = figure(folder, capsys)
     assert code == 1 and "no npn13G2" in output.err
+
+
+def test_other_kit_hbt_is_not_counted(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(open(os.path.join(CASES, "hbt_cells.spice")).read().replace(
+        "XR    vdd ca  vss rhigh", "XL    ca ba vss vss npn13G2L Nx=1\nXR    vdd ca  vss rhigh"))
+    top, found = hbt_voltages.netlist.read_netlists([os.path.join(CASES, "hbt_run.sp"), str(cells)])
+    assert [path for path, *_ in hbt_voltages.hbt_terminals(top, found)] == ["xtop.xqa", "xtop.xqb", "xtop.qc"]

@@ -87,7 +87,8 @@ def leaf_devices(top, cells, leaf):
             name, nets, cell, parameters = instance(words, leaf)
             path = f"{prefix}{name}"
             nodes = [ports.get(net, net if net == "0" else f"{prefix}{net}") for net in nets]
-            if leaf in cell:
+            # Exact names, because npn13G2L and npn13G2V hold npn13G2 as a substring.
+            if cell == leaf or (name[0] == "q" and leaf in cell):
                 found.append((path, nodes, parameters))
             elif cell in cells:
                 child_ports, child_lines = cells[cell]
