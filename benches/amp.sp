@@ -1,4 +1,3 @@
-amp: loop gain, closed-loop gain, output range and noise of the difference amplifier
 * ----------------------------------------------------------------------
 * amp.sp
 * Difference amplifier loop gain, gain, range and noise
@@ -9,43 +8,43 @@ amp: loop gain, closed-loop gain, output range and noise of the difference ampli
 * ----------------------------------------------------------------------
 * Supplies and static controls
 * ----------------------------------------------------------------------
-Vdd_src   vdd_source 0 {vdd}
-Rdd       vdd_source vdd     2
-Vdd_amp   vdd_amp_source 0 {vdd}
-Rdd_amp   vdd_amp_source vdd_amp 2
+Vdd_src   vdd_source      0        {vdd}
+Rdd       vdd_source      vdd      2
+Vdd_amp   vdd_amp_source  0        {vdd}
+Rdd_amp   vdd_amp_source  vdd_amp  2
 
 * Awake, precharge released, replica at the mid code
-Ven       en_source    0 {vdd}
-Ren       en_source    en    1k
-Ven_b     en_b_source  0 0
-Ren_b     en_b_source  en_b  1k
-Vpre      pre_source   0 0
-Rpre      pre_source   pre   1k
-Vpre_b    pre_b_source 0 {vdd}
-Rpre_b    pre_b_source pre_b 1k
-Vtrim_lo  trim_lo      0 0
-Vtrim_hi  trim_hi      0 {vdd}
-Rtrim0    trim_lo      trim0 1k
-Rtrim1    trim_lo      trim1 1k
-Rtrim2    trim_lo      trim2 1k
-Rtrim3    trim_lo      trim3 1k
-Rtrim4    trim_lo      trim4 1k
-Rtrim5    trim_hi      trim5 1k
+Ven       en_source       0        {vdd}
+Ren       en_source       en       1k
+Ven_b     en_b_source     0        0
+Ren_b     en_b_source     en_b     1k
+Vpre      pre_source      0        0
+Rpre      pre_source      pre      1k
+Vpre_b    pre_b_source    0        {vdd}
+Rpre_b    pre_b_source    pre_b    1k
+Vtrim_lo  trim_lo         0        0
+Vtrim_hi  trim_hi         0        {vdd}
+Rtrim0    trim_lo         trim0    1k
+Rtrim1    trim_lo         trim1    1k
+Rtrim2    trim_lo         trim2    1k
+Rtrim3    trim_lo         trim3    1k
+Rtrim4    trim_lo         trim4    1k
+Rtrim5    trim_hi         trim5    1k
 
 * ----------------------------------------------------------------------
 * Core and amplifier under test
 * ----------------------------------------------------------------------
-Vrf       rf_source 0 0
-Rrf       rf_source rf_in 50
+Vrf       rf_source       0        0
+Rrf       rf_source       rf_in    50
 Xmatch    rf_in rf base_rf vb_rf 0 input_match
 Xcore     rf base_rf vb_rf det_out rep_out vref iamp en en_b pre pre_b
 +         trim0 trim1 trim2 trim3 trim4 trim5 det_emitter vdd 0 radiometer_core
-Vemitter  det_emitter 0 0
+Vemitter  det_emitter     0        0
 Xamp      rep_out det_out vref iamp out en_b vdd_amp 0 difference_amp
-Cadc      out 0 2p
+Cadc      out             0        2p
 
 * Signal current out of the detector output, as RF would draw
-Isig      det_out 0 dc 0 ac 0
+Isig      det_out         0        dc 0 ac 0
 
 * Loop probes. A current J pushed around a series resistor R of the loop
 * equals a series voltage J R in that branch, so each pair Ia, Ib is the
@@ -54,30 +53,30 @@ Isig      det_out 0 dc 0 ac 0
 * the first feedback unit, the vref buffer's loop at its sense resistor.
 * R is read as r_dc, which equals the unit's small-signal resistance here.
 * r3_cmc's r_ac reads 0.14% low, which spoils the loop gain below 10 kHz.
-Ia        0           xamp.fb1       dc 0 ac 0
-Ib        out         0              dc 0 ac 0
-Ic        0           out            dc 0 ac 0
-Ia_buf    0           xamp.buf_sense dc 0 ac 0
-Ib_buf    xamp.ref_buf 0             dc 0 ac 0
-Ic_buf    0           xamp.ref_buf   dc 0 ac 0
+Ia        0                   xamp.fb1            dc 0 ac 0
+Ib        out                 0                   dc 0 ac 0
+Ic        0                   out                 dc 0 ac 0
+Ia_buf    0                   xamp.buffer_sense   dc 0 ac 0
+Ib_buf    xamp.buffer_output  0                   dc 0 ac 0
+Ic_buf    0                   xamp.buffer_output  dc 0 ac 0
 
 * ----------------------------------------------------------------------
 * Noise copy
 * ----------------------------------------------------------------------
 * A second amplifier alone, biased at the core's levels through noiseless
 * parts, so that .noise sees only the amplifier's own sources.
-Vn_p      n_p_source 0 dc 2.3 ac 0
-Rn_p      n_p_source n_inp 100k noisy=0
-Vn_n      n_n_source 0 dc 2.3
-Rn_n      n_n_source n_inn 100k noisy=0
-Vn_ref    n_ref_source 0 dc 1.4
-Rn_ref    n_ref_source n_vref 1k noisy=0
-Vdd_n     vdd_n_source 0 {vdd}
-Rdd_n     vdd_n_source vdd_n 2
-In_amp    vdd_n n_iamp dc 10u
-Vn_en_b   n_en_b 0 0
+Vn_p      n_p_source      0        dc 2.3 ac 0
+Rn_p      n_p_source      n_inp    100k noisy=0
+Vn_n      n_n_source      0        dc 2.3
+Rn_n      n_n_source      n_inn    100k noisy=0
+Vn_ref    n_ref_source    0        dc 1.4
+Rn_ref    n_ref_source    n_vref   1k noisy=0
+Vdd_n     vdd_n_source    0        {vdd}
+Rdd_n     vdd_n_source    vdd_n    2
+In_amp    vdd_n           n_iamp   dc 10u
+Vn_en_b   n_en_b          0        0
 Xamp_n    n_inp n_inn n_vref n_iamp n_out n_en_b vdd_n 0 difference_amp
-Cadc_n    n_out 0 2p
+Cadc_n    n_out           0        2p
 
 * 1 TOhm from every node to ground. The first iteration of the operating
 * point finds the rhigh nodes of the trim strings singular and can then fail.
@@ -92,17 +91,19 @@ Cadc_n    n_out 0 2p
 * value is set from two core-only operating points so that det_out meets
 * rep_out, and the amplifier is then measured where a trimmed part sits.
 op
-let v_diff = v(rep_out) - v(det_out)
+let v_diff  = v(rep_out) - v(det_out)
 set v_diff0 = $&v_diff
 alter Isig dc = 1u
+
 op
-let v_diff = v(rep_out) - v(det_out)
-let i_null = 1u * $v_diff0 / ($v_diff0 - v_diff)
-set i_null = $&i_null
+let v_diff  = v(rep_out) - v(det_out)
+let i_null  = 1u * $v_diff0 / ($v_diff0 - v_diff)
+set i_null  = $&i_null
 alter Isig dc = $i_null
+
 op
 let r_unit  = @n.xamp.xrf1.nr1[r_dc]
-let r_sense = @n.xamp.xbuf_sense.nr1[r_dc]
+let r_sense = @n.xamp.xbuffer_sense.nr1[r_dc]
 let i_bias  = @n.xamp.xbias0.nsg13_hv_nmos[ids] + @n.xamp.xbias1.nsg13_hv_nmos[ids]
 let i_amp   = i_bias - i(Vdd_amp)
 let v_det   = v(det_out)
@@ -121,27 +122,17 @@ set v_out   = $&v_out
 * ----------------------------------------------------------------------
 * Loop gain
 * ----------------------------------------------------------------------
-alter Ia acmag=1
-alter Ib acmag=1
-ac dec 40 10 1g
-set plot_v = $curplot
-alter Ia acmag=0
-alter Ib acmag=0
-alter Ic acmag=1
-ac dec 40 10 1g
-
-let v_ret = {$plot_v}.v(out)
-let t_v   = -v_ret / (v_ret + $r_unit)
-let i_fwd = (v(out) - v(xamp.fb1)) / $r_unit
-let t_i   = (1 - i_fwd) / i_fwd
-let t_loop = (t_v * t_i - 1) / (t_v + t_i + 2)
-let t_mag  = mag(t_loop)
-let t_db   = db(t_loop)
-let t_deg  = 180 / pi * cph(t_loop)
-meas ac f_cross when t_mag=1 fall=1
+set voltage_injection_a = Ia
+set voltage_injection_b = Ib
+set current_injection   = Ic
+set drive_node          = out
+set feedback_node       = xamp.fb1
+set series_resistance   = $r_unit
+.include benches/common/middlebrook.ctl
+meas ac f_cross  when t_mag=1 fall=1
 meas ac ph_cross find t_deg at=f_cross
-meas ac t_dc_db find t_db at=10
-meas ac t_100k find t_mag at=100k
+meas ac t_dc_db  find t_db at=10
+meas ac t_100k   find t_mag at=100k
 
 * GBW from the loop gain at 100 kHz and DC gain from it at 10 Hz, each
 * times the noise gain of ten
@@ -153,39 +144,28 @@ set pm_deg      = $&pm_deg
 set gbw_mhz     = $&gbw_mhz
 set dc_gain_db  = $&dc_gain_db
 set f_cross_mhz = $&f_cross_mhz
-alter Ic acmag=0
 
 * ----------------------------------------------------------------------
 * Loop gain of the vref buffer
 * ----------------------------------------------------------------------
-alter Ia_buf acmag=1
-alter Ib_buf acmag=1
-ac dec 40 10 1g
-set plot_v = $curplot
-alter Ia_buf acmag=0
-alter Ib_buf acmag=0
-alter Ic_buf acmag=1
-ac dec 40 10 1g
-
-let v_ret = {$plot_v}.v(xamp.ref_buf)
-let t_v   = -v_ret / (v_ret + $r_sense)
-let i_fwd = (v(xamp.ref_buf) - v(xamp.buf_sense)) / $r_sense
-let t_i   = (1 - i_fwd) / i_fwd
-let t_loop = (t_v * t_i - 1) / (t_v + t_i + 2)
-let t_mag  = mag(t_loop)
-let t_deg  = 180 / pi * cph(t_loop)
-meas ac f_cross_buf when t_mag=1 fall=1
+set voltage_injection_a = Ia_buf
+set voltage_injection_b = Ib_buf
+set current_injection   = Ic_buf
+set drive_node          = xamp.buffer_output
+set feedback_node       = xamp.buffer_sense
+set series_resistance   = $r_sense
+.include benches/common/middlebrook.ctl
+meas ac f_cross_buf  when t_mag=1 fall=1
 meas ac ph_cross_buf find t_deg at=f_cross_buf
 let pm_buf_deg = 180 + ph_cross_buf
 set pm_buf_deg = $&pm_buf_deg
-alter Ic_buf acmag=0
 
 * ----------------------------------------------------------------------
 * Closed-loop gain at 1 kHz
 * ----------------------------------------------------------------------
 alter Isig acmag=1u
 ac lin 1 1k 1k
-let g_cl = mag(v(out) / (v(rep_out) - v(det_out)))
+let g_cl    = mag(v(out) / (v(rep_out) - v(det_out)))
 let gain_cl = g_cl
 set gain_cl = $&gain_cl
 alter Isig acmag=0
@@ -204,17 +184,17 @@ let g_slope  = deriv(v(out)) / deriv(v_in)
 let g_dev_db = abs(db(g_slope / $gain_cl))
 let swing    = v(out) - v(vref)
 meas dc i_linear_edge when g_dev_db=1 rise=1
-meas dc out_linear find swing at=i_linear_edge
+meas dc out_linear    find swing at=i_linear_edge
 set out_linear = $&out_linear
 
 * ----------------------------------------------------------------------
 * Noise of the amplifier alone at 1 kHz
 * ----------------------------------------------------------------------
-alter Vn_p dc = $v_rep
-alter Vn_n dc = $v_det
+alter Vn_p   dc = $v_rep
+alter Vn_n   dc = $v_det
 alter Vn_ref dc = $v_ref
 alter In_amp dc = $i_bias
-alter Vn_p acmag=1
+alter Vn_p   acmag=1
 noise v(n_out) Vn_p dec 1 1k 1k
 let inoise_nv = inoise_spectrum * 1e9
 

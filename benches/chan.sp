@@ -1,4 +1,3 @@
-chan: channel responsivity after the trim search
 * ----------------------------------------------------------------------
 * chan.sp
 * Trim search, detector current change and transimpedance

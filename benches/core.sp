@@ -1,4 +1,3 @@
-core: Q1 bias current of the drawn core, awake, RF off
 * ----------------------------------------------------------------------
 * core.sp
 * Q1 emitter current of the core behind its match

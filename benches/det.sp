@@ -1,7 +1,6 @@
-det: detector responsivity at 94 GHz, -40 dBm available
 * ----------------------------------------------------------------------
 * det.sp
-* Detector responsivity from a 94 GHz transient
+* Detector responsivity at 94 GHz, -40 dBm available
 * ----------------------------------------------------------------------
 
 .include ip/input_match.spice

@@ -1,7 +1,6 @@
-main: responsivity of the whole sequenced channel
 * ----------------------------------------------------------------------
 * main.sp
-* Channel responsivity through a wake and a 94 GHz step
+* Sequenced channel responsivity at a 94 GHz step
 * ----------------------------------------------------------------------
 * The RF step lasts 0.18 us, because each nanosecond of RF costs about 10 s
 * of CPU time on the extracted core. 0.3 us ran past 40 minutes, and 0.2 us

@@ -1,7 +1,6 @@
-nep: channel noise-equivalent power at 1 kHz
 * ----------------------------------------------------------------------
 * nep.sp
-* Output noise at 1 kHz over the same-run channel responsivity
+* Output noise at 1 kHz over the channel responsivity
 * ----------------------------------------------------------------------
 * KLU gives wrong .noise results in this ngspice, so the sparse solver is
 * used for the whole deck. The save list is cleared before .noise, which

@@ -1,7 +1,6 @@
-pd: power-down current of the sequenced channel
 * ----------------------------------------------------------------------
 * pd.sp
-* Power-down current on the 3.3 V rail in four phases
+* Power-down current of vdd in four phases
 * ----------------------------------------------------------------------
 * Phases: vdd up with vdd_logic absent, vdd_logic up with the sequencer
 * held in reset, after one wake and power-down, and after vdd_logic is lost

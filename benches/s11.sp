@@ -1,4 +1,3 @@
-s11: input match from 88 to 100 GHz
 * ----------------------------------------------------------------------
 * s11.sp
 * Input reflection of the matched core

@@ -1,4 +1,3 @@
-startup: bias generator start-up from zero in the radiometer core
 * ----------------------------------------------------------------------
 * startup.sp
 * Bias start-up time and power-down current

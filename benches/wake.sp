@@ -1,4 +1,3 @@
-wake: enable to settled output, and active power
 * ----------------------------------------------------------------------
 * wake.sp
 * Wake time and active power of the sequenced channel

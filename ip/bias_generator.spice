@@ -4,6 +4,7 @@
 * ----------------------------------------------------------------------
 
 .subckt bias_generator en en_b pre pre_b vb vcas vref iamp vdd vss
+*.PININFO en:I en_b:I pre:I pre_b:I vb:O vcas:O vref:O iamp:O vdd:B vss:B
 
 * ----------------------------------------------------------------------
 * PTAT core

@@ -4,6 +4,7 @@
 * ----------------------------------------------------------------------
 
 .subckt detector rf base vcas out emitter trim0 trim1 trim2 trim3 trim4 trim5 vdd vss
+*.PININFO rf:I base:I vcas:I out:O emitter:B trim0:I trim1:I trim2:I trim3:I trim4:I trim5:I vdd:B vss:B
 
 * ----------------------------------------------------------------------
 * Input device and cascode

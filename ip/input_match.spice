@@ -4,6 +4,7 @@
 * ----------------------------------------------------------------------
 
 .subckt input_match rf_in rf base_rf vb_rf vss
+*.PININFO rf_in:I rf:O base_rf:O vb_rf:I vss:B
 
 * The kit has no inductor model. Each L carries the series resistance that
 * gives it a Q of 15 at 94 GHz (R = 2 pi 94 GHz L / 15). The values are

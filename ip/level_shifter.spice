@@ -4,6 +4,7 @@
 * ----------------------------------------------------------------------
 
 .subckt level_shifter in reset out out_b vdd_logic vdd vss
+*.PININFO in:I reset:I out:O out_b:O vdd_logic:B vdd:B vss:B
 
 * ----------------------------------------------------------------------
 * Input inverter
@@ -30,7 +31,7 @@ Xhold   latch   latch_b vss vss sg13_hv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p
 Xreset  latch   reset   vss vss sg13_hv_nmos w=1u   l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * Start-up asymmetry
-Xc_out  latch   vss cap_cmim w=4u l=4u
+Xc_out  latch   vss     cap_cmim w=4u l=4u
 Xc_outb vdd     latch_b cap_cmim w=4u l=4u
 
 * ----------------------------------------------------------------------
@@ -47,7 +48,7 @@ Xoutb_n out_b   latch   vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p
 * ----------------------------------------------------------------------
 * Estimated wire loads
 * ----------------------------------------------------------------------
-Cw_in_b in_b  vss 2f
+Cw_in_b    in_b    vss 2f
 Cw_latch   latch   vss 2f
 Cw_latch_b latch_b vss 2f
 Cw_out     out     vss 5f

@@ -4,6 +4,7 @@
 * ----------------------------------------------------------------------
 
 .subckt logic_sense vdd_logic en_b reset vdd vss
+*.PININFO vdd_logic:I en_b:I reset:O vdd:B vss:B
 
 * ----------------------------------------------------------------------
 * Sense

@@ -11,6 +11,7 @@
 
 .subckt radiometer_channel rf_in bias_en precharge trim0 trim1 trim2 trim3 trim4 trim5
 + out vref det_out rep_out det_emitter vdd vdd_logic vss
+*.PININFO rf_in:I bias_en:I precharge:I trim0:I trim1:I trim2:I trim3:I trim4:I trim5:I out:O vref:O det_out:O rep_out:O det_emitter:B vdd:B vdd_logic:B vss:B
 
 * ----------------------------------------------------------------------
 * Match, core and amplifier
@@ -47,17 +48,17 @@ Xsense  vdd_logic    en_b       logic_lost vdd vss logic_sense
 * ----------------------------------------------------------------------
 * Estimated wire loads
 * ----------------------------------------------------------------------
-Cw_en     en       vss 20f
-Cw_en_b   en_b     vss 20f
-Cw_pre    pre      vss 20f
-Cw_pre_b  pre_b    vss 20f
-Cw_out    out      vss 10f
+Cw_en     en         vss 20f
+Cw_en_b   en_b       vss 20f
+Cw_pre    pre        vss 20f
+Cw_pre_b  pre_b      vss 20f
+Cw_out    out        vss 10f
 Cw_lost   logic_lost vss 20f
-Cw_trim0  trim_hv0 vss 10f
-Cw_trim1  trim_hv1 vss 10f
-Cw_trim2  trim_hv2 vss 10f
-Cw_trim3  trim_hv3 vss 10f
-Cw_trim4  trim_hv4 vss 10f
-Cw_trim5  trim_hv5 vss 10f
+Cw_trim0  trim_hv0   vss 10f
+Cw_trim1  trim_hv1   vss 10f
+Cw_trim2  trim_hv2   vss 10f
+Cw_trim3  trim_hv3   vss 10f
+Cw_trim4  trim_hv4   vss 10f
+Cw_trim5  trim_hv5   vss 10f
 
 .ends radiometer_channel

@@ -9,6 +9,7 @@
 
 .subckt radiometer_core rf base_rf vb_rf det_out rep_out vref iamp en en_b pre pre_b
 + trim0 trim1 trim2 trim3 trim4 trim5 det_emitter vdd vss
+*.PININFO rf:I base_rf:I vb_rf:O det_out:O rep_out:O vref:O iamp:O en:I en_b:I pre:I pre_b:I trim0:I trim1:I trim2:I trim3:I trim4:I trim5:I det_emitter:B vdd:B vss:B
 
 * ----------------------------------------------------------------------
 * Detector and replica

@@ -4,6 +4,7 @@
 * ----------------------------------------------------------------------
 
 .subckt switches en en_b pre pre_b vb vcas det_out rep_out vdd vss
+*.PININFO en:I en_b:I pre:I pre_b:I vb:B vcas:B det_out:B rep_out:B vdd:B vss:B
 
 * ----------------------------------------------------------------------
 * Power-down clamps

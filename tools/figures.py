@@ -2,7 +2,6 @@
 # figures.py
 # Figures of the whole-channel benches from wrdata tables
 # ----------------------------------------------------------------------
-"""Wake, power-down and noise figures of the channel benches."""
 
 import argparse
 import math

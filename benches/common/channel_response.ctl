@@ -2,15 +2,14 @@
 * channel_response.ctl
 * Trim search, current change and transimpedance
 * ----------------------------------------------------------------------
-* Control lines for a deck built on direct_channel.spice. The channel
-* responsivity in V/W is left in the variable response. The RF timing is
-* held in variables, because each op of the search opens a plot of its own.
 
+* The RF timing is held in variables, because each op of the trim search
+* opens a plot of its own.
 let rf_start_value = 100p
 let rf_stop_value  = 100p + 400p + 300 / 94g
 let average_value  = rf_stop_value - 300 / 94g
-set rf_start = $&rf_start_value
-set rf_stop  = $&rf_stop_value
+set rf_start     = $&rf_start_value
+set rf_stop      = $&rf_stop_value
 set average_from = $&average_value
 
 save v(out) v(vref) v(det_out) v(rep_out) v(vdd_logic_source) i(vemitter)
@@ -46,14 +45,16 @@ set delta_ic = $&delta_ic
 * ----------------------------------------------------------------------
 * Transimpedance at 1 kHz
 * ----------------------------------------------------------------------
+* The responsivity in V/W is left in the variable response, which the
+* including deck reads.
 ac lin 1 1k 1k
 let response_value = $delta_ic * real(v(out)) / 100n
-set response = $&response_value
-let zt_value = real(v(out))
-set zt = $&zt_value
-let zt_kohm = zt_value / 1e3
-let resp_mvw = response_value / 1e6
-let delta_ic_na = $delta_ic * 1e9
+set response       = $&response_value
+let zt_value       = real(v(out))
+set zt             = $&zt_value
+let zt_kohm        = zt_value / 1e3
+let resp_mvw       = response_value / 1e6
+let delta_ic_na    = $delta_ic * 1e9
 print delta_ic_na zt_kohm resp_mvw
 
 * ----------------------------------------------------------------------
