@@ -6,17 +6,19 @@ CONFIG     := signoff/babyradiometer.toml
 CONFIGS    := signoff/radiometer_core.toml $(CONFIG)
 BUILD      := build
 CORNER     ?= tt
-BENCHES    ?= det s11 amp startup chan nep wake pd main
+BENCHES    ?= det s11 amp startup chan nep wake pd logic
+JOBS       ?= $(shell nproc)
 IVERILOG   := iverilog -g2012 -Wall
 PYTHON     ?= python3
 
 RTL        := rtl/sequencer.sv
 COSIM_TOP  := benches/cosim/sequencer_cosim.sv
 LOGIC_TB   := benches/logic/sequencer_tb.sv
+MODEL      := model/radiometer_model.sv
 
-.PHONY: all cosim logic-bench lint unit benches test signoff mismatch30 crossings plots layout layout-plot results clean
+.PHONY: all cosim logic-bench lint unit benches main model flow test signoff mismatch30 crossings plots layout layout-plot results clean
 
-all: cosim benches
+all: benches
 
 # ----------------------------------------------------------------------
 # Logic
@@ -27,9 +29,9 @@ $(BUILD)/cosim/sequencer.vvp: $(RTL) $(COSIM_TOP)
 	@mkdir -p $(@D)
 	$(IVERILOG) -o $@ $(RTL) $(COSIM_TOP)
 
-$(BUILD)/logic/sequencer_tb: $(RTL) $(LOGIC_TB)
+$(BUILD)/logic/sequencer_tb: $(RTL) $(MODEL) $(LOGIC_TB)
 	@mkdir -p $(@D)
-	$(IVERILOG) -o $@ $(RTL) $(LOGIC_TB)
+	$(IVERILOG) -o $@ $(RTL) $(MODEL) $(LOGIC_TB)
 
 # The bench prints failures and reset_unknowns, and exits non-zero only when it cannot run.
 logic-bench: $(BUILD)/logic/sequencer_tb
@@ -46,10 +48,19 @@ lint:
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# The quick benches run side by side at one corner, without mismatch samples,
+# and print one table. main, model and flow have targets of their own.
 benches: cosim layout
-	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; done
-	@echo; echo "Results at $(CORNER):"
-	@for bench in $(BENCHES); do cat $(BUILD)/signoff/babyradiometer.sim.$$bench/spec/table.md || exit 1; done
+	signoff sim $(CONFIG) $(BENCHES) --corner $(CORNER) --samples 0 -j $(JOBS) --out $(BUILD)/benches
+	@echo; echo "Results at $(CORNER):"; cat $(BUILD)/benches/spec/table.md
+
+main model: cosim layout
+	signoff sim $(CONFIG) $@ --corner $(CORNER) --out $(BUILD)/$@
+	@echo; cat $(BUILD)/$@/spec/table.md
+
+flow:
+	signoff sim $(CONFIG) flow --out $(BUILD)/flow-bench
+	@echo; cat $(BUILD)/flow-bench/spec/table.md
 
 signoff: cosim layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
@@ -58,7 +69,8 @@ signoff: cosim layout
 # failure fails the target after the open items are printed.
 test: unit lint cosim layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
-	echo; echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
+	echo; echo "Open items (signoff/pending):"; \
+	if [ -s signoff/pending ]; then cat signoff/pending; else echo "none"; fi; exit $$status
 
 # ----------------------------------------------------------------------
 # Longer sweeps, recorded in runs/
@@ -73,18 +85,21 @@ crossings: cosim layout
 	$(PYTHON) tools/crossings.py | tee runs/crossings.log
 
 # Results tables of the README and datasheet, from the last whole sign-off run
-WAKE_FIGURES := t_ready_us,t_wake_us,t_settle_us,out_after_ready_us,out_settled_mv,vref_excursion_mv
+WAKE_FIGURES  := t_ready_us,t_wake_us,t_settle_us,out_after_ready_us,out_settled_mv,vref_excursion_mv
+MODEL_FIGURES := model_resp_mvw,chan_resp_mvw,err_signed_db,netd_k,netd_equation_k,scene_estimate_k,bandwidth_ghz,current_resp_a_w,load_kohm,gain,noise_nv,wake_tau_us,precharge_offset_mv,trim_step_mv,i_active_ua,i_pd_na
 results:
 	@test -n "$(LABEL)" || { echo "make results needs LABEL, the run that the tables name"; exit 1; }
 	$(PYTHON) tools/results_tables.py --label "$(LABEL)" \
 		--run signoff/radiometer_core.toml=$(BUILD)/signoff/radiometer_core \
 		--run $(CONFIG)=$(BUILD)/signoff/babyradiometer \
-		--figures "$(CONFIG)=wake:$(WAKE_FIGURES)"
+		--figures "$(CONFIG)=wake:$(WAKE_FIGURES)" \
+		--figures "$(CONFIG)=model:$(MODEL_FIGURES)" \
+		--source "model=model" --source "logic=model" --source "flow=routed layout of the stock flow"
 
-# Datasheet plot, from the wake table at tt; needs matplotlib
+# Datasheet plots from the last whole sign-off run; needs matplotlib
 plots:
-	$(MAKE) benches BENCHES=wake CORNER=tt
-	$(PYTHON) tools/plot_wake.py
+	@test -n "$(LABEL)" || { echo "make plots needs LABEL, the run that the plots name"; exit 1; }
+	$(PYTHON) tools/plot_datasheet.py --run $(BUILD)/signoff/babyradiometer --label "$(LABEL)"
 
 # ----------------------------------------------------------------------
 # Layout of the core

@@ -51,6 +51,11 @@ sp lin 25 88g 100g
 let s11_db     = db(s_1_1)
 let s11_max_db = vecmax(s11_db)
 print s11_max_db
+
+set wr_singlescale
+set wr_vecnames
+option numdgt = 9
+wrdata s11.txt s11_db
 .endc
 
 .end

@@ -20,9 +20,17 @@ def test_rows_of_a_known_run():
     lines = results_tables.table_rows(results_tables.read_rows(CONFIG), results_tables.read_values(RUN),
                                       results_tables.read_verdicts(RUN)[0], results_tables.core_views(RUN))
     assert lines == [
-        ["gain_row", "at least 9", "dB", "10.5", "9.25", "12", "11", "", "extracted", "pass"],
-        ["spread_row", "at least 9", "dB", "", "", "", "", "9.75 to 11.5 (3)", "extracted", "pass"],
+        ["gain_row", "at least 9", "dB", "10.5", "9.25", "12", "11", "", "extracted layout", "pass"],
+        ["spread_row", "at least 9", "dB", "", "", "", "", "9.75 to 11.5 (3)", "extracted layout", "pass"],
         ["noise_row", "at most 5", "nV", "7", "", "", "", "", "schematic", "pending"]]
+
+
+def test_a_named_source_comes_before_the_netlist_view():
+    views = {"bench": "extracted"}
+    assert results_tables.source_text("bench", views, {"bench": "model"}) == "model (extracted layout)"
+    assert results_tables.source_text("logic", views, {"logic": "model"}) == "model"
+    assert results_tables.source_text("bench", views, {}) == "extracted layout"
+    assert results_tables.source_text("amp", views, {}) == "schematic"
 
 
 def test_core_view_of_each_bench():

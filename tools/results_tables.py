@@ -106,7 +106,7 @@ def read_figures(run, bench, names):
         if not os.path.isdir(folder):
             continue
         printed = {}
-        for log in ("run.log", "post.log"):
+        for log in ("run.log", "post.log", "command.log"):
             try:
                 with open(os.path.join(folder, log)) as handle:
                     printed.update(re.findall(r"(?m)^(\w+) = (\S+)$", handle.read()))
@@ -139,9 +139,21 @@ def limit_text(row):
     return f"{text} (stretch)" if row.get("stretch") else text
 
 
-def table_rows(rows, values, verdicts, views=None):
-    """Lines of cells: row, limit, unit, the four corners, samples, core, status."""
+VIEWS = {"extracted": "extracted layout", "schematic": "schematic", "extracted and schematic": "extracted layout and schematic"}
+
+
+def source_text(bench, views, sources):
+    """Where a bench's figure comes from: the model, the schematic or the extracted layout."""
+    view = VIEWS.get(views.get(bench), "schematic")
+    if bench in sources:
+        return f"{sources[bench]} ({view})" if bench in views else sources[bench]
+    return view
+
+
+def table_rows(rows, values, verdicts, views=None, sources=None):
+    """Lines of cells: row, limit, unit, the four corners, samples, source, status."""
     views = views or {}
+    sources = sources or {}
     lines = []
     for name, row in rows:
         measured = values.get(name, [])
@@ -160,13 +172,12 @@ def table_rows(rows, values, verdicts, views=None):
             corners = [""] * len(CORNERS)
             spread = f"{number(band[0])} to {number(band[-1])} ({row['statistic']} of {row.get('samples')})"
         bench = row["figure"].split(".")[0]
-        core = views.get(bench, "none")
-        lines.append([name, limit_text(row), row.get("unit", ""), *corners, spread, core,
+        lines.append([name, limit_text(row), row.get("unit", ""), *corners, spread, source_text(bench, views, sources),
                       verdicts.get(name, "stretch" if row.get("stretch") else "not judged")])
     return lines
 
 
-HEADER = ["Row", "Limit", "Unit", *CORNERS, "Mismatch samples", "Core", "Status"]
+HEADER = ["Row", "Limit", "Unit", *CORNERS, "Mismatch samples", "Source", "Status"]
 
 
 def figure_rows(bench, figures):
@@ -205,17 +216,25 @@ def main(arguments=None):
     parser.add_argument("--label", required=True, help="the run, as the tables name it")
     parser.add_argument("--figures", action="append", default=[], metavar="CONFIG=BENCH:NAME,NAME",
                         help="figures of a bench at each corner, for the datasheet only")
+    parser.add_argument("--source", action="append", default=[], metavar="BENCH=TEXT",
+                        help="the source of a bench's figures where it is not a netlist, such as model")
     parser.add_argument("--readme", default=os.path.join(ROOT, "README.md"))
     parser.add_argument("--datasheet", default=os.path.join(ROOT, "doc", "results.rst"))
     options = parser.parse_args(arguments)
     try:
+        sources = {}
+        for pair in options.source:
+            bench, _, text = pair.partition("=")
+            if not text:
+                raise ResultsError(f"a source is BENCH=TEXT, not {pair!r}")
+            sources[bench] = text
         markdown_parts, rst_parts = [], []
         for pair in options.run:
             config, _, folder = pair.partition("=")
             if not folder:
                 raise ResultsError(f"a run is CONFIG=FOLDER, not {pair!r}")
             verdicts, verdict = read_verdicts(folder)
-            lines = table_rows(read_rows(config), read_values(folder), verdicts, core_views(folder))
+            lines = table_rows(read_rows(config), read_values(folder), verdicts, core_views(folder), sources)
             if not lines:
                 raise ResultsError(f"no row of {config} has a value in {folder}")
             title = f"{os.path.basename(config)} (verdict {verdict}, {options.label})"

@@ -1,0 +1,193 @@
+# ----------------------------------------------------------------------
+# test_model_bench.py
+# Tests of the model bench's decks and measures
+# ----------------------------------------------------------------------
+import math
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "tools"))
+
+import model_bench  # noqa: E402
+from model_bench import ModelError  # noqa: E402
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
+# ----------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------
+def test_set_parameter_replaces_one_value():
+    text = ".param f_rf     = 94g\n.param n_cycles = 300\n"
+    changed = model_bench.set_parameter(text, "f_rf", "88g")
+    assert ".param f_rf     = 88g" in changed
+    assert ".param n_cycles = 300" in changed
+
+
+def test_set_parameter_fails_when_missing_or_repeated():
+    with pytest.raises(ModelError):
+        model_bench.set_parameter(".param f_rf = 94g\n", "n_cycles", 100)
+    with pytest.raises(ModelError):
+        model_bench.set_parameter(".param f_rf = 94g\n.param f_rf = 95g\n", "f_rf", "88g")
+
+
+def test_parameter_reads_a_number_with_its_prefix():
+    assert model_bench.parameter(".param trim_code = 31\n", "trim_code") == 31
+    assert model_bench.parameter(".param t_on = 100p\n", "t_on") == pytest.approx(100e-12)
+
+
+def test_compose_expands_project_includes_and_drops_supplied_cells():
+    deck = model_bench.read_text(os.path.join(CASES, "model_deck.sp"))
+    text = model_bench.compose(deck, "* title", CASES, "/header.spice", "/cells.spice", {"supplied"})
+    lines = text.splitlines()
+    assert lines[:3] == ["* title", ".include /header.spice", ".include /cells.spice"]
+    assert "model_deck: the deck's own title" not in text
+    assert ".subckt kept a b" in text
+    assert ".subckt supplied a b" not in text and "Rsupplied" not in text
+    assert "Rkept" in text and "Xtop" in text
+    assert "sim_args = [\"" + CASES + "/build/cosim/sequencer.vvp\"]" in text
+    assert lines.count(".end") == 1 and lines[-1] == ".end"
+
+
+def test_compose_fails_on_a_missing_include():
+    with pytest.raises(ModelError):
+        model_bench.compose("title\n.include nothing_here.spice\n.end\n", "* t", CASES, "h", "n", set())
+
+
+def test_drop_subcircuits_fails_without_ends():
+    with pytest.raises(ModelError):
+        model_bench.drop_subcircuits([".subckt supplied a b", "R1 a b 1k"], {"supplied"})
+
+
+# ----------------------------------------------------------------------
+# Logs and tables
+# ----------------------------------------------------------------------
+def test_printed_takes_the_last_value():
+    text = "gain_cl = 9.5\nother = 1\ngain_cl = 9.982000e+00\n"
+    assert model_bench.printed(text, "gain_cl") == pytest.approx(9.982)
+
+
+def test_printed_fails_when_missing_or_garbled():
+    with pytest.raises(ModelError):
+        model_bench.printed("gain = 1\n", "gain_cl")
+    with pytest.raises(Exception):
+        model_bench.printed("gain_cl = 9.9x\n", "gain_cl")
+    with pytest.raises(ModelError):
+        model_bench.printed("gain_cl = nan\n", "gain_cl")
+
+
+def test_read_columns_fails_on_a_short_row(tmp_path):
+    path = tmp_path / "noise.txt"
+    path.write_text("frequency onoise_spectrum\n100 1e-6\n1000\n")
+    with pytest.raises(ModelError):
+        model_bench.read_columns(str(path), "frequency")
+    path.write_text("time out\n0 1\n1 2\n2 3\n")
+    with pytest.raises(ModelError):
+        model_bench.read_columns(str(path), "frequency")
+
+
+# ----------------------------------------------------------------------
+# Band and spectrum
+# ----------------------------------------------------------------------
+def test_bandwidth_of_a_flat_band_is_its_width():
+    points = [(frequency * 1e9, 500.0) for frequency in (88, 91, 94, 97, 100)]
+    assert model_bench.bandwidth(points, 94e9) == pytest.approx(12e9)
+
+
+def test_bandwidth_of_a_triangle_is_half_its_base():
+    points = [(88e9, 0.0), (91e9, 250.0), (94e9, 500.0), (97e9, 250.0), (100e9, 0.0)]
+    assert model_bench.bandwidth(points, 94e9) == pytest.approx(6e9)
+
+
+def test_bandwidth_is_referred_to_the_centre_value():
+    points = [(88e9, 250.0), (94e9, 250.0), (100e9, 500.0)]
+    assert model_bench.bandwidth(points, 94e9) == pytest.approx(15e9)
+
+
+def test_bandwidth_fails_on_a_bad_band():
+    with pytest.raises(ModelError):
+        model_bench.bandwidth([(94e9, 1.0), (88e9, 1.0), (100e9, 1.0)], 94e9)
+    with pytest.raises(ModelError):
+        model_bench.bandwidth([(88e9, 1.0), (91e9, 1.0), (100e9, 1.0)], 94e9)
+    with pytest.raises(ModelError):
+        model_bench.bandwidth([(88e9, 1.0), (94e9, 0.0), (100e9, 1.0)], 94e9)
+
+
+def test_value_at_log_follows_a_power_law():
+    frequencies = [100.0, 1e4]
+    values = [1e-5, 1e-6]
+    assert model_bench.value_at_log(frequencies, values, 1e3) == pytest.approx(math.sqrt(1e-11))
+    with pytest.raises(ModelError):
+        model_bench.value_at_log(frequencies, values, 2e4)
+
+
+# ----------------------------------------------------------------------
+# Wake fit
+# ----------------------------------------------------------------------
+def wake_waveform(tau, start, settled, vref=1.4, release=3e-6, step=10e-9, stop=13e-6):
+    time = [index * step for index in range(int(stop / step) + 1)]
+    out, precharge = [], []
+    for moment in time:
+        if moment < release:
+            out.append(start)
+            precharge.append(1.2)
+        else:
+            out.append(settled + (start - settled) * math.exp(-(moment - release) / tau))
+            precharge.append(0.0)
+    return time, out, [vref] * len(time), precharge
+
+
+@pytest.mark.parametrize("start, settled", [(1.41, 1.56), (1.56, 1.41)])
+def test_fit_wake_finds_the_time_constant_either_way(start, settled):
+    time, out, vref, precharge = wake_waveform(0.3e-6, start, settled)
+    fit = model_bench.fit_wake(time, out, vref, precharge, 0.6, 12e-6)
+    assert fit["tau"] == pytest.approx(0.3e-6, rel=0.01)
+    assert fit["precharge_offset"] == pytest.approx(start - 1.4, abs=1e-3)
+    assert fit["settled"] == pytest.approx(settled, abs=1e-6)
+    assert fit["release"] == pytest.approx(3e-6, abs=20e-9)
+
+
+def test_fit_wake_tells_a_slow_wake_from_a_fast_one():
+    fast = model_bench.fit_wake(*wake_waveform(0.2e-6, 1.41, 1.56), 0.6, 12e-6)["tau"]
+    slow = model_bench.fit_wake(*wake_waveform(0.4e-6, 1.41, 1.56), 0.6, 12e-6)["tau"]
+    assert slow / fast == pytest.approx(2.0, rel=0.02)
+
+
+def test_fit_wake_fails_on_a_flat_output_or_no_release():
+    time, out, vref, precharge = wake_waveform(0.3e-6, 1.5, 1.5)
+    with pytest.raises(ModelError):
+        model_bench.fit_wake(time, out, vref, precharge, 0.6, 12e-6)
+    time, out, vref, _ = wake_waveform(0.3e-6, 1.41, 1.56)
+    with pytest.raises(Exception):
+        model_bench.fit_wake(time, out, vref, [1.2] * len(time), 0.6, 12e-6)
+
+
+# ----------------------------------------------------------------------
+# Parameter file
+# ----------------------------------------------------------------------
+def test_parameter_file_writes_reals_and_integers():
+    text = model_bench.parameter_file({"GAIN": 9.98, "NOISE_SEED": 1}, "tt")
+    assert "localparam real GAIN       = 9.98;" in text
+    assert "localparam int  NOISE_SEED = 1;" in text
+    assert text.startswith("// Written by tools/model_bench.py")
+
+
+def test_probes_below_an_extracted_cell_take_its_flat_names():
+    lines = ["Xcore a b radiometer_core", "Xamp a b difference_amp",
+             "save v(xcore.xdet.coll) v(xamp.fb1) v(xcore)", "let vce = v(Xcore.xdet.coll) - v(xamp.x1.n)"]
+    flat = model_bench.flatten_probes(lines, {"radiometer_core"})
+    assert flat[2] == "save v(xcore.xdet_coll) v(xamp.fb1) v(xcore)"
+    assert flat[3] == "let vce = v(Xcore.xdet_coll) - v(xamp.x1.n)"
+    assert model_bench.flatten_probes(lines, set()) == lines
+
+
+def test_extracted_cells_are_read_from_the_netlist_comments():
+    text = "* The cells of bench model\n* radiometer_core, extracted by Magic\n.subckt radiometer_core a\n.ends\n* difference_amp\n"
+    assert model_bench.extracted_cells(text) == {"radiometer_core"}
+
+
+def test_an_instance_line_may_continue():
+    lines = ["Xcore a b", "+ c d radiometer_core", "save v(xcore.xdet.coll)"]
+    assert model_bench.flatten_probes(lines, {"radiometer_core"})[2] == "save v(xcore.xdet_coll)"

@@ -1,0 +1,434 @@
+# ----------------------------------------------------------------------
+# model_bench.py
+# Block runs, parameters and frames of the channel model
+# ----------------------------------------------------------------------
+"""Command bench of the channel model, run by signoff once for each corner."""
+
+import math
+import os
+import re
+import subprocess
+import sys
+
+import figures
+import netlist
+
+# Block runs
+DETECTOR_DECK   = "benches/det.sp"
+AMPLIFIER_DECK  = "benches/amp.sp"
+NOISE_DECK      = "benches/model/noise.sp"
+WAKE_DECK       = "benches/wake.sp"
+POWERDOWN_DECK  = "benches/pd.sp"
+CHANNEL_DECK    = "benches/chan.sp"
+MODEL_SOURCES   = ["model/radiometer_model.sv", "benches/model/model_frame.sv"]
+
+# Each band point averages 100 cycles. At 94 GHz that reads within 0.05% of
+# the 300 cycles of the det bench, in half its time.
+BAND_GHZ        = [88, 91, 94, 97, 100]
+CENTRE_GHZ      = 94
+BAND_CYCLES     = 100
+NOISE_FREQUENCY = 1.0e3
+MID_CODE        = 32
+
+# The power-down state between frames is the one after a wake.
+POWERDOWN_WINDOW = ("after_wake", 85e-6, 95e-6)
+
+# Wake fit, as shares of out's step after the precharge release
+FIT_UPPER = 0.5
+FIT_LOWER = 0.02
+
+
+class ModelError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------
+INCLUDE   = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
+SUBCKT    = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE)
+ENDS      = re.compile(r"^\s*\.ends\b", re.IGNORECASE)
+END       = re.compile(r"^\s*\.end\s*$", re.IGNORECASE)
+
+
+def read_text(path):
+    try:
+        with open(path) as handle:
+            return handle.read()
+    except OSError as error:
+        raise ModelError(f"cannot read {path}: {error.strerror}") from None
+
+
+def subcircuit_names(text):
+    return {match.group(1).lower() for match in map(SUBCKT.match, text.splitlines()) if match}
+
+
+def set_parameter(text, name, value):
+    """The deck with the value of '.param NAME = ...' replaced; the line must appear once."""
+    pattern = re.compile(rf"(?im)^(\.param\s+{re.escape(name)}\s*=\s*)(\S+)(.*)$")
+    if len(pattern.findall(text)) != 1:
+        raise ModelError(f"the deck does not set .param {name} exactly once")
+    return pattern.sub(lambda match: f"{match.group(1)}{value}{match.group(3)}", text)
+
+
+def parameter(text, name):
+    pattern = re.compile(rf"(?im)^\.param\s+{re.escape(name)}\s*=\s*(\S+)")
+    found = pattern.findall(text)
+    if len(found) != 1:
+        raise ModelError(f"the deck does not set .param {name} exactly once")
+    try:
+        return netlist.spice_number(found[0])
+    except netlist.NetlistError as error:
+        raise ModelError(f".param {name}: {error}") from None
+
+
+def expand(text, root, depth=0):
+    """Lines of text with every .include of a project file replaced by its lines."""
+    if depth > 10:
+        raise ModelError("the includes nest more than ten deep")
+    lines = []
+    for line in text.splitlines():
+        match = INCLUDE.match(line)
+        if match and not os.path.isabs(match.group(1)):
+            lines += expand(read_text(os.path.join(root, match.group(1))), root, depth + 1)
+        else:
+            lines.append(line)
+    return lines
+
+
+def drop_subcircuits(lines, names):
+    """Lines without the subcircuits that the sign-off netlist supplies."""
+    kept, skipping = [], None
+    for line in lines:
+        match = SUBCKT.match(line)
+        if skipping is None and match and match.group(1).lower() in names:
+            skipping = match.group(1)
+            continue
+        if skipping is not None:
+            if ENDS.match(line):
+                skipping = None
+            continue
+        kept.append(line)
+    if skipping is not None:
+        raise ModelError(f"subcircuit {skipping} has no .ends")
+    return kept
+
+
+def extracted_cells(netlist_text):
+    return {match.group(1).lower() for match in re.finditer(r"(?m)^\* (\w+), extracted by Magic$", netlist_text)}
+
+
+def flatten_probes(lines, extracted):
+    """Node probes below an instance of an extracted cell, in the flat names of
+    its extraction: v(xcore.xdet.coll) becomes v(xcore.xdet_coll)."""
+    instances = set()
+    for line in "\n".join(lines).replace("\n+", " ").splitlines():
+        words = [word for word in line.split() if "=" not in word]
+        if len(words) > 2 and words[0].lower().startswith("x") and words[-1].lower() in extracted:
+            instances.add(words[0].lower())
+    if not instances:
+        return lines
+    pattern = re.compile(r"v\(\s*(" + "|".join(map(re.escape, sorted(instances))) + r")\.([\w.]+)\s*\)", re.IGNORECASE)
+    return [pattern.sub(lambda match: f"v({match.group(1)}.{match.group(2).replace('.', '_')})", line)
+            for line in lines]
+
+
+def compose(deck_text, title, root, header, netlist, cells, extracted=()):
+    """A deck on the sign-off header and netlist, with its own title line."""
+    body = expand(deck_text, root)[1:]
+    body = [line.replace("$ROOT", root) for line in drop_subcircuits(body, cells) if not END.match(line)]
+    body = flatten_probes(body, set(extracted))
+    return "\n".join([title, f".include {header}", f".include {netlist}"] + body + [".end", ""])
+
+
+# ----------------------------------------------------------------------
+# Simulation
+# ----------------------------------------------------------------------
+ERROR_LINE = re.compile(r"(?im)^\s*(error\b.*|.*\berror:.*|.*timestep too small.*)$")
+
+
+def run_ngspice(folder, deck):
+    os.makedirs(folder, exist_ok=True)
+    with open(os.path.join(folder, "run.sp"), "w") as handle:
+        handle.write(deck)
+    log = os.path.join(folder, "run.log")
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+    text = read_text(log)
+    if result.returncode != 0:
+        raise ModelError(f"ngspice exited with {result.returncode} in {folder}")
+    error = ERROR_LINE.search(text)
+    if error:
+        raise ModelError(f"ngspice in {folder}: {error.group(0).strip()}")
+    return text
+
+
+def printed(text, name):
+    """Last value printed as 'name = number' in a log."""
+    found = re.findall(rf"(?m)^{re.escape(name)}\s*=\s*(\S+)\s*$", text)
+    if not found:
+        raise ModelError(f"the log prints no {name}")
+    value = figures.number(found[-1], name)
+    if not math.isfinite(value):
+        raise ModelError(f"{name} is {found[-1]}")
+    return value
+
+
+def read_columns(path, first):
+    """Columns of a wrdata table whose first vector is named first."""
+    try:
+        text = read_text(path)
+        lines = [line.split() for line in text.splitlines() if line.strip()]
+        names = [name.lower() for name in lines[0]]
+        if names[0] != first or len(lines) < 3:
+            raise ModelError(f"{path} is not a table of {first}")
+        columns = {name: [] for name in names}
+        for words in lines[1:]:
+            if len(words) != len(names):
+                raise ModelError(f"{path}: a row has {len(words)} values for {len(names)} vectors")
+            for name, word in zip(names, words):
+                value = figures.number(word, name)
+                if not math.isfinite(value):
+                    raise ModelError(f"{path}: {name} is {word}")
+                columns[name].append(value)
+    except (IndexError, figures.FigureError) as error:
+        raise ModelError(f"{path}: {error or 'empty'}") from None
+    return columns
+
+
+# ----------------------------------------------------------------------
+# Parameters from the block runs
+# ----------------------------------------------------------------------
+def bandwidth(points, centre):
+    """Noise bandwidth in Hz, the integral of responsivity over the band by the
+    trapezoid rule, over the responsivity at the centre."""
+    frequencies = [frequency for frequency, _ in points]
+    if len(points) < 3 or any(later <= earlier for earlier, later in zip(frequencies, frequencies[1:])):
+        raise ModelError("the band needs three or more rising frequencies")
+    responses = dict(points)
+    if centre not in responses or not responses[centre] > 0:
+        raise ModelError(f"the band holds no positive responsivity at {centre:g} Hz")
+    if any(response < 0 for response in responses.values()):
+        raise ModelError("a responsivity in the band is negative")
+    area = sum((later[0] - earlier[0]) * (later[1] + earlier[1]) / 2 for earlier, later in zip(points, points[1:]))
+    return area / responses[centre]
+
+
+def value_at_log(frequencies, values, frequency):
+    """Log-log interpolation of a spectrum."""
+    for index in range(1, len(frequencies)):
+        low, high = frequencies[index - 1], frequencies[index]
+        if low <= frequency <= high:
+            if not (low > 0 and values[index - 1] > 0 and values[index] > 0):
+                raise ModelError("the spectrum is not positive around the frequency")
+            share = math.log(frequency / low) / math.log(high / low)
+            return math.exp(math.log(values[index - 1]) + share * math.log(values[index] / values[index - 1]))
+    raise ModelError(f"{frequency:g} Hz lies outside the spectrum")
+
+
+def fit_wake(time, out, vref, precharge, threshold, final):
+    """Time constant of out after the precharge release, from a straight-line fit
+    of log|out - out(final)| where it lies between FIT_UPPER and FIT_LOWER of
+    its value at the release, and the levels around it."""
+    release = figures.crossing(time, precharge, threshold, rising=False)
+    settled = figures.value_at(time, out, final)
+    start_error = figures.value_at(time, out, release) - settled
+    if start_error == 0:
+        raise ModelError("out does not move after the precharge release")
+    entered = None
+    points = []
+    for moment, value in zip(time, out):
+        if not release < moment < final:
+            continue
+        share = abs(value - settled) / abs(start_error)
+        if entered is None and share <= FIT_UPPER:
+            entered = moment
+        if entered is not None:
+            if share < FIT_LOWER:
+                break
+            points.append((moment, math.log(abs(value - settled))))
+    if len(points) < 5:
+        raise ModelError("fewer than five points in the fit of the wake")
+    mean_time = sum(moment for moment, _ in points) / len(points)
+    mean_log = sum(log for _, log in points) / len(points)
+    slope = (sum((moment - mean_time) * (log - mean_log) for moment, log in points)
+             / sum((moment - mean_time) ** 2 for moment, _ in points))
+    if not slope < 0:
+        raise ModelError("out does not approach its settled value after the release")
+    return {
+        "tau": -1.0 / slope,
+        "release": release,
+        "precharge_offset": figures.value_at(time, out, release) - figures.value_at(time, vref, release),
+        "settled": settled,
+        "vref": figures.value_at(time, vref, final),
+    }
+
+
+# ----------------------------------------------------------------------
+# Model
+# ----------------------------------------------------------------------
+def parameter_file(parameters, corner):
+    lines = [f"// Written by tools/model_bench.py from the block runs at {corner}"]
+    width = max(map(len, parameters))
+    for name, value in parameters.items():
+        kind = "int " if isinstance(value, int) else "real"
+        lines.append(f"localparam {kind} {name.ljust(width)} = {value!r};")
+    return "\n".join(lines) + "\n"
+
+
+def run_model(folder, root, parameters, corner):
+    os.makedirs(folder, exist_ok=True)
+    with open(os.path.join(folder, "model_parameters.svh"), "w") as handle:
+        handle.write(parameter_file(parameters, corner))
+    sources = [os.path.join(root, source) for source in MODEL_SOURCES]
+    log = os.path.join(folder, "model.log")
+    with open(log, "w") as handle:
+        for command in (["iverilog", "-g2012", "-Wall", "-I", folder, "-o", "model.vvp"] + sources,
+                        ["vvp", "-n", "model.vvp"]):
+            result = subprocess.run(command, cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+            if result.returncode != 0:
+                raise ModelError(f"{command[0]} exited with {result.returncode} in {folder}")
+    return read_text(log)
+
+
+# ----------------------------------------------------------------------
+# Bench
+# ----------------------------------------------------------------------
+def bench(root, folder, header, netlist, corner, supply, supply_logic):
+    netlist_text = read_text(netlist)
+    cells = subcircuit_names(netlist_text)
+    extracted = extracted_cells(netlist_text)
+    figures_out = {}
+
+    def simulate(name, deck_path, changes=None):
+        text = read_text(os.path.join(root, deck_path))
+        for key, value in (changes or {}).items():
+            text = set_parameter(text, key, value)
+        deck = compose(text, f"* {name}: block run of the channel model at {corner}", root, header, netlist,
+                       cells, extracted)
+        return os.path.join(folder, name), run_ngspice(os.path.join(folder, name), deck)
+
+    # Detector with its match and load, across the band
+    band = []
+    for frequency in BAND_GHZ:
+        _, log = simulate(f"band_{frequency}g", DETECTOR_DECK, {"f_rf": f"{frequency}g", "n_cycles": BAND_CYCLES})
+        band.append((frequency * 1e9, printed(log, "resp_kvw")))
+        if frequency == CENTRE_GHZ:
+            detector_kvw = band[-1][1]
+            load = printed(log, "r_load_kohm") * 1e3
+    if CENTRE_GHZ not in BAND_GHZ:
+        raise ModelError(f"the band does not hold {CENTRE_GHZ} GHz")
+    current_responsivity = detector_kvw * 1e3 / load
+    band_hz = bandwidth(band, CENTRE_GHZ * 1e9)
+    with open(os.path.join(folder, "band.csv"), "w") as handle:
+        handle.write("frequency_ghz,resp_kvw\n")
+        handle.writelines(f"{frequency / 1e9:g},{response:.6g}\n" for frequency, response in band)
+
+    # Amplifier alone
+    _, log = simulate("amplifier", AMPLIFIER_DECK)
+    gain = printed(log, "gain_cl")
+
+    # Output noise of the trimmed channel
+    run, _ = simulate("noise", NOISE_DECK)
+    spectrum = read_columns(os.path.join(run, "noise.txt"), "frequency")
+    noise_density = value_at_log(spectrum["frequency"], spectrum["onoise_spectrum"], NOISE_FREQUENCY)
+
+    # Wake on the pin, one code below the detector
+    run, _ = simulate("wake", WAKE_DECK)
+    wake_code = parameter(read_text(os.path.join(root, WAKE_DECK)), "trim_code")
+    try:
+        table = figures.read_table(os.path.join(run, "wake.txt"))
+        time = figures.column(table, "time")
+        enable = figures.crossing(time, figures.column(table, "enable"), supply_logic / 2, rising=True)
+        wake = fit_wake(time, figures.column(table, "out"), figures.column(table, "vref"),
+                        figures.column(table, "precharge"), supply_logic / 2, enable + 10e-6)
+        out_powerdown = figures.value_at(time, figures.column(table, "out"), enable)
+        active_current = -figures.window_average(time, figures.column(table, "i_vdd"), enable + 8e-6, enable + 10e-6)
+    except figures.FigureError as error:
+        raise ModelError(f"wake: {error}") from None
+    trim_step = (wake["settled"] - wake["vref"] - wake["precharge_offset"]) / gain / (MID_CODE - wake_code)
+
+    # Power-down current between frames
+    run, _ = simulate("powerdown", POWERDOWN_DECK)
+    try:
+        table = figures.read_table(os.path.join(run, "pd.txt"))
+        powerdown_figures, _ = figures.pd_figures(table, [POWERDOWN_WINDOW])
+    except figures.FigureError as error:
+        raise ModelError(f"powerdown: {error}") from None
+    powerdown_current = powerdown_figures["i_pd_na"] * 1e-9
+
+    # Whole channel on transistors
+    _, log = simulate("channel", CHANNEL_DECK)
+    channel_mvw = printed(log, "resp_mvw")
+
+    # Model
+    parameters = {
+        "CURRENT_RESPONSIVITY": current_responsivity,
+        "LOAD":                 load,
+        "GAIN":                 gain,
+        "NOISE_DENSITY":        noise_density,
+        "NOISE_SEED":           1,
+        "VREF":                 wake["vref"],
+        "PRECHARGE_OFFSET":     wake["precharge_offset"],
+        "TRIM_STEP":            trim_step,
+        "OUT_POWERDOWN":        out_powerdown,
+        "OUT_HIGH":             supply,
+        "WAKE_TAU":             wake["tau"],
+        "ACTIVE_CURRENT":       active_current,
+        "POWERDOWN_CURRENT":    powerdown_current,
+        "BANDWIDTH":            band_hz,
+    }
+    log = run_model(os.path.join(folder, "model"), root, parameters, corner)
+    model_mvw = printed(log, "model_resp_mvw")
+    error_db = 20 * math.log10(model_mvw / channel_mvw)
+
+    figures_out.update({
+        "err_db":              abs(error_db),
+        "err_signed_db":       error_db,
+        "model_resp_mvw":      model_mvw,
+        "chan_resp_mvw":       channel_mvw,
+        "output_ratio":        printed(log, "output_ratio"),
+        "netd_k":              printed(log, "netd_k"),
+        "netd_equation_k":     printed(log, "netd_equation_k"),
+        "scene_estimate_k":    printed(log, "scene_estimate_k"),
+        "model_nep_pw":        printed(log, "model_nep_pw"),
+        "detector_kvw":        detector_kvw,
+        "current_resp_a_w":    current_responsivity,
+        "load_kohm":           load / 1e3,
+        "gain":                gain,
+        "noise_nv":            noise_density * 1e9,
+        "bandwidth_ghz":       band_hz / 1e9,
+        "wake_tau_us":         wake["tau"] * 1e6,
+        "precharge_offset_mv": wake["precharge_offset"] * 1e3,
+        "trim_step_mv":        trim_step * 1e3,
+        "i_active_ua":         active_current * 1e6,
+        "i_pd_na":             powerdown_current * 1e9,
+    })
+    return figures_out
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise ModelError(f"{name} is not set")
+    return value
+
+
+def main():
+    try:
+        root = os.getcwd()
+        folder = environment("SIGNOFF_DIR")
+        supply = float(environment("SIGNOFF_VDD"))
+        supply_logic = float(environment("SIGNOFF_VDD_LOGIC"))
+        results = bench(root, folder, environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"),
+                        environment("SIGNOFF_CORNER"), supply, supply_logic)
+    except (ModelError, figures.FigureError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
