@@ -12,6 +12,9 @@
 .param trim_code = 32
 .param rf_amp    = 6.32m
 .param t_rf      = 100p
+.param rf_cycles = 300
+
+.csparam rf_cycles = {rf_cycles}
 
 .include benches/common/direct_channel.spice
 

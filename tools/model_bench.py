@@ -18,20 +18,23 @@ DETECTOR_DECK   = "benches/det.sp"
 AMPLIFIER_DECK  = "benches/amp.sp"
 NOISE_DECK      = "benches/model/noise.sp"
 WAKE_DECK       = "benches/wake.sp"
-POWERDOWN_DECK  = "benches/pd.sp"
+POWERDOWN_DECK  = "benches/model/powerdown.sp"
 CHANNEL_DECK    = "benches/chan.sp"
 MODEL_SOURCES   = ["model/radiometer_model.sv", "benches/model/model_frame.sv"]
 
-# Each band point averages 100 cycles. At 94 GHz that reads within 0.05% of
-# the 300 cycles of the det bench, in half its time.
+# Each band point, and the channel on transistors, averages 50 cycles of RF
+# after the settling time of the det and chan benches.
 BAND_GHZ        = [88, 91, 94, 97, 100]
 CENTRE_GHZ      = 94
-BAND_CYCLES     = 100
+BAND_CYCLES     = 50
 NOISE_FREQUENCY = 1.0e3
 MID_CODE        = 32
 
-# The power-down state between frames is the one after a wake.
-POWERDOWN_WINDOW = ("after_wake", 85e-6, 95e-6)
+# The power-down state between frames is the one after a wake. The window
+# starts 15 us after the falling enable, as the pd bench's does, once the
+# clamped nodes have settled.
+POWERDOWN_DELAY  = 15e-6
+POWERDOWN_WINDOW = 10e-6
 
 # Wake fit, as shares of out's step after the precharge release
 FIT_UPPER = 0.5
@@ -350,15 +353,16 @@ def bench(root, folder, header, netlist, corner, supply, supply_logic):
 
     # Power-down current between frames
     run, _ = simulate("powerdown", POWERDOWN_DECK)
+    window_start = parameter(read_text(os.path.join(root, POWERDOWN_DECK)), "t_disable") + POWERDOWN_DELAY
     try:
         table = figures.read_table(os.path.join(run, "pd.txt"))
-        powerdown_figures, _ = figures.pd_figures(table, [POWERDOWN_WINDOW])
+        powerdown_figures, _ = figures.pd_figures(table, [("after_wake", window_start, window_start + POWERDOWN_WINDOW)])
     except figures.FigureError as error:
         raise ModelError(f"powerdown: {error}") from None
     powerdown_current = powerdown_figures["i_pd_na"] * 1e-9
 
     # Whole channel on transistors
-    _, log = simulate("channel", CHANNEL_DECK)
+    _, log = simulate("channel", CHANNEL_DECK, {"rf_cycles": BAND_CYCLES})
     channel_mvw = printed(log, "resp_mvw")
 
     # Model

@@ -6,8 +6,8 @@
 * The RF timing is held in variables, because each op of the trim search
 * opens a plot of its own.
 let rf_start_value = 100p
-let rf_stop_value  = 100p + 400p + 300 / 94g
-let average_value  = rf_stop_value - 300 / 94g
+let rf_stop_value  = 100p + 400p + $&rf_cycles / 94g
+let average_value  = rf_stop_value - $&rf_cycles / 94g
 set rf_start     = $&rf_start_value
 set rf_stop      = $&rf_stop_value
 set average_from = $&average_value
