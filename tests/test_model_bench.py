@@ -191,3 +191,71 @@ def test_extracted_cells_are_read_from_the_netlist_comments():
 def test_an_instance_line_may_continue():
     lines = ["Xcore a b", "+ c d radiometer_core", "save v(xcore.xdet.coll)"]
     assert model_bench.flatten_probes(lines, {"radiometer_core"})[2] == "save v(xcore.xdet_coll)"
+
+
+# ----------------------------------------------------------------------
+# Frame bench of the model in Icarus
+# ----------------------------------------------------------------------
+ROOT = os.path.join(os.path.dirname(__file__), "..")
+BOLTZMANN = 1.380649e-23
+
+PARAMETERS = {
+    "CURRENT_RESPONSIVITY": 5.0,
+    "LOAD":                 100.0e3,
+    "GAIN":                 10.0,
+    "NOISE_DENSITY":        0.0,
+    "NOISE_SEED":           1,
+    "VREF":                 1.4,
+    "PRECHARGE_OFFSET":     0.016,
+    "TRIM_STEP":            0.0148,
+    "OUT_POWERDOWN":        0.0,
+    "OUT_HIGH":             3.3,
+    "WAKE_TAU":             0.25e-6,
+    "ACTIVE_CURRENT":       107.0e-6,
+    "POWERDOWN_CURRENT":    60.0e-12,
+    "BANDWIDTH":            10.0e9,
+}
+SHORT = {"FRAMES": 8, "FRAME_TIME": 4.0e-3}
+
+
+def frames(tmp_path, overrides=None, **changes):
+    parameters = dict(PARAMETERS, **changes)
+    log = model_bench.run_model(str(tmp_path), ROOT, parameters, "test", dict(SHORT, **(overrides or {})))
+    names = ("model_resp_mvw", "output_ratio", "model_i_pd_na", "netd_k", "netd_equation_k", "scene_estimate_k")
+    return {name: model_bench.printed(log, name) for name in names}
+
+
+def test_quiet_frames_give_the_responsivity_and_the_scene(tmp_path):
+    result = frames(tmp_path)
+    assert result["model_resp_mvw"] == pytest.approx(5.0 * 100e3 * 10.0 / 1e6, rel=1e-6)
+    assert result["output_ratio"] == pytest.approx(10.0, rel=1e-6)
+    assert result["model_i_pd_na"] == pytest.approx(0.06, rel=1e-6)
+    assert result["scene_estimate_k"] == pytest.approx(310.0, abs=0.5)
+    assert result["netd_k"] < 1.0
+
+
+def test_a_colder_scene_reads_colder(tmp_path):
+    result = frames(tmp_path, {"SCENE_TEMPERATURE": 290.0})
+    assert result["scene_estimate_k"] == pytest.approx(290.0, abs=0.5)
+
+
+def test_noisy_frames_follow_the_radiometer_equation(tmp_path):
+    density = 20e-6
+    many = {"FRAMES": 32, "FRAME_TIME": 2.0e-3}
+    result = frames(tmp_path, many, NOISE_DENSITY=density)
+    noise_power = density / (5.0 * 100e3 * 10.0)
+    expected = math.sqrt(2 * (310.0 ** 2 + 300.0 ** 2) / (10e9 * 2e-3)
+                         + 2 * noise_power ** 2 / (BOLTZMANN * 10e9) ** 2 / 2e-3)
+    assert result["netd_equation_k"] == pytest.approx(expected, rel=1e-4)
+    assert 0.7 < result["netd_k"] / expected < 1.3
+
+    # The same seeds with twice the density
+    doubled = frames(tmp_path / "doubled", many, NOISE_DENSITY=2 * density)
+    assert doubled["netd_k"] / result["netd_k"] == pytest.approx(2.0, rel=0.02)
+
+
+def test_a_missing_parameter_stops_the_frame_bench(tmp_path):
+    parameters = dict(PARAMETERS)
+    del parameters["GAIN"]
+    with pytest.raises(ModelError):
+        model_bench.run_model(str(tmp_path), ROOT, parameters, "test", SHORT)

@@ -279,14 +279,17 @@ def parameter_file(parameters, corner):
     return "\n".join(lines) + "\n"
 
 
-def run_model(folder, root, parameters, corner):
+def run_model(folder, root, parameters, corner, overrides=None):
+    """Log of the frame bench, compiled with the parameters of a corner and
+    with top-level overrides such as {"FRAMES": 4}."""
     os.makedirs(folder, exist_ok=True)
     with open(os.path.join(folder, "model_parameters.svh"), "w") as handle:
         handle.write(parameter_file(parameters, corner))
     sources = [os.path.join(root, source) for source in MODEL_SOURCES]
+    defines = [f"-Pmodel_frame.{name}={value}" for name, value in (overrides or {}).items()]
     log = os.path.join(folder, "model.log")
     with open(log, "w") as handle:
-        for command in (["iverilog", "-g2012", "-Wall", "-I", folder, "-o", "model.vvp"] + sources,
+        for command in (["iverilog", "-g2012", "-Wall", "-I", folder, "-o", "model.vvp"] + defines + sources,
                         ["vvp", "-n", "model.vvp"]):
             result = subprocess.run(command, cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
             if result.returncode != 0:

@@ -4,19 +4,20 @@
 // ----------------------------------------------------------------------
 `timescale 1ns / 1ps
 
-module model_frame;
+// The imager reads one frame in 40 ms (25 frames a second), and the channel
+// integrates over the whole frame after each wake.
+module model_frame #(
+    parameter real FRAME_TIME            = 40.0e-3,   // s
+    parameter int  FRAMES                = 32,
+    parameter real SCENE_TEMPERATURE     = 310.0,     // K, a target at skin temperature
+    parameter real REFERENCE_TEMPERATURE = 300.0      // K, the matched load at room temperature
+);
 
     // Parameters of this corner, from its block runs
     `include "model_parameters.svh"
 
     // Frame
-    // The imager reads one frame in 40 ms (25 frames a second), and the channel
-    // integrates over the whole frame after each wake.
-    localparam real FRAME_TIME            = 40.0e-3;   // s
     localparam real DICKE_FREQUENCY       = 1.0e3;     // Hz
-    localparam real SCENE_TEMPERATURE     = 310.0;     // K, a target at skin temperature
-    localparam real REFERENCE_TEMPERATURE = 300.0;     // K, the matched load at room temperature
-    localparam int  FRAMES                = 32;
     localparam real SAMPLE                = 1.0e-6;    // s
 
     // Bench
