@@ -40,7 +40,13 @@ outside the cell, and the amplifier and level shifters are schematics.
 The channel powers down between frames. A SystemVerilog sequencer on the
 1.2 V logic supply raises bias, holds precharge for 20 clock cycles (2 us at
 10 MHz), releases it and asserts ready. Level shifters with a power-down
-default bring its outputs to the 3.3 V domain.
+default bring its outputs to the 3.3 V domain. The sequencer goes through the
+kit's stock OpenROAD flow for sg13g2_stdcell (flow/).
+
+A real-number SystemVerilog model of the channel (model/radiometer_model.sv)
+lets a system designer simulate whole frames. It takes RF power in watts and
+gives out in volts, with the responsivity, output noise, wake-up and supply
+currents of the transistors at each corner.
 
 2 Pins
 ======
@@ -127,6 +133,70 @@ The sequencer (rtl/sequencer.sv) has the ports listed in the next table.
      - output
      - held trim code, zero in power-down
 
+The model (radiometer_model) has the ports of the channel that a system
+model needs, listed in the following table. Its RF input is the available
+power at rf_in, and its reals are in SI units.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Type
+     - Function
+   * - rf_in
+     - input real
+     - available RF power at the pin, W
+   * - bias_en, precharge, trim[5:0]
+     - input logic
+     - as the channel's pins, from the sequencer
+   * - out, vref
+     - output real
+     - baseband output and its reference, V
+   * - i_vdd
+     - output real
+     - current drawn from the 3.3 V rail, A
+
+Its parameters are listed in the next table. The model bench sets each of
+them at every corner from a block run on the extracted core, and the defaults
+are the design's nominal values.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Meaning
+     - Block run of the model bench
+   * - CURRENT_RESPONSIVITY
+     - change of Q1's mean current per watt available at rf_in, 94 GHz
+     - det deck with match and load, 50 cycles of RF
+   * - LOAD
+     - drop at det_out per ampere of Q1's current
+     - operating point of the same run
+   * - GAIN
+     - closed-loop gain from rep_out - det_out to out at 1 kHz
+     - amp deck, the amplifier alone on the core
+   * - NOISE_DENSITY
+     - output noise density at 1 kHz, white in the model
+     - .noise of the trimmed channel from 100 Hz to 10 kHz
+   * - VREF, PRECHARGE_OFFSET
+     - vref, and out - vref with the detectors precharged
+     - wake deck, on the pins
+   * - TRIM_STEP
+     - change of rep_out - det_out for one code
+     - wake deck, replica one code low
+   * - WAKE_TAU
+     - time constant of out after the precharge release
+     - wake deck, fitted on the pin
+   * - ACTIVE_CURRENT, POWERDOWN_CURRENT
+     - 3.3 V current awake and between frames
+     - wake deck, and a power-down deck with one wake
+   * - INPUT_OFFSET, OFFSET_SIGMA, OFFSET_SEED
+     - offset of rep_out - det_out at the mid code, fixed or seeded
+     - none, set by the system bench
+   * - NOISE_SEED, STEP
+     - seed and update interval of out
+     - none
+
 3 Operation
 ===========
 
@@ -148,7 +218,8 @@ ready marks the release of precharge, not a settled output. out settles to
 1% of its step from power-down (the wake time) and the detectors settle to
 1% of one trim step (the settling time) later than ready, by the amounts
 that section 4 lists for each corner (out_after_ready_us of the wake bench).
-A system that reads the channel at ready must wait that long first.
+out is usable 1.0 us after ready at every corner, and a system that reads
+the channel must wait that long after ready.
 
 If vdd_logic is lost while the channel is awake, a sense on the 3.3 V rail
 resets every level shifter to its power-down state once vdd_logic falls
@@ -166,6 +237,51 @@ find the code, and the nearer of that code and the next one up is kept. The
 logic bench runs this search through the sequencer, and the chan and nep
 benches run the same binary search on the awake channel by operating points.
 
+3.3 Model and frames
+--------------------
+
+The model's settled output follows the equations of the channel, with P the
+available power at rf_in and c the trim code:
+
+.. math::
+
+   v_{diff} = V_{os} + \mathrm{TRIM\_STEP}\,(32 - c) + \mathrm{LOAD}\cdot\mathrm{CURRENT\_RESPONSIVITY}\cdot P
+
+   out = \mathrm{VREF} + \mathrm{PRECHARGE\_OFFSET} + \mathrm{GAIN}\cdot v_{diff}
+
+out relaxes to that value with the time constant WAKE_TAU. While precharge
+is high it relaxes to VREF + PRECHARGE_OFFSET instead, and in power-down it
+sits at the transistors' power-down level. The start-up swing of the
+amplifier inside the precharge interval (section 4) is not modelled, because
+out is not used before ready. White noise of NOISE_DENSITY is added at every
+update, and the output is held within the rails.
+
+The model bench frames a Dicke radiometer around the model. Every frame wakes
+the channel, switches rf_in between the scene and a matched reference load at
+1 kHz, and integrates out for 40 ms, the frame time of a 25 frame-a-second
+imager. The demodulated difference, divided by the model's responsivity and
+by k B, gives the scene temperature against the reference. The scene is at
+310 K (a target at skin temperature) and the reference at 300 K (a load at
+room temperature), and each input sample carries the radiometric fluctuation
+of a thermal source in the bandwidth B. B is the integral of the detector's
+responsivity from 88 to 100 GHz over its value at 94 GHz, from five det runs
+of the model bench. The NETD is the spread of the estimate over 32 seeded
+frames.
+
+The NETD is compared with the Dicke radiometer equation, ΔT = 2 (T_A + T_N)
+/ √(B τ) (Skou and Le Vine, *Microwave Radiometer Systems: Design and
+Analysis*, second edition, chapter 10). A detector without RF gain adds its
+post-detection noise rather than a noise temperature T_N, so the comparison
+(netd_equation_k) takes the radiometric term for each input and adds the
+detector's term in power:
+
+.. math::
+
+   \Delta T = \sqrt{\frac{2\,(T_A^2 + T_R^2)}{B\tau} + \frac{2\,\mathrm{NEP}^2}{(k B)^2\,\tau}}
+
+The second term dominates by three orders of magnitude, because the NEP of a
+detector without gain is far above k T √B.
+
 4 Characteristics
 =================
 
@@ -176,15 +292,17 @@ with the 1.2 V logic supply at 1.08 V at the slow corners and 1.32 V at the
 fast one. Every bench that holds the core simulates its Magic extraction
 (capacitance only). The amplifier, the level shifters and the logic sense
 are schematics with junction areas and estimated wire loads, and the lumped
-match is outside the core. No figure comes from the real-number model, which
-is not built yet. The figures below come from the whole sign-off run of the
-continuous-integration command (``make test`` in .ci/run) on a clean clone
-of 8c4a555 on 2026-12-23, which took 37 minutes on 8 cores and ended in
-SIGNOFF PASS for the core and SIGNOFF OPEN for the channel.
+match is outside the core. The model's figures come from the model in
+Icarus with parameters from block runs on the extracted core, and the logic
+bench's from the sequencer around the model. The figures below come from the
+whole sign-off run of the continuous-integration command (``make test`` in
+.ci/run) on a clean clone of e46fedd on 2026-12-23, which took 39 minutes on 8 cores and
+ended in SIGNOFF PASS for both the core and the channel.
 
 The tables of this section are written by tools/results_tables.py from the
-values of that run. The Core column says whether the bench's run folders
-held the extracted core.
+values of that run. The Source column says whether a figure comes from the
+model, the schematic or the extracted layout, as the cells.spice file of each
+run folder names the core.
 
 .. include:: results.rst
 
@@ -196,8 +314,7 @@ detectors settle to 1% of one trim step 3.2 to 3.9 us after the enable edge
 swings up to 3.1 V for about 0.3 us (tt) before it settles under feedback.
 
 The wake sequence at tt is drawn in the next figure, from the table that the
-wake bench wrote in ``signoff sim signoff/babyradiometer.toml wake --corner
-tt`` (``make plots``) on 2026-12-23. The replica runs one code low, so out
+wake bench wrote in the same run. The replica runs one code low, so out
 settles about 163 mV above vref.
 
 .. figure:: wake_tt.png
@@ -232,7 +349,83 @@ settling 3.89 us at most.
 
 The NEP at tt is 0.63 pW/rtHz with an output noise of 3.2 uV/rtHz at 1 kHz,
 and 1.20 pW/rtHz at ss_hot. The rhigh loads of detector and replica give 10
-to 16% of the output noise power (rl_flicker_share).
+to 16% of the output noise power (rl_flicker_share). The output noise of the
+trimmed channel around 1 kHz is drawn in the next figure, from the noise runs
+of the model bench.
+
+.. figure:: output_noise.png
+
+   Output noise density of the trimmed channel at the four corners.
+
+The detector's responsivity over the band and the input reflection are drawn
+in the next two figures, from the band runs of the model bench and the s11
+bench of the same run.
+
+.. figure:: responsivity_band.png
+
+   Detector responsivity from 88 to 100 GHz at -40 dBm.
+
+.. figure:: s11_band.png
+
+   S11 from 88 to 100 GHz.
+
+4.1 Model
+---------
+
+The model's responsivity at its pins agrees with the whole channel on
+transistors within the limit of the specification (0.5 dB) at every corner
+(model_agreement). The model bench prints the signed error (err_signed_db)
+and both responsivities, which are drawn in the next figure, and the table
+of the model bench's figures above gives its parameters at each corner. The two sides share no run, because the model's responsivity is
+the product of three block figures (Q1's current responsivity and the load
+from det, the gain from amp) and the transistors' is the change of Q1's
+current in the whole channel times the channel's transimpedance.
+
+.. figure:: model_agreement.png
+
+   Channel responsivity of the model and of the transistors at 94 GHz.
+
+The model's NETD over 32 seeded frames of 40 ms (model_netd) lies 5.4%
+below the Dicke radiometer equation with the same parameters
+(netd_equation_k) at every corner. The share is the same because every
+corner draws the same seeded noise, and it is within the 13% spread that 32
+frames leave on an estimated standard deviation. The detector's NEP sets
+both, and the radiometric term is about 0.03 K. The mean scene estimate
+lies within its own standard error of the 310 K scene. The bandwidth B of
+the band runs is about 11.4 GHz at every corner, a little under the 12 GHz
+of the band, because the responsivity falls by 20 to 30% toward 100 GHz
+(previous figures).
+
+The model assumes a white output noise at its 1 kHz density, whereas the
+demodulator also sees the odd harmonics of 1 kHz, where the density is 8 to
+10% lower (tt). With the weights of a square wave the density that the
+demodulator sees is about 2% below the model's. The model takes the trim as
+linear in the code, and it leaves out the amplifier's start-up swing inside
+the precharge interval, the output's own bandwidth beyond WAKE_TAU, and
+compression above -38 dBm.
+
+The model bench took 4.1 to 5.6 minutes a corner in the run above, and the
+stock flow 53 s.
+
+4.2 Sequencer
+-------------
+
+The logic bench runs the sequencer around seven noiseless channel models: a
+nominal one, four with seeded offsets of 141 mV spread, and two beyond the
+trim range. It checks the order of the outputs and the precharge count at
+every clock, that out lies within 1% of its wake step 1.0 us after ready
+with RF off and at -40 dBm, that the trim search through power-down and wake
+ends at the code that each model's own offset gives (within half a step at
+the output), that a part beyond the range ends at the end code and is
+reported so, that enable toggled during the count and during power-down
+leaves the state that its last level asks for, and that no output is
+unknown after reset.
+
+The stock flow places and routes the sequencer on a die of about 109 um by
+109 um at 30% utilisation, with the kit's slow (1.08 V, 125 C) and fast
+(1.32 V, -40 C) Liberty, a 5% derate and port budgets of 20 ns on the 10 MHz
+clock. Its slack and routing figures are in the results table.
+
 
 5 Blocks
 ========
@@ -281,7 +474,11 @@ device in the source.
        vdd_logic, clear nMOS on en_b
    * - sequencer
      - two-flop synchroniser, six-state machine, five-bit precharge count,
-       registered outputs
+       registered outputs, 85 cells of sg13g2_stdcell after the stock flow
+       (22 flip-flops, the state one-hot)
+   * - radiometer_model
+     - first-order real-number model of the channel, with seeded output
+       noise and mismatch offset
 
 The drawn core is shown in the next figure, written by tools/plot_layout.py
 (``make layout-plot``) from the GDS of ``make layout``. From the bottom, its
@@ -297,8 +494,5 @@ the top the rppd resistors and the 4 pF vb bypass.
 6 Open items
 ============
 
-The items that are not built yet are listed in signoff/pending, which the
-continuous-integration command prints. They are the real-number model with
-its bench and NETD (and with it model_agreement and the divider fault's
-effect on the model), and the sequencer's pass through the stock flow with
-its slack and routing rows.
+Nothing is open. signoff/pending is empty, every row of the specification
+is met, and both configurations end in SIGNOFF PASS in the run of section 4.

@@ -3,9 +3,9 @@
 .. Design failures met and how they were mended
 .. ----------------------------------------------------------------------
 
-==========================
+===========================
 babyradiometer design notes
-==========================
+===========================
 
 Each note records a failure that a bench or a test showed while the channel
 was built, with its cause and the fix that is now in the sources.
@@ -46,7 +46,7 @@ now 1 ns, as for every other logic edge of the benches, and the run
 completes.
 
 1.5 HBT probes failed on the extracted core
-------------------------------------------
+-------------------------------------------
 
 The wake, pd and startup decks saved each HBT's junction voltages by device
 name (``@q.xchan.xcore.xdet.xq1.qnpn13g2[vbe]``). Extraction flattens and
@@ -319,3 +319,59 @@ costs about 8 s of CPU time against 6 s on the schematic. A 0.2 us window
 then took 35.5 minutes inside a whole sign-off run (about 10 s for each
 nanosecond there), too near the limit, so the window is now 0.18 us, and
 main's figure stays a lower bound of the settled response.
+
+7 Model, logic and flow
+=======================
+
+7.1 Model decks probed the core by its schematic names
+------------------------------------------------------
+
+The model bench composes its block decks from the project's benches on the
+sign-off header and netlist. Its first det run stopped on
+``v(xcore.xdet.coll)``, a net that the extraction names ``xdet_coll``.
+signoff rewrites such probes in its own decks, and the model bench now does
+the same for every instance of an extracted cell that a deck holds.
+
+7.2 The noise spectrum was not the current plot
+-----------------------------------------------
+
+After ``noise ... dec 10 100 10k`` ngspice leaves the integrated noise plot
+current, so ``wrdata`` found no onoise_spectrum. The deck selects the plot
+before it with ``setplot previous``.
+
+7.3 Noise drawn at every input event
+------------------------------------
+
+The first model drew a new noise sample on every update, and an update also
+follows each change of rf_in. Driven once per sample interval, it held each
+draw for half the interval and gave half the noise density. Noise is now drawn
+on the model's own tick alone.
+
+7.4 Frame bench of 78 seconds
+-----------------------------
+
+The noiseless model of the frame bench kept the default update interval of
+0.1 us through 1.3 s of frames, ten times the events of the noisy one. Both
+run at the 1 us sample interval of the frames, and the bench takes 27 s.
+
+7.5 Per-corner slack from the flow
+----------------------------------
+
+The flow's finish report gives the worst slack over both corners and no hold
+figure, and ``report_worst_slack -corner`` stops with STA-0562 in this
+OpenROAD. A hook after the final report writes one setup and one hold check
+for each corner with ``report_checks -scenes``, and the figures are taken
+from it. Their worst must agree with the flow's own report.
+
+7.6 Model bench of seven minutes
+--------------------------------
+
+The first model bench took 7 minutes at one corner (tt, 414 s in the whole
+sign-off run), with five det runs of 300 cycles across the band, the whole pd
+deck of 140 us and chan. The divider fault reruns it at every corner on two
+cores after main, and the faults took 16 minutes of a 46-minute run. Every
+band point and the channel on transistors now average 50 cycles of RF after
+the same settling time. At 94 GHz that reads 520.94 kV/W against 520.61 of
+300 cycles, and the channel 5.0965 MV/W against 5.0930 (tt). The power-down current comes from a deck of its own with one
+wake, which gives the same 0.059 nA at tt as the pd deck's window after a
+wake. The bench takes 4.3 minutes at tt.

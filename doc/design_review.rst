@@ -66,7 +66,7 @@ following table.
      - main at tt. The first two main decks did not finish or stopped (see
        the design notes). On the extracted core the RF window is 0.18 us with
        the step set by the truncation error, and main takes 32.7 minutes
-       (1.21 MV/W, a lower bound). The model bench is not built yet.
+       (1.21 MV/W, a lower bound). The model bench takes 4.1 to 5.6 minutes a corner and reruns at every corner for the divider fault. The whole run of e46fedd took 39 minutes, 27.5 of them in main.
    * - R5
      - At ss_cold the bias current is 6.1 uA, and charging the vb bypass
        takes past the precharge count.
@@ -106,7 +106,7 @@ following table.
      - moderate
      - The model takes its parameters from block runs and is compared with
        the whole channel simulated in the same command.
-     - The model bench is not built yet.
+     - model_agreement at every corner in the whole run of e46fedd: 0.17 to 0.22 dB, the model above the transistors. The planted divider fault gives model_output_ratio 4.98 to 5.00, which fails.
 
 2 Second review
 ===============

@@ -1,6 +1,6 @@
 .. Written by tools/results_tables.py from the values of a whole sign-off run. Do not edit.
 
-radiometer_core.toml (verdict PASS, make test in .ci/run on a clean clone of 8c4a555, 2026-12-23):
+radiometer_core.toml (verdict PASS, make test in .ci/run on a clean clone of e46fedd, 2026-12-23):
 
 .. list-table::
    :header-rows: 1
@@ -13,7 +13,7 @@ radiometer_core.toml (verdict PASS, make test in .ci/run on a clean clone of 8c4
      - ss_cold
      - ff_cold
      - Mismatch samples
-     - Core
+     - Source
      - Status
    * - q1_bias_current
      - at least 5 and at most 15
@@ -23,10 +23,10 @@ radiometer_core.toml (verdict PASS, make test in .ci/run on a clean clone of 8c4
      - 5.929
      - 9.919
      -
-     - extracted
+     - extracted layout
      - pass
 
-babyradiometer.toml (verdict OPEN, make test in .ci/run on a clean clone of 8c4a555, 2026-12-23):
+babyradiometer.toml (verdict PASS, make test in .ci/run on a clean clone of e46fedd, 2026-12-23):
 
 .. list-table::
    :header-rows: 1
@@ -39,7 +39,7 @@ babyradiometer.toml (verdict OPEN, make test in .ci/run on a clean clone of 8c4a
      - ss_cold
      - ff_cold
      - Mismatch samples
-     - Core
+     - Source
      - Status
    * - detector_responsivity
      - at least 100
@@ -49,7 +49,7 @@ babyradiometer.toml (verdict OPEN, make test in .ci/run on a clean clone of 8c4a
      - 486.9
      - 809
      -
-     - extracted
+     - extracted layout
      - pass
    * - channel_nep
      - at most 5
@@ -59,7 +59,7 @@ babyradiometer.toml (verdict OPEN, make test in .ci/run on a clean clone of 8c4a
      - 0.6926
      - 0.3399
      -
-     - extracted
+     - extracted layout
      - pass
    * - input_match
      - at most -8
@@ -69,7 +69,7 @@ babyradiometer.toml (verdict OPEN, make test in .ci/run on a clean clone of 8c4a
      - -11.07
      - -11.2
      -
-     - extracted
+     - extracted layout
      - pass
    * - wake_time
      - at most 5
@@ -79,7 +79,7 @@ babyradiometer.toml (verdict OPEN, make test in .ci/run on a clean clone of 8c4a
      - 3.083
      - 2.761
      -
-     - extracted
+     - extracted layout
      - pass
    * - powerdown_current
      - at most 200
@@ -89,7 +89,7 @@ babyradiometer.toml (verdict OPEN, make test in .ci/run on a clean clone of 8c4a
      -
      - 2.918
      -
-     - extracted
+     - extracted layout
      - pass
    * - active_power
      - at most 1
@@ -99,7 +99,7 @@ babyradiometer.toml (verdict OPEN, make test in .ci/run on a clean clone of 8c4a
      -
      -
      -
-     - extracted
+     - extracted layout
      - pass
    * - amplifier_phase_margin
      - at least 55
@@ -109,7 +109,7 @@ babyradiometer.toml (verdict OPEN, make test in .ci/run on a clean clone of 8c4a
      - 78.17
      - 73.58
      -
-     - extracted
+     - extracted layout
      - pass
    * - detector_responsivity_stretch
      - at least 300 (stretch)
@@ -119,7 +119,7 @@ babyradiometer.toml (verdict OPEN, make test in .ci/run on a clean clone of 8c4a
      -
      -
      -
-     - extracted
+     - extracted layout
      - stretch
    * - channel_responsivity_typical
      - at least 1
@@ -129,7 +129,7 @@ babyradiometer.toml (verdict OPEN, make test in .ci/run on a clean clone of 8c4a
      -
      -
      -
-     - extracted
+     - extracted layout
      - pass
    * - channel_responsivity
      - at least 1
@@ -139,7 +139,7 @@ babyradiometer.toml (verdict OPEN, make test in .ci/run on a clean clone of 8c4a
      - 4.751
      - 7.907
      -
-     - extracted
+     - extracted layout
      - pass
    * - channel_responsivity_mismatch
      - at least 1
@@ -149,7 +149,7 @@ babyradiometer.toml (verdict OPEN, make test in .ci/run on a clean clone of 8c4a
      -
      -
      - 4.598 to 6.999 (10)
-     - extracted
+     - extracted layout
      - pass
    * - channel_offset
      - reported (stretch)
@@ -159,7 +159,7 @@ babyradiometer.toml (verdict OPEN, make test in .ci/run on a clean clone of 8c4a
      -
      -
      - -5473 to 5687 (3sigma of 10)
-     - extracted
+     - extracted layout
      - stretch
    * - bias_startup
      - at most 5
@@ -169,8 +169,28 @@ babyradiometer.toml (verdict OPEN, make test in .ci/run on a clean clone of 8c4a
      - 0.6105
      - 0.5524
      -
-     - extracted
+     - extracted layout
      - pass
+   * - model_agreement
+     - at most 0.5
+     - dB
+     - 0.1743
+     - 0.1661
+     - 0.2204
+     - 0.1868
+     -
+     - model (extracted layout)
+     - pass
+   * - model_netd
+     - reported (stretch)
+     - K
+     - 25.99
+     - 50.09
+     - 28.79
+     - 14.16
+     -
+     - model (extracted layout)
+     - stretch
    * - sequencer_bench
      - at most 0
      -
@@ -179,7 +199,7 @@ babyradiometer.toml (verdict OPEN, make test in .ci/run on a clean clone of 8c4a
      -
      -
      -
-     - none
+     - model
      - pass
    * - sequencer_reset
      - at most 0
@@ -189,7 +209,37 @@ babyradiometer.toml (verdict OPEN, make test in .ci/run on a clean clone of 8c4a
      -
      -
      -
-     - none
+     - model
+     - pass
+   * - sequencer_setup_slack
+     - at least 0
+     - ns
+     - 78.81
+     -
+     -
+     -
+     -
+     - routed layout of the stock flow
+     - pass
+   * - sequencer_hold_slack
+     - at least 0
+     - ns
+     - 0.1227
+     -
+     -
+     -
+     -
+     - routed layout of the stock flow
+     - pass
+   * - sequencer_route
+     - at most 0
+     -
+     - 0
+     -
+     -
+     -
+     -
+     - routed layout of the stock flow
      - pass
    * - hbt_voltage_awake
      - at most 1.5
@@ -199,7 +249,7 @@ babyradiometer.toml (verdict OPEN, make test in .ci/run on a clean clone of 8c4a
      - 1.134
      - 1.197
      -
-     - extracted
+     - extracted layout
      - pass
    * - hbt_voltage_powerdown
      - at most 1.5
@@ -209,7 +259,7 @@ babyradiometer.toml (verdict OPEN, make test in .ci/run on a clean clone of 8c4a
      -
      - 1.088
      -
-     - extracted
+     - extracted layout
      - pass
    * - channel_compression
      - at least -1 and at most 1
@@ -219,7 +269,7 @@ babyradiometer.toml (verdict OPEN, make test in .ci/run on a clean clone of 8c4a
      - -0.00607
      - 8.598e-05
      -
-     - extracted
+     - extracted layout
      - pass
    * - channel_compression_mismatch
      - at least -1 and at most 1
@@ -229,7 +279,7 @@ babyradiometer.toml (verdict OPEN, make test in .ci/run on a clean clone of 8c4a
      -
      -
      - -0.008032 to 0.003699 (10)
-     - extracted
+     - extracted layout
      - pass
    * - detector_settling
      - at most 5
@@ -239,7 +289,7 @@ babyradiometer.toml (verdict OPEN, make test in .ci/run on a clean clone of 8c4a
      - 3.88
      - 3.219
      -
-     - extracted
+     - extracted layout
      - pass
    * - amplifier_gain
      - at least 9.9 and at most 10.1
@@ -249,7 +299,17 @@ babyradiometer.toml (verdict OPEN, make test in .ci/run on a clean clone of 8c4a
      - 10
      - 9.989
      -
-     - extracted
+     - extracted layout
+     - pass
+   * - model_output_ratio
+     - at least 9.9 and at most 10.1
+     -
+     - 9.982
+     - 9.967
+     - 10
+     - 9.989
+     -
+     - model (extracted layout)
      - pass
    * - vref_buffer_phase_margin
      - at least 55
@@ -259,10 +319,10 @@ babyradiometer.toml (verdict OPEN, make test in .ci/run on a clean clone of 8c4a
      - 77.78
      - 72.35
      -
-     - extracted
+     - extracted layout
      - pass
 
-Figures of the wake bench (make test in .ci/run on a clean clone of 8c4a555, 2026-12-23):
+Figures of the wake bench (make test in .ci/run on a clean clone of e46fedd, 2026-12-23):
 
 .. list-table::
    :header-rows: 1
@@ -302,3 +362,94 @@ Figures of the wake bench (make test in .ci/run on a clean clone of 8c4a555, 202
      - 0.242
      - 0.2471
      - 0.2187
+
+Figures of the model bench (make test in .ci/run on a clean clone of e46fedd, 2026-12-23):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - model.model_resp_mvw
+     - 5.2
+     - 3.145
+     - 4.867
+     - 8.09
+   * - model.chan_resp_mvw
+     - 5.096
+     - 3.085
+     - 4.745
+     - 7.918
+   * - model.err_signed_db
+     - 0.1743
+     - 0.1661
+     - 0.2204
+     - 0.1868
+   * - model.netd_k
+     - 25.99
+     - 50.09
+     - 28.79
+     - 14.16
+   * - model.netd_equation_k
+     - 27.48
+     - 52.96
+     - 30.44
+     - 14.97
+   * - model.scene_estimate_k
+     - 307.8
+     - 305.8
+     - 307.6
+     - 308.8
+   * - model.bandwidth_ghz
+     - 11.46
+     - 11.4
+     - 11.37
+     - 11.36
+   * - model.current_resp_a_w
+     - 5.213
+     - 2.891
+     - 3.511
+     - 9.697
+   * - model.load_kohm
+     - 99.94
+     - 109.1
+     - 138.6
+     - 83.53
+   * - model.gain
+     - 9.982
+     - 9.967
+     - 10
+     - 9.989
+   * - model.noise_nv
+     - 3199
+     - 3706
+     - 3290
+     - 2687
+   * - model.wake_tau_us
+     - 0.245
+     - 0.2945
+     - 0.3318
+     - 0.1962
+   * - model.precharge_offset_mv
+     - 15.82
+     - 33.44
+     - 79.01
+     - 9.993
+   * - model.trim_step_mv
+     - 14.79
+     - 19.9
+     - 5.036
+     - 11.29
+   * - model.i_active_ua
+     - 107.4
+     - 116.8
+     - 65.15
+     - 108.9
+   * - model.i_pd_na
+     - 0.05934
+     - 0.1636
+     - 0.03028
+     - 0.2574

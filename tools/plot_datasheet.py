@@ -9,6 +9,7 @@ import csv
 import os
 import re
 import sys
+import textwrap
 
 import matplotlib
 
@@ -45,7 +46,7 @@ def printed(path):
 
 
 def save(figure, path, title):
-    figure.suptitle(title, fontsize=9)
+    figure.suptitle("\n".join(textwrap.wrap(title, 80)), fontsize=9)
     figure.tight_layout()
     figure.savefig(path, dpi=DPI)
     pyplot.close(figure)

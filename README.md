@@ -17,70 +17,79 @@ babyradiometer is one pixel of a passive millimetre-wave imager on IHP SG13G2: a
 
 ## Results
 
-The detector, replica, bias generator and switches are drawn (radiometer_core, 164.5 um by 379.6 um, layout/radiometer_core.tcl), and every bench that holds the core simulates its Magic extraction with capacitance, so the rows that the specification holds on the extracted core are judged there. The amplifier and the level shifters are schematics with junction areas and estimated wire loads, and no figure comes from the real-number model, which is not built yet. The corners are tt (3.3 V, 27 C), ss_hot (ss, 3.0 V, 85 C, wcs passives and HBT), ss_cold (ss, 3.0 V, -20 C, wcs) and ff_cold (ff, 3.6 V, -20 C, bcs).
+The detector, replica, bias generator and switches are drawn (radiometer_core, 164.5 um by 379.6 um, layout/radiometer_core.tcl), and every bench that holds the core simulates its Magic extraction with capacitance, so the rows that the specification holds on the extracted core are judged there. The amplifier and the level shifters are schematics with junction areas and estimated wire loads. The model's figures come from the real-number model in Icarus, whose parameters the model bench takes from block runs on the extracted core at the same corner, and the sequencer's slack and routing come from its routed layout in the stock flow. The corners are tt (3.3 V, 27 C), ss_hot (ss, 3.0 V, 85 C, wcs passives and HBT), ss_cold (ss, 3.0 V, -20 C, wcs) and ff_cold (ff, 3.6 V, -20 C, bcs).
 
-The tables come from the whole sign-off run of `make test` in `.ci/run` on a clean clone of 8c4a555 on 2026-12-23, which took 37 minutes of wall time on 8 cores, 32.7 of them in main. The core's configuration ended in SIGNOFF PASS (zero DRC errors, an LVS match, its row met on the extracted netlist and its layout fault caught), and the channel's in SIGNOFF OPEN, where only the rows of the model and of the stock flow failed, all of them pending.
+The tables come from the whole sign-off run of `make test` in `.ci/run` on a clean clone of e46fedd on 2026-12-23, which took 39 minutes of wall time on 8 cores. Both configurations ended in SIGNOFF PASS. The core's had zero DRC errors, an LVS match, its row met on the extracted netlist and its layout fault caught. The channel's passed all 25 of its spec items and caught its four planted faults. main took 27.5 minutes of the run at tt, and the faults, which rerun the model bench at every corner for the divider fault, took 9.7 minutes after it.
 
-The tables below are written by tools/results_tables.py (`make results`) from the values of that run (spec/values.csv and report.json of each configuration). The Core column says whether the bench's run folders held the extracted core, as their cells.spice files name it.
+The tables below are written by tools/results_tables.py (`make results`) from the values of that run (spec/values.csv and report.json of each configuration). The Source column says whether a figure comes from the model, the schematic or the extracted layout, as the cells.spice files of each bench's run folders name the core. The datasheet's curves are drawn from the same run by tools/plot_datasheet.py (`make plots`).
 
 <!-- results: written by tools/results_tables.py -->
-radiometer_core.toml (verdict PASS, make test in .ci/run on a clean clone of 8c4a555, 2026-12-23):
+radiometer_core.toml (verdict PASS, make test in .ci/run on a clean clone of e46fedd, 2026-12-23):
 
-| Row | Limit | Unit | tt | ss_hot | ss_cold | ff_cold | Mismatch samples | Core | Status |
+| Row | Limit | Unit | tt | ss_hot | ss_cold | ff_cold | Mismatch samples | Source | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| q1_bias_current | at least 5 and at most 15 | uA | 9.87 | 10.81 | 5.929 | 9.919 |  | extracted | pass |
+| q1_bias_current | at least 5 and at most 15 | uA | 9.87 | 10.81 | 5.929 | 9.919 |  | extracted layout | pass |
 
-babyradiometer.toml (verdict OPEN, make test in .ci/run on a clean clone of 8c4a555, 2026-12-23):
+babyradiometer.toml (verdict PASS, make test in .ci/run on a clean clone of e46fedd, 2026-12-23):
 
-| Row | Limit | Unit | tt | ss_hot | ss_cold | ff_cold | Mismatch samples | Core | Status |
+| Row | Limit | Unit | tt | ss_hot | ss_cold | ff_cold | Mismatch samples | Source | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| detector_responsivity | at least 100 | kV/W | 520.6 | 315.8 | 486.9 | 809 |  | extracted | pass |
-| channel_nep | at most 5 | pW/rtHz | 0.6281 | 1.199 | 0.6926 | 0.3399 |  | extracted | pass |
-| input_match | at most -8 | dB | -11.52 | -11.04 | -11.07 | -11.2 |  | extracted | pass |
-| wake_time | at most 5 | us | 2.93 | 3.114 | 3.083 | 2.761 |  | extracted | pass |
-| powerdown_current | at most 200 | nA |  | 0.1813 |  | 2.918 |  | extracted | pass |
-| active_power | at most 1 | mW | 0.3543 |  |  |  |  | extracted | pass |
-| amplifier_phase_margin | at least 55 | deg | 77.27 | 81.35 | 78.17 | 73.58 |  | extracted | pass |
-| detector_responsivity_stretch | at least 300 (stretch) | kV/W | 520.6 |  |  |  |  | extracted | stretch |
-| channel_responsivity_typical | at least 1 | MV/W | 1.21 |  |  |  |  | extracted | pass |
-| channel_responsivity | at least 1 | MV/W | 5.093 | 3.09 | 4.751 | 7.907 |  | extracted | pass |
-| channel_responsivity_mismatch | at least 1 | MV/W |  |  |  |  | 4.598 to 6.999 (10) | extracted | pass |
-| channel_offset | reported (stretch) | mV |  |  |  |  | -5473 to 5687 (3sigma of 10) | extracted | stretch |
-| bias_startup | at most 5 | us | 0.5665 | 0.4374 | 0.6105 | 0.5524 |  | extracted | pass |
-| sequencer_bench | at most 0 |  | 0 |  |  |  |  | none | pass |
-| sequencer_reset | at most 0 |  | 0 |  |  |  |  | none | pass |
-| hbt_voltage_awake | at most 1.5 | V | 1.135 | 1.069 | 1.134 | 1.197 |  | extracted | pass |
-| hbt_voltage_powerdown | at most 1.5 | V |  | 1.069 |  | 1.088 |  | extracted | pass |
-| channel_compression | at least -1 and at most 1 | dB | -0.003919 | -0.003713 | -0.00607 | 8.598e-05 |  | extracted | pass |
-| channel_compression_mismatch | at least -1 and at most 1 | dB |  |  |  |  | -0.008032 to 0.003699 (10) | extracted | pass |
-| detector_settling | at most 5 | us | 3.452 | 3.673 | 3.88 | 3.219 |  | extracted | pass |
-| amplifier_gain | at least 9.9 and at most 10.1 |  | 9.982 | 9.967 | 10 | 9.989 |  | extracted | pass |
-| vref_buffer_phase_margin | at least 55 | deg | 76.4 | 80.4 | 77.78 | 72.35 |  | extracted | pass |
+| detector_responsivity | at least 100 | kV/W | 520.6 | 315.8 | 486.9 | 809 |  | extracted layout | pass |
+| channel_nep | at most 5 | pW/rtHz | 0.6281 | 1.199 | 0.6926 | 0.3399 |  | extracted layout | pass |
+| input_match | at most -8 | dB | -11.52 | -11.04 | -11.07 | -11.2 |  | extracted layout | pass |
+| wake_time | at most 5 | us | 2.93 | 3.114 | 3.083 | 2.761 |  | extracted layout | pass |
+| powerdown_current | at most 200 | nA |  | 0.1813 |  | 2.918 |  | extracted layout | pass |
+| active_power | at most 1 | mW | 0.3543 |  |  |  |  | extracted layout | pass |
+| amplifier_phase_margin | at least 55 | deg | 77.27 | 81.35 | 78.17 | 73.58 |  | extracted layout | pass |
+| detector_responsivity_stretch | at least 300 (stretch) | kV/W | 520.6 |  |  |  |  | extracted layout | stretch |
+| channel_responsivity_typical | at least 1 | MV/W | 1.21 |  |  |  |  | extracted layout | pass |
+| channel_responsivity | at least 1 | MV/W | 5.093 | 3.09 | 4.751 | 7.907 |  | extracted layout | pass |
+| channel_responsivity_mismatch | at least 1 | MV/W |  |  |  |  | 4.598 to 6.999 (10) | extracted layout | pass |
+| channel_offset | reported (stretch) | mV |  |  |  |  | -5473 to 5687 (3sigma of 10) | extracted layout | stretch |
+| bias_startup | at most 5 | us | 0.5665 | 0.4374 | 0.6105 | 0.5524 |  | extracted layout | pass |
+| model_agreement | at most 0.5 | dB | 0.1743 | 0.1661 | 0.2204 | 0.1868 |  | model (extracted layout) | pass |
+| model_netd | reported (stretch) | K | 25.99 | 50.09 | 28.79 | 14.16 |  | model (extracted layout) | stretch |
+| sequencer_bench | at most 0 |  | 0 |  |  |  |  | model | pass |
+| sequencer_reset | at most 0 |  | 0 |  |  |  |  | model | pass |
+| sequencer_setup_slack | at least 0 | ns | 78.81 |  |  |  |  | routed layout of the stock flow | pass |
+| sequencer_hold_slack | at least 0 | ns | 0.1227 |  |  |  |  | routed layout of the stock flow | pass |
+| sequencer_route | at most 0 |  | 0 |  |  |  |  | routed layout of the stock flow | pass |
+| hbt_voltage_awake | at most 1.5 | V | 1.135 | 1.069 | 1.134 | 1.197 |  | extracted layout | pass |
+| hbt_voltage_powerdown | at most 1.5 | V |  | 1.069 |  | 1.088 |  | extracted layout | pass |
+| channel_compression | at least -1 and at most 1 | dB | -0.003919 | -0.003713 | -0.00607 | 8.598e-05 |  | extracted layout | pass |
+| channel_compression_mismatch | at least -1 and at most 1 | dB |  |  |  |  | -0.008032 to 0.003699 (10) | extracted layout | pass |
+| detector_settling | at most 5 | us | 3.452 | 3.673 | 3.88 | 3.219 |  | extracted layout | pass |
+| amplifier_gain | at least 9.9 and at most 10.1 |  | 9.982 | 9.967 | 10 | 9.989 |  | extracted layout | pass |
+| model_output_ratio | at least 9.9 and at most 10.1 |  | 9.982 | 9.967 | 10 | 9.989 |  | model (extracted layout) | pass |
+| vref_buffer_phase_margin | at least 55 | deg | 76.4 | 80.4 | 77.78 | 72.35 |  | extracted layout | pass |
 <!-- end of results -->
 
 The datasheet (doc/datasheet.rst) gives the same tables with the figures that are not rows.
 
-Not built yet, and listed in `signoff/pending`: the real-number model with its bench, NETD and agreement row, the divider fault's effect on the model, and the sequencer's stock flow run with its slack and routing rows.
+Nothing is pending: signoff/pending is empty.
 
 ## Commands
 
-`make` builds the sequencer's co-simulation module and the core's GDS and runs every bench at the typical corner through `signoff sim`, printing the results table. `make test` is the continuous-integration command: unit tests of the project's own measurements, a lint and synthesis check of the sequencer, the core's GDS, and the whole `signoff run` of each configuration in signoff/ (the drawn core's first, then the channel's), after which it prints the open items of `signoff/pending`. It fails when either run fails. `.ci/run` installs what it needs and calls `make test`.
+`make` builds the sequencer's co-simulation module and the core's GDS and runs the quick benches at the typical corner side by side on the machine's cores through `signoff sim`, without mismatch samples, and prints one results table. It took 2 minutes 17 s on 8 cores. main (the whole sequenced channel with RF, 27.5 minutes in the whole run at tt), the model bench (4 to 6 minutes a corner at one corner) and the stock flow (about a minute) have targets of their own. `make test` is the continuous-integration command: unit tests of the project's own measurements, a lint and synthesis check of the sequencer, the core's GDS, and the whole `signoff run` of each configuration in signoff/ (the drawn core's first, then the channel's), after which it prints the open items of `signoff/pending`. It fails when either run fails. `.ci/run` installs what it needs and calls `make test`.
 
 | Target | What it does |
 |---|---|
-| `make` | co-simulation module, then every bench at `CORNER` (default tt) |
+| `make` | co-simulation module, GDS, then the quick benches at `CORNER` (default tt) in one table |
+| `make main` | the whole sequenced channel with a 94 GHz step at `CORNER` |
+| `make model` | the model bench at `CORNER`: block runs, model parameters, the model's frames in Icarus and the channel on transistors |
+| `make flow` | the sequencer through the stock ORFS flow, with its slack and routing figures |
 | `make test` | unit tests, lint, GDS, whole sign-off run of every configuration, open items |
 | `make layout` | GDS of the core in build/gds, from the Magic script and the resistor-layer step |
 | `make layout-plot` | the datasheet's picture of the drawn core |
-| `make logic-bench` | self-checking sequencer testbench in Icarus |
+| `make logic-bench` | self-checking sequencer testbench around the model in Icarus |
 | `make mismatch30` | 30 mismatch samples of chan at tt, recorded in runs/ |
 | `make crossings` | each block's shortest bench at the corner crossings, recorded in runs/ |
 | `make results LABEL=...` | the results tables of the README and datasheet, from the last whole sign-off run in build/signoff |
-| `make plots` | wake bench at tt and the datasheet's wake plot (needs matplotlib) |
+| `make plots LABEL=...` | the datasheet's curves from the same run (needs matplotlib) |
 
 ## Required tools
 
-The project needs `signoff`, the sign-off command of this workplace, which runs the benches at the corners of the specification and judges every figure against the locked limits. Only its last line `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list. It also needs ngspice 45 with d_cosim and the Icarus code model, Icarus Verilog, Verilator, Yosys with read_slang, Magic, Netgen and KLayout with its Python module (`PYTHON_EXE` names a Python that has it), Python 3 with pytest, and the IHP SG13G2 PDK under `PDK_ROOT`.
+The project needs `signoff`, the sign-off command of this workplace, which runs the benches at the corners of the specification and judges every figure against the locked limits. Only its last line `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list. It also needs ngspice 45 with d_cosim and the Icarus code model, Icarus Verilog, Verilator, Yosys with read_slang, OpenROAD-flow-scripts under `FLOW_HOME`, Magic, Netgen and KLayout with its Python module (`PYTHON_EXE` names a Python that has it), Python 3 with pytest, and the IHP SG13G2 PDK under `PDK_ROOT`.
 
 ## Layout of the repository
 
@@ -89,8 +98,10 @@ The project needs `signoff`, the sign-off command of this workplace, which runs 
 | ip/ | one hand-written SPICE subcircuit per block |
 | layout/ | Magic script of the drawn core |
 | rtl/ | sequencer |
-| benches/ | ngspice decks, shared bench parts, co-simulation wrapper, logic testbench |
+| model/ | real-number model of the channel |
+| flow/ | stock ORFS flow script, design configuration, SDC and hooks of the sequencer |
+| benches/ | ngspice decks, shared bench parts, co-simulation wrapper, logic testbench, the model's frame bench and noise deck |
 | signoff/ | configurations of the channel and the drawn core, locked limits, open items |
-| tools/ | bench figures, HBT probes and voltages, resistor-layer step, layout picture, results tables, crossings runner |
+| tools/ | bench figures, model bench, flow figures, HBT probes and voltages, resistor-layer step, layout picture, datasheet plots, results tables, crossings runner |
 | tests/ | unit tests, test cases and planted faults |
 | doc/ | datasheet, design review, design notes |
