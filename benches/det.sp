@@ -61,8 +61,10 @@ Cadc      out 0 2p
 .control
 * Q1's current is read at the core's det_emitter port. The load is taken as
 * the drop over the emitter current, so the base current cancels in the
-* responsivity for a constant beta.
-save v(vdd) v(det_out) v(base_rf) v(xcore.xdet.coll) i(vemitter)
+* responsivity for a constant beta. The HBT nodes are written to det.raw,
+* because their names differ between views.
+save v(vdd) v(det_out) i(vemitter)
+.include benches/common/hbt_saves_core.ctl
 
 * ----------------------------------------------------------------------
 * RF-off operating point and load
@@ -70,33 +72,26 @@ save v(vdd) v(det_out) v(base_rf) v(xcore.xdet.coll) i(vemitter)
 op
 let ic_op  = i(vemitter)
 let r_load = (v(vdd) - v(det_out)) / ic_op
-let vc_v   = v(xcore.xdet.coll)
 set r_load = $&r_load
-set vc_v   = $&vc_v
 
 * ----------------------------------------------------------------------
 * 94 GHz transient, about 80 points a cycle
 * ----------------------------------------------------------------------
 tran 0.125p $&t_stop 0 0.125p
+write det.raw
 let icq = i(vemitter)
 meas tran ic_off avg icq from=10p to=$&t_on
 let t_from = $&t_stop - $&n_cycles / $&f_rf
 meas tran ic_on avg icq from=$&t_from to=$&t_stop
 
-let vbe = v(base_rf)
-let vbc = v(base_rf) - v(xcore.xdet.coll)
-let vce = v(xcore.xdet.coll)
-let vhbt_max_v = max(max(vecmax(abs(vbe)), vecmax(abs(vbc))), vecmax(abs(vce)))
-
 * ----------------------------------------------------------------------
 * Figures
 * ----------------------------------------------------------------------
 let r_load      = $r_load
-let vc_v        = $vc_v
 let resp_kvw    = (ic_on - ic_off) * r_load / $&p_avail / 1e3
 let ic_ua       = ic_off * 1e6
 let r_load_kohm = r_load / 1e3
-print resp_kvw ic_ua vc_v r_load_kohm vhbt_max_v
+print resp_kvw ic_ua r_load_kohm
 .endc
 
 .end

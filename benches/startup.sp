@@ -54,7 +54,7 @@ Xamp   rep_out det_out vref iamp out en_b vdd_load 0 difference_amp
 Cadc   out 0 2p
 
 .control
-save v(vb_rf) v(xcore.vcas) v(vref) i(vdd_src) i(vemitter)
+save v(vb_rf) v(vref) i(vdd_src) i(vemitter)
 .include benches/common/hbt_saves_core.ctl
 tran 5n $&t_stop 0 10n uic
 write startup.raw
@@ -71,7 +71,6 @@ let t_end     = $&t_stop
 let t_last    = t_end - 0.5e-6
 meas tran i_core_ua    avg ic_q1_ua    from=$&t_last to=$&t_end
 meas tran vb_v         avg v(vb_rf)      from=$&t_last to=$&t_end
-meas tran vcas_v       avg v(xcore.vcas) from=$&t_last to=$&t_end
 meas tran vref_v       avg v(vref)       from=$&t_last to=$&t_end
 meas tran idd_awake_ua avg i_rail_ua   from=$&t_last to=$&t_end
 

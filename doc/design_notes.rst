@@ -328,9 +328,11 @@ main's figure stays a lower bound of the settled response.
 
 The model bench composes its block decks from the project's benches on the
 sign-off header and netlist. Its first det run stopped on
-``v(xcore.xdet.coll)``, a net that the extraction names ``xdet_coll``.
-signoff rewrites such probes in its own decks, and the model bench now does
-the same for every instance of an extracted cell that a deck holds.
+``v(xcore.xdet.coll)``, a net that the extraction names ``xdet_coll``. The
+probe served only two figures of det taken inside the core (vc_v and
+vhbt_max_v). det now saves the HBT nodes under both names and takes
+vhbt_max_v from its raw file with tools/hbt_voltages.py, as wake, startup
+and pd do, and vc_v is gone. startup lost its vcas_v for the same reason.
 
 7.2 The noise spectrum was not the current plot
 -----------------------------------------------

@@ -78,14 +78,22 @@ def test_printed_fails_when_missing_or_garbled():
         model_bench.printed("gain_cl = nan\n", "gain_cl")
 
 
-def test_read_columns_fails_on_a_short_row(tmp_path):
+def test_a_spectrum_table_reads_by_its_frequency_scale(tmp_path):
     path = tmp_path / "noise.txt"
-    path.write_text("frequency onoise_spectrum\n100 1e-6\n1000\n")
-    with pytest.raises(ModelError):
-        model_bench.read_columns(str(path), "frequency")
+    path.write_text("frequency onoise_spectrum\n100 2e-6\n1000 1e-6\n10000 5e-7\n")
+    table = model_bench.figures.read_table(str(path), "frequency")
+    assert table["frequency"] == [100.0, 1000.0, 10000.0]
+    assert table["onoise_spectrum"][1] == pytest.approx(1e-6)
+
+
+def test_a_spectrum_table_fails_on_a_short_row_or_another_scale(tmp_path):
+    path = tmp_path / "noise.txt"
+    path.write_text("frequency onoise_spectrum\n100 1e-6\n1000\n10000 1e-6\n")
+    with pytest.raises(model_bench.figures.FigureError):
+        model_bench.figures.read_table(str(path), "frequency")
     path.write_text("time out\n0 1\n1 2\n2 3\n")
-    with pytest.raises(ModelError):
-        model_bench.read_columns(str(path), "frequency")
+    with pytest.raises(model_bench.figures.FigureError):
+        model_bench.figures.read_table(str(path), "frequency")
 
 
 # ----------------------------------------------------------------------
@@ -172,25 +180,6 @@ def test_parameter_file_writes_reals_and_integers():
     assert "localparam real GAIN       = 9.98;" in text
     assert "localparam int  NOISE_SEED = 1;" in text
     assert text.startswith("// Written by tools/model_bench.py")
-
-
-def test_probes_below_an_extracted_cell_take_its_flat_names():
-    lines = ["Xcore a b radiometer_core", "Xamp a b difference_amp",
-             "save v(xcore.xdet.coll) v(xamp.fb1) v(xcore)", "let vce = v(Xcore.xdet.coll) - v(xamp.x1.n)"]
-    flat = model_bench.flatten_probes(lines, {"radiometer_core"})
-    assert flat[2] == "save v(xcore.xdet_coll) v(xamp.fb1) v(xcore)"
-    assert flat[3] == "let vce = v(Xcore.xdet_coll) - v(xamp.x1.n)"
-    assert model_bench.flatten_probes(lines, set()) == lines
-
-
-def test_extracted_cells_are_read_from_the_netlist_comments():
-    text = "* The cells of bench model\n* radiometer_core, extracted by Magic\n.subckt radiometer_core a\n.ends\n* difference_amp\n"
-    assert model_bench.extracted_cells(text) == {"radiometer_core"}
-
-
-def test_an_instance_line_may_continue():
-    lines = ["Xcore a b", "+ c d radiometer_core", "save v(xcore.xdet.coll)"]
-    assert model_bench.flatten_probes(lines, {"radiometer_core"})[2] == "save v(xcore.xdet_coll)"
 
 
 # ----------------------------------------------------------------------

@@ -19,8 +19,9 @@ class FigureError(Exception):
 # ----------------------------------------------------------------------
 # Table reading
 # ----------------------------------------------------------------------
-def read_table(path):
-    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+def read_table(path, first="time"):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames,
+    whose scale is the vector first (time, frequency)."""
     try:
         with open(path) as handle:
             lines = [line.split() for line in handle if line.strip()]
@@ -29,8 +30,8 @@ def read_table(path):
     if len(lines) < 3:
         raise FigureError(f"{path} holds no waveform")
     names = [name.lower() for name in lines[0]]
-    if names[0] != "time" or len(set(names)) != len(names):
-        raise FigureError(f"{path}: the header is not 'time' and distinct vector names")
+    if names[0] != first or len(set(names)) != len(names):
+        raise FigureError(f"{path}: the header is not '{first}' and distinct vector names")
     columns = {name: [] for name in names}
     for number, words in enumerate(lines[1:], start=2):
         if len(words) != len(names):
@@ -43,9 +44,9 @@ def read_table(path):
             raise FigureError(f"{path}, line {number}: a value is not finite")
         for name, value in zip(names, values):
             columns[name].append(value)
-    time = columns["time"]
-    if any(later <= earlier for earlier, later in zip(time, time[1:])):
-        raise FigureError(f"{path}: time does not increase")
+    scale = columns[first]
+    if any(later <= earlier for earlier, later in zip(scale, scale[1:])):
+        raise FigureError(f"{path}: {first} does not increase")
     return columns
 
 

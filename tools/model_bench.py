@@ -117,30 +117,10 @@ def drop_subcircuits(lines, names):
     return kept
 
 
-def extracted_cells(netlist_text):
-    return {match.group(1).lower() for match in re.finditer(r"(?m)^\* (\w+), extracted by Magic$", netlist_text)}
-
-
-def flatten_probes(lines, extracted):
-    """Node probes below an instance of an extracted cell, in the flat names of
-    its extraction: v(xcore.xdet.coll) becomes v(xcore.xdet_coll)."""
-    instances = set()
-    for line in "\n".join(lines).replace("\n+", " ").splitlines():
-        words = [word for word in line.split() if "=" not in word]
-        if len(words) > 2 and words[0].lower().startswith("x") and words[-1].lower() in extracted:
-            instances.add(words[0].lower())
-    if not instances:
-        return lines
-    pattern = re.compile(r"v\(\s*(" + "|".join(map(re.escape, sorted(instances))) + r")\.([\w.]+)\s*\)", re.IGNORECASE)
-    return [pattern.sub(lambda match: f"v({match.group(1)}.{match.group(2).replace('.', '_')})", line)
-            for line in lines]
-
-
-def compose(deck_text, title, root, header, netlist, cells, extracted=()):
+def compose(deck_text, title, root, header, netlist, cells):
     """A deck on the sign-off header and netlist, with its own title line."""
     body = expand(deck_text, root)[1:]
     body = [line.replace("$ROOT", root) for line in drop_subcircuits(body, cells) if not END.match(line)]
-    body = flatten_probes(body, set(extracted))
     return "\n".join([title, f".include {header}", f".include {netlist}"] + body + [".end", ""])
 
 
@@ -175,28 +155,6 @@ def printed(text, name):
     if not math.isfinite(value):
         raise ModelError(f"{name} is {found[-1]}")
     return value
-
-
-def read_columns(path, first):
-    """Columns of a wrdata table whose first vector is named first."""
-    try:
-        text = read_text(path)
-        lines = [line.split() for line in text.splitlines() if line.strip()]
-        names = [name.lower() for name in lines[0]]
-        if names[0] != first or len(lines) < 3:
-            raise ModelError(f"{path} is not a table of {first}")
-        columns = {name: [] for name in names}
-        for words in lines[1:]:
-            if len(words) != len(names):
-                raise ModelError(f"{path}: a row has {len(words)} values for {len(names)} vectors")
-            for name, word in zip(names, words):
-                value = figures.number(word, name)
-                if not math.isfinite(value):
-                    raise ModelError(f"{path}: {name} is {word}")
-                columns[name].append(value)
-    except (IndexError, figures.FigureError) as error:
-        raise ModelError(f"{path}: {error or 'empty'}") from None
-    return columns
 
 
 # ----------------------------------------------------------------------
@@ -301,17 +259,13 @@ def run_model(folder, root, parameters, corner, overrides=None):
 # Bench
 # ----------------------------------------------------------------------
 def bench(root, folder, header, netlist, corner, supply, supply_logic):
-    netlist_text = read_text(netlist)
-    cells = subcircuit_names(netlist_text)
-    extracted = extracted_cells(netlist_text)
-    figures_out = {}
+    cells = subcircuit_names(read_text(netlist))
 
     def simulate(name, deck_path, changes=None):
         text = read_text(os.path.join(root, deck_path))
         for key, value in (changes or {}).items():
             text = set_parameter(text, key, value)
-        deck = compose(text, f"* {name}: block run of the channel model at {corner}", root, header, netlist,
-                       cells, extracted)
+        deck = compose(text, f"* {name}: block run of the channel model at {corner}", root, header, netlist, cells)
         return os.path.join(folder, name), run_ngspice(os.path.join(folder, name), deck)
 
     # Detector with its match and load, across the band
@@ -336,8 +290,12 @@ def bench(root, folder, header, netlist, corner, supply, supply_logic):
 
     # Output noise of the trimmed channel
     run, _ = simulate("noise", NOISE_DECK)
-    spectrum = read_columns(os.path.join(run, "noise.txt"), "frequency")
-    noise_density = value_at_log(spectrum["frequency"], spectrum["onoise_spectrum"], NOISE_FREQUENCY)
+    try:
+        spectrum = figures.read_table(os.path.join(run, "noise.txt"), "frequency")
+        noise_density = value_at_log(spectrum["frequency"], figures.column(spectrum, "onoise_spectrum"),
+                                     NOISE_FREQUENCY)
+    except figures.FigureError as error:
+        raise ModelError(f"noise: {error}") from None
 
     # Wake on the pin, one code below the detector
     run, _ = simulate("wake", WAKE_DECK)
@@ -389,7 +347,7 @@ def bench(root, folder, header, netlist, corner, supply, supply_logic):
     model_mvw = printed(log, "model_resp_mvw")
     error_db = 20 * math.log10(model_mvw / channel_mvw)
 
-    figures_out.update({
+    return {
         "err_db":              abs(error_db),
         "err_signed_db":       error_db,
         "model_resp_mvw":      model_mvw,
@@ -410,8 +368,7 @@ def bench(root, folder, header, netlist, corner, supply, supply_logic):
         "trim_step_mv":        trim_step * 1e3,
         "i_active_ua":         active_current * 1e6,
         "i_pd_na":             powerdown_current * 1e9,
-    })
-    return figures_out
+    }
 
 
 def environment(name):

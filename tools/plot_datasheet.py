@@ -80,9 +80,9 @@ def s11(run, label, output):
     figure, axes = pyplot.subplots(figsize=SIZE)
     for corner in CORNERS:
         try:
-            table = model_bench.read_columns(os.path.join(corner_folder(run, "s11", corner), "s11.txt"), "frequency")
-            axes.plot([value / 1e9 for value in table["frequency"]], table["s11_db"], label=corner)
-        except (KeyError, model_bench.ModelError) as error:
+            table = figures.read_table(os.path.join(corner_folder(run, "s11", corner), "s11.txt"), "frequency")
+            axes.plot([value / 1e9 for value in table["frequency"]], figures.column(table, "s11_db"), label=corner)
+        except figures.FigureError as error:
             raise PlotError(f"s11 at {corner}: {error}") from None
     axes.axhline(-8, color="grey", linestyle="--", linewidth=1, label="limit")
     axes.set_xlabel("frequency (GHz)")
@@ -97,9 +97,10 @@ def noise(run, label, output):
     for corner in CORNERS:
         path = os.path.join(corner_folder(run, "model", corner), "noise", "noise.txt")
         try:
-            table = model_bench.read_columns(path, "frequency")
-            axes.loglog(table["frequency"], [value * 1e6 for value in table["onoise_spectrum"]], label=corner)
-        except (KeyError, model_bench.ModelError) as error:
+            table = figures.read_table(path, "frequency")
+            axes.loglog(table["frequency"], [value * 1e6 for value in figures.column(table, "onoise_spectrum")],
+                        label=corner)
+        except figures.FigureError as error:
             raise PlotError(f"noise at {corner}: {error}") from None
     axes.axvline(1e3, color="grey", linestyle=":", linewidth=1)
     axes.yaxis.set_major_formatter(ScalarFormatter())
