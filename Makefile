@@ -3,7 +3,6 @@
 # Build, benches and sign-off of babyradiometer
 # ----------------------------------------------------------------------
 CONFIG     := signoff/babyradiometer.toml
-CONFIGS    := signoff/radiometer_core.toml $(CONFIG)
 BUILD      := build
 CORNER     ?= tt
 BENCHES    ?= det s11 amp startup chan nep wake pd logic
@@ -62,13 +61,33 @@ flow:
 	signoff sim $(CONFIG) flow --out $(BUILD)/flow-bench
 	@echo; cat $(BUILD)/flow-bench/spec/table.md
 
-signoff: cosim layout
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+# The configurations run side by side. The channel's run holds main, so it
+# takes every core but one, and the drawn core's short run takes the last.
+CONFIG_JOBS := signoff/radiometer_core.toml:1 $(CONFIG):$(shell echo $$(( $(JOBS) > 1 ? $(JOBS) - 1 : 1 )))
+SIGNOFF_LOGS := $(BUILD)/signoff-logs
 
-# Every configuration in signoff/ is run, the drawn core's first, and any
-# failure fails the target after the open items are printed.
+signoff: cosim layout
+	@mkdir -p $(SIGNOFF_LOGS)
+	@for entry in $(CONFIG_JOBS); do \
+		config=$${entry%:*}; jobs=$${entry##*:}; name=$$(basename $$config .toml); \
+		( /usr/bin/time -f "$$name: wall %e s, CPU %U s user and %S s system, on $$jobs cores" \
+			-o $(SIGNOFF_LOGS)/$$name.time signoff run $$config -j $$jobs \
+			> $(SIGNOFF_LOGS)/$$name.log 2>&1; echo $$? > $(SIGNOFF_LOGS)/$$name.status ) & \
+	done; wait
+	@status=0; for entry in $(CONFIG_JOBS); do \
+		name=$$(basename $${entry%:*} .toml); \
+		echo; echo "==== signoff run of $$name"; cat $(SIGNOFF_LOGS)/$$name.log; \
+		test -s $(SIGNOFF_LOGS)/$$name.time || { echo "$$name: no time was recorded"; status=1; }; \
+		test "$$(cat $(SIGNOFF_LOGS)/$$name.status 2>/dev/null)" = 0 || status=1; \
+	done; \
+	echo; echo "Time of each configuration:"; for entry in $(CONFIG_JOBS); do \
+		name=$$(basename $${entry%:*} .toml); tail -n 1 $(SIGNOFF_LOGS)/$$name.time; \
+	done; exit $$status
+
+# Every configuration in signoff/ is run, side by side, and any failure fails
+# the target after the open items are printed.
 test: unit lint cosim layout
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	@status=0; $(MAKE) -s signoff || status=1; \
 	echo; echo "Open items (signoff/pending):"; \
 	if [ -s signoff/pending ]; then cat signoff/pending; else echo "none"; fi; exit $$status
 
@@ -94,7 +113,8 @@ results:
 		--run $(CONFIG)=$(BUILD)/signoff/babyradiometer \
 		--figures "$(CONFIG)=wake:$(WAKE_FIGURES)" \
 		--figures "$(CONFIG)=model:$(MODEL_FIGURES)" \
-		--source "model=model" --source "logic=model" --source "flow=routed layout of the stock flow"
+		--source "model=model" --source "logic=model" --source "flow=routed layout of the stock flow" \
+		--time $(SIGNOFF_LOGS)/radiometer_core.time --time $(SIGNOFF_LOGS)/babyradiometer.time
 
 # Datasheet plots from the last whole sign-off run; needs matplotlib
 plots:

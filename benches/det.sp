@@ -3,8 +3,6 @@
 * Detector responsivity at 94 GHz, -40 dBm available
 * ----------------------------------------------------------------------
 
-.include ip/input_match.spice
-
 .param f_rf     = 94g
 .param v_rf     = 6.32m
 .param p_avail  = 100n
@@ -21,42 +19,13 @@
 .csparam t_stop   = {t_stop}
 
 * ----------------------------------------------------------------------
-* Supply and static controls
-* ----------------------------------------------------------------------
-Vdd_src   vdd_source 0 {vdd}
-Rdd       vdd_source vdd 2
-
-* Awake, precharge released, replica at the mid code
-Ven       en_source    0 {vdd}
-Ren       en_source    en    1k
-Ven_b     en_b_source  0 0
-Ren_b     en_b_source  en_b  1k
-Vpre      pre_source   0 0
-Rpre      pre_source   pre   1k
-Vpre_b    pre_b_source 0 {vdd}
-Rpre_b    pre_b_source pre_b 1k
-Vtrim_lo  trim_lo      0 0
-Vtrim_hi  trim_hi      0 {vdd}
-Rtrim0    trim_lo      trim0 1k
-Rtrim1    trim_lo      trim1 1k
-Rtrim2    trim_lo      trim2 1k
-Rtrim3    trim_lo      trim3 1k
-Rtrim4    trim_lo      trim4 1k
-Rtrim5    trim_hi      trim5 1k
-
-* ----------------------------------------------------------------------
-* RF source, match, core and amplifier
+* RF source and awake core
 * ----------------------------------------------------------------------
 * 6.32 mV open-circuit amplitude from 50 ohm is 100 nW available.
 Vrf       rf_source 0 dc 0 sin(0 {v_rf} {f_rf} {t_on})
 Rrf       rf_source rf_in 50
 
-Xmatch    rf_in rf base_rf vb_rf 0 input_match
-Xcore     rf base_rf vb_rf det_out rep_out vref iamp en en_b pre pre_b
-+         trim0 trim1 trim2 trim3 trim4 trim5 det_emitter vdd 0 radiometer_core
-Vemitter  det_emitter 0 0
-Xamp      rep_out det_out vref iamp out en_b vdd 0 difference_amp
-Cadc      out 0 2p
+.include benches/common/awake_core.spice
 
 .control
 * Q1's current is read at the core's det_emitter port. The load is taken as

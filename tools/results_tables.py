@@ -15,7 +15,6 @@ import tomllib
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 SOURCES = {"layout": "extracted core", "schematic": "schematic", "configured": "own command"}
-CORE = "radiometer_core"
 README_START = "<!-- results: written by tools/results_tables.py -->"
 README_END = "<!-- end of results -->"
 
@@ -76,12 +75,12 @@ def read_verdicts(run):
         raise ResultsError(f"{path} has no spec items and verdict") from None
 
 
-def core_views(run):
-    """{bench: "extracted" or "schematic"}, from how each run folder's cells.spice gives the drawn core."""
+def cell_views(run):
+    """{bench: {cell: "extracted" or "schematic"}}, from how each run folder's cells.spice gives each cell."""
     views = {}
     spec = os.path.join(run, "spec")
     for bench in sorted(os.listdir(spec)) if os.path.isdir(spec) else []:
-        found = set()
+        found = {}
         for folder in sorted(os.listdir(os.path.join(spec, bench))) if os.path.isdir(os.path.join(spec, bench)) else []:
             try:
                 with open(os.path.join(spec, bench, folder, "cells.spice")) as handle:
@@ -90,11 +89,31 @@ def core_views(run):
                 continue
             for line in text.splitlines():
                 match = re.match(r"\* (\w+)(, extracted by Magic)?$", line)
-                if match and match[1] == CORE:
-                    found.add("extracted" if match[2] else "schematic")
+                if match:
+                    found.setdefault(match[1], set()).add("extracted" if match[2] else "schematic")
         if found:
-            views[bench] = " and ".join(sorted(found))
+            views[bench] = {cell: " and ".join(sorted(kinds)) for cell, kinds in found.items()}
     return views
+
+
+def read_benches(config):
+    """{bench: its deck or command}, from the configuration and what it includes."""
+    def load(path):
+        try:
+            with open(os.path.join(ROOT, path), "rb") as handle:
+                return tomllib.load(handle)
+        except (OSError, tomllib.TOMLDecodeError) as error:
+            raise ResultsError(f"cannot read {path}: {error}") from None
+
+    settings = load(config)
+    entries = settings.get("bench", []) + (load(settings["include"]).get("bench", []) if "include" in settings else [])
+    benches = {}
+    for entry in entries:
+        run = entry.get("deck") or entry.get("command")
+        if not run:
+            raise ResultsError(f"bench {entry.get('name')!r} of {config} has neither deck nor command")
+        benches[entry["name"]] = run
+    return benches
 
 
 def read_figures(run, bench, names):
@@ -122,6 +141,54 @@ def read_figures(run, bench, names):
     return found
 
 
+TIME_LINE = re.compile(r"^(\w+): wall ([\d.]+) s, CPU ([\d.]+) s user and ([\d.]+) s system, on (\d+) cores$")
+
+
+def read_time(path):
+    """(configuration, cores, wall s, CPU s) from the last line that /usr/bin/time wrote for a sign-off run."""
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise ResultsError(f"cannot read {path}: {error.strerror}") from None
+    match = TIME_LINE.match(lines[-1]) if lines else None
+    if not match:
+        raise ResultsError(f"{path} has no time line of a sign-off run")
+    name, wall, user, system, cores = match.groups()
+    return name, int(cores), float(wall), float(user) + float(system)
+
+
+def group_seconds(run):
+    """{group: seconds} of the checks of a run's report.json."""
+    path = os.path.join(run, "report.json")
+    try:
+        with open(path) as handle:
+            checks = json.load(handle)["checks"]
+        return {name: float(check["seconds"]) for name, check in checks.items()}
+    except OSError as error:
+        raise ResultsError(f"cannot read {path}: {error.strerror}") from None
+    except (ValueError, KeyError, TypeError):
+        raise ResultsError(f"{path} has no checks with their seconds") from None
+
+
+def time_rows(times, runs):
+    """Lines of cells: configuration, cores, wall and CPU minutes, and the minutes of its spec and faults groups."""
+    lines = []
+    for name, cores, wall, cpu in times:
+        if name not in runs:
+            raise ResultsError(f"the time of {name} names no given run")
+        groups = group_seconds(runs[name])
+        spent = [f"{groups[group] / 60:.1f}" if group in groups else "" for group in ("spec", "faults")]
+        lines.append([name, str(cores), f"{wall / 60:.1f}", f"{cpu / 60:.1f}", *spent])
+    total_cpu = sum(cpu for *_, cpu in times)
+    longest = max(wall for _, _, wall, _ in times)
+    lines.append(["all, side by side", "", f"{longest / 60:.1f}", f"{total_cpu / 60:.1f}", "", ""])
+    return lines
+
+
+TIME_HEADER = ["Configuration", "Cores", "Wall (min)", "CPU (min)", "Spec group (min)", "Faults group (min)"]
+
+
 # ----------------------------------------------------------------------
 # Table
 # ----------------------------------------------------------------------
@@ -139,21 +206,47 @@ def limit_text(row):
     return f"{text} (stretch)" if row.get("stretch") else text
 
 
-VIEWS = {"extracted": "extracted layout", "schematic": "schematic", "extracted and schematic": "extracted layout and schematic"}
+CELL_WORDS = {"radiometer_core": "core", "difference_amp": "amplifier", "level_shifter": "level shifters"}
+
+
+def words_of(cells):
+    order = list(CELL_WORDS)
+    ranked = sorted(cells, key=lambda cell: (order.index(cell) if cell in order else len(order), cell))
+    names = [CELL_WORDS.get(cell, cell) for cell in ranked]
+    return " and ".join(names) if len(names) < 3 else ", ".join(names[:-1]) + " and " + names[-1]
+
+
+def view_text(cells):
+    """The view of each block that a run held, for example extracted core with the schematic amplifier."""
+    if not cells:
+        return "schematic"
+    extracted = [cell for cell, view in cells.items() if view == "extracted"]
+    schematic = [cell for cell, view in cells.items() if view == "schematic"]
+    mixed = [cell for cell, view in cells.items() if view not in ("extracted", "schematic")]
+    parts = []
+    if extracted:
+        parts.append(f"extracted {words_of(extracted)}")
+    if schematic:
+        parts.append(f"{'the ' if extracted else ''}schematic {words_of(schematic)}")
+    text = " with ".join(parts)
+    if mixed:
+        text += f"{'; ' if text else ''}both views of {words_of(mixed)}"
+    return text
 
 
 def source_text(bench, views, sources):
-    """Where a bench's figure comes from: the model, the schematic or the extracted layout."""
-    view = VIEWS.get(views.get(bench), "schematic")
+    """Where a bench's figure comes from: a named source such as the model, and the view of each block."""
+    view = view_text(views.get(bench, {}))
     if bench in sources:
         return f"{sources[bench]} ({view})" if bench in views else sources[bench]
     return view
 
 
-def table_rows(rows, values, verdicts, views=None, sources=None):
-    """Lines of cells: row, limit, unit, the four corners, samples, source, status."""
+def table_rows(rows, values, verdicts, views=None, sources=None, benches=None):
+    """Lines of cells: row, limit, unit, the four corners, samples, bench, source, status."""
     views = views or {}
     sources = sources or {}
+    benches = benches or {}
     lines = []
     for name, row in rows:
         measured = values.get(name, [])
@@ -172,12 +265,13 @@ def table_rows(rows, values, verdicts, views=None, sources=None):
             corners = [""] * len(CORNERS)
             spread = f"{number(band[0])} to {number(band[-1])} ({row['statistic']} of {row.get('samples')})"
         bench = row["figure"].split(".")[0]
-        lines.append([name, limit_text(row), row.get("unit", ""), *corners, spread, source_text(bench, views, sources),
+        deck = f"{bench} ({benches[bench]})" if bench in benches else bench
+        lines.append([name, limit_text(row), row.get("unit", ""), *corners, spread, deck, source_text(bench, views, sources),
                       verdicts.get(name, "stretch" if row.get("stretch") else "not judged")])
     return lines
 
 
-HEADER = ["Row", "Limit", "Unit", *CORNERS, "Mismatch samples", "Source", "Status"]
+HEADER = ["Row", "Limit", "Unit", *CORNERS, "Mismatch samples", "Bench", "Source", "Status"]
 
 
 def figure_rows(bench, figures):
@@ -218,6 +312,8 @@ def main(arguments=None):
                         help="figures of a bench at each corner, for the datasheet only")
     parser.add_argument("--source", action="append", default=[], metavar="BENCH=TEXT",
                         help="the source of a bench's figures where it is not a netlist, such as model")
+    parser.add_argument("--time", action="append", default=[], metavar="FILE",
+                        help="what /usr/bin/time wrote for one configuration's sign-off run")
     parser.add_argument("--readme", default=os.path.join(ROOT, "README.md"))
     parser.add_argument("--datasheet", default=os.path.join(ROOT, "doc", "results.rst"))
     options = parser.parse_args(arguments)
@@ -234,7 +330,8 @@ def main(arguments=None):
             if not folder:
                 raise ResultsError(f"a run is CONFIG=FOLDER, not {pair!r}")
             verdicts, verdict = read_verdicts(folder)
-            lines = table_rows(read_rows(config), read_values(folder), verdicts, core_views(folder), sources)
+            lines = table_rows(read_rows(config), read_values(folder), verdicts, cell_views(folder), sources,
+                               read_benches(config))
             if not lines:
                 raise ResultsError(f"no row of {config} has a value in {folder}")
             title = f"{os.path.basename(config)} (verdict {verdict}, {options.label})"
@@ -249,6 +346,12 @@ def main(arguments=None):
             lines = figure_rows(bench, read_figures(runs[config], bench, names.split(",")))
             rst_parts.append(f"Figures of the {bench} bench ({options.label}):\n\n"
                              f"{restructured(lines, ['Figure', *CORNERS])}")
+        if options.time:
+            by_name = {os.path.basename(config).removesuffix(".toml"): folder for config, folder in runs.items()}
+            lines = time_rows([read_time(path) for path in options.time], by_name)
+            table = f"Time of each configuration's sign-off run ({options.label}):"
+            markdown_parts.append(f"{table}\n\n{markdown(lines, TIME_HEADER)}")
+            rst_parts.append(f"{table}\n\n{restructured(lines, TIME_HEADER)}")
         with open(options.readme) as handle:
             readme = handle.read()
         readme = replace_block(readme, "\n\n".join(markdown_parts))

@@ -6,3 +6,11 @@ name   = "noise_row"
 figure = "noise.density"
 max    = 5
 unit   = "nV"
+
+[[bench]]
+name = "bench"
+deck = "benches/bench.sp"
+
+[[bench]]
+name    = "noise"
+command = "python3 tools/noise.py"
