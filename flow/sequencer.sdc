@@ -8,6 +8,10 @@ source /opt/signoff/sdc.tcl
 set clk_period 100.0
 create_clock -name clk -period $clk_period [get_ports clk]
 
+# Jitter of the outside clock and a margin for the tree as built
+set_clock_uncertainty -setup 0.5 [get_clocks clk]
+set_clock_uncertainty -hold  0.1 [get_clocks clk]
+
 # Drivers and loads
 set inputs  [all_inputs -no_clocks]
 set outputs [all_outputs]
@@ -17,14 +21,23 @@ set_load 0.010 $outputs
 # Port budgets
 # The logic outside runs on the same 10 MHz clock and is given a fifth of the
 # period (20 ns) on each side, which covers pads and board wiring and still
-# leaves the sequencer most of the cycle. enable is asynchronous and meets a
-# two-flop synchroniser, and the same budget only bounds its wire.
+# leaves the sequencer most of the cycle.
 set outside_share 0.2
 set outside [at_mean_arrival clk]
 set_input_delay  {*}$outside -max [expr {$clk_period * $outside_share}] $inputs
 set_input_delay  {*}$outside -min 0.0 $inputs
 set_output_delay {*}$outside -max [expr {$clk_period * $outside_share}] $outputs
 set_output_delay {*}$outside -min 0.0 $outputs
+
+# Asynchronous inputs
+# enable and rst_n change at any time and each meets a two-flop synchroniser,
+# so no path starts at them.
+set_false_path -from [get_ports {enable rst_n}]
+
+# trim_in is timed as a synchronous input, but the sequencer samples it only
+# on leaving power-down, at the third clock edge after enable rises. It must
+# be stable from two clock cycles before enable rises until ready, so no
+# sampling edge sees it change.
 
 # Derates
 set_timing_derate -early 0.95

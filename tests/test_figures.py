@@ -22,14 +22,15 @@ def write_table(path, names, rows):
     return str(path)
 
 
-def exponential_wake(tau, edge, stop, sign=1.0, step=1e-9):
+def exponential_wake(tau, edge, stop, sign=1.0, step=1e-9, ready_delay=0.4e-6, ready_drop=None):
     """out is clamped at 0 V in power-down and rises to vref + 0.15 V as
-    1 - exp(-(t - edge - 0.5 us) / tau) after the enable edge."""
+    1 - exp(-(t - edge - 0.5 us) / tau) after the enable edge. ready rises
+    ready_delay after the edge and falls at ready_drop."""
     rows, moment = [], 0.0
     while moment <= stop:
         enable = 1.2 if moment >= edge else 0.0
         precharge = 0.0 if edge + 0.3e-6 <= moment else 1.2
-        ready = 1.2 if edge + 0.4e-6 <= moment else 0.0
+        ready = 1.2 if edge + ready_delay <= moment and (ready_drop is None or moment < ready_drop) else 0.0
         delay = edge + 0.5e-6
         final = 1.4 + 0.15 * sign
         level = final * (1 - math.exp(-(moment - delay) / tau)) if moment > delay else 0.0
@@ -99,6 +100,60 @@ def test_wake_fails_on_a_railed_output(tmp_path):
     table = figures.read_table(write_table(tmp_path / "wake.txt", WAKE_NAMES, rows))
     result = figures.wake_figures(table, 0.6, 0.01, 10.0, 2.0, 1, 0.3)
     assert (result["wake_valid"], result["t_wake_us"]) == (0, 10.0)
+
+
+# ----------------------------------------------------------------------
+# out at the rise of ready
+# ----------------------------------------------------------------------
+def ready_wake(tmp_path, **options):
+    rows = exponential_wake(0.3e-6, 1e-6, 12e-6, **options)
+    table = figures.read_table(write_table(tmp_path / "wake.txt", WAKE_NAMES, rows))
+    return figures.wake_figures(table, 0.6, 0.01, 10.0, 2.0, 1, 0.3)
+
+
+def test_out_at_ready_of_an_exponential(tmp_path):
+    # ready 1.0 us after out starts to rise, so exp(-1 / 0.3) of the step is left
+    result = ready_wake(tmp_path, ready_delay=1.5e-6)
+    assert result["t_ready_us"] == pytest.approx(1.5, abs=0.002)
+    assert result["out_at_ready_pct"] == pytest.approx(100 * math.exp(-1.0 / 0.3), rel=0.01)
+
+
+def test_out_at_ready_before_out_moves_is_the_whole_step(tmp_path):
+    assert ready_wake(tmp_path)["out_at_ready_pct"] == pytest.approx(100, rel=1e-3)
+
+
+def test_out_at_ready_takes_the_rising_edge(tmp_path):
+    # A fall of ready after out has settled must not stand in for its rise.
+    result = ready_wake(tmp_path, ready_delay=1.5e-6, ready_drop=6e-6)
+    assert result["out_at_ready_pct"] == pytest.approx(100 * math.exp(-1.0 / 0.3), rel=0.01)
+    assert result["t_ready_us"] == pytest.approx(1.5, abs=0.002)
+
+
+def test_out_at_ready_fails_without_a_rising_ready(tmp_path):
+    with pytest.raises(figures.FigureError, match="no rising crossing"):
+        ready_wake(tmp_path, ready_delay=-1e-6, ready_drop=2.5e-6)
+
+
+def test_out_at_ready_of_an_inverted_output_is_the_whole_step(tmp_path):
+    result = ready_wake(tmp_path, sign=-1.0, ready_delay=6e-6)
+    assert (result["wake_valid"], result["out_at_ready_pct"]) == (0, 100.0)
+
+
+def test_out_at_ready_fails_without_ready(tmp_path):
+    names = [name for name in WAKE_NAMES if name != "ready"]
+    rows = [[value for name, value in zip(WAKE_NAMES, row) if name != "ready"]
+            for row in exponential_wake(0.3e-6, 1e-6, 12e-6)]
+    table = figures.read_table(write_table(tmp_path / "wake.txt", names, rows))
+    with pytest.raises(figures.FigureError, match="no vector ready"):
+        figures.wake_figures(table, 0.6, 0.01, 10.0, 2.0, 1, 0.3)
+
+
+def test_command_line_prints_out_at_ready(tmp_path, capsys):
+    path = write_table(tmp_path / "wake.txt", WAKE_NAMES, exponential_wake(0.3e-6, 1e-6, 12e-6, ready_delay=1.5e-6))
+    assert figures.main(["wake", path, "--threshold", "0.6", "--expected-sign", "1"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["out_at_ready_pct"]) == pytest.approx(100 * math.exp(-1.0 / 0.3), rel=0.01)
+    assert figures.main(["wake", str(tmp_path / "absent.txt"), "--threshold", "0.6", "--expected-sign", "1"]) == 1
 
 
 def test_crossing_direction():

@@ -132,20 +132,28 @@ def wake_figures(table, threshold, tolerance, settle_us, awake_window_us, expect
     figures = {"out_settled_mv": offset * 1e3}
 
     # Wake on the pin
-    if offset * expected_sign <= 0 or abs(offset) > window_v:
+    step = out_final - value_at(time, out, enable_edge)
+    valid = offset * expected_sign > 0 and abs(offset) <= window_v and step != 0
+    if not valid:
         # A railed or inverted output has not woken within the run, so the whole
         # run is the wake time and the row fails on its figure.
         figures.update(t_wake_us=settle_us, t_settle_us=settle_us, wake_valid=0)
     else:
-        step = out_final - value_at(time, out, enable_edge)
         figures["t_wake_us"] = settle_time(time, out, enable_edge, final, tolerance * abs(step)) * 1e6
         figures["t_settle_us"] = settle_time(time, out, enable_edge, final, tolerance * abs(offset)) * 1e6
         figures["wake_valid"] = 1
 
     # Ready against the pin
+    # out's distance from settled at the rise of ready is given in percent of
+    # the step that t_wake's band is taken from. An output that has not woken
+    # scores the whole step.
     ready = crossing(time, column(table, "ready"), threshold, rising=True, after=enable_edge)
     figures["t_ready_us"] = (ready - enable_edge) * 1e6
     figures["out_after_ready_us"] = figures["t_wake_us"] - figures["t_ready_us"]
+    if valid:
+        figures["out_at_ready_pct"] = abs(value_at(time, out, ready) - out_final) / abs(step) * 100
+    else:
+        figures["out_at_ready_pct"] = 100.0
 
     # Active power
     awake_start, awake_stop = (final - awake_window_us * 1e-6, final)

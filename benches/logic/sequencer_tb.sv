@@ -7,11 +7,11 @@
 module sequencer_tb;
 
     localparam int  PRECHARGE_CYCLES      = 20;
+    localparam int  SETTLE_CYCLES         = 18;
     localparam real PERIOD_NS             = 100.0;
     localparam int  TRIM_CODES            = 64;
 
-    // Usable time of out after ready
-    localparam real USABLE_AFTER_READY_NS = 1000.0;
+    // out must be usable when ready rises
     localparam real BAND_FRACTION         = 0.01;
     localparam real SETTLE_WAIT_NS        = 20_000.0;
     localparam real SETTLED_TOLERANCE     = 1.0e-6;   // V
@@ -33,7 +33,7 @@ module sequencer_tb;
     int failures       = 0;
     int reset_unknowns = 0;
 
-    sequencer #(.PRECHARGE_CYCLES(PRECHARGE_CYCLES)) dut (
+    sequencer #(.PRECHARGE_CYCLES(PRECHARGE_CYCLES), .SETTLE_CYCLES(SETTLE_CYCLES)) dut (
         .clk, .rst_n, .enable, .trim_in, .bias_en, .precharge, .ready, .trim
     );
 
@@ -147,15 +147,22 @@ module sequencer_tb;
     // ------------------------------------------------------------------
     logic       bias_prev, precharge_prev, ready_prev;
     int         charge_cycles;
+    int         settle_cycles;
     int         checked_edges = 0;
     logic [5:0] expected_trim;
     real        ready_time = 0.0;
+    real        ready_out [CHANNELS];
 
     int raised_in_drop_ready      = 0;
     int raised_in_raise_precharge = 0;
     int dropped_in_charge         = 0;
 
-    always @(posedge ready) ready_time = $realtime;
+    // out at the rise of ready. The model updates out every 0.1 us, so this
+    // value can be up to half a clock old, which only moves it away from settled.
+    always @(posedge ready) begin
+        ready_time = $realtime;
+        for (int index = 0; index < CHANNELS; index++) ready_out[index] = channel_out[index];
+    end
 
     always @(posedge clk) begin
         #1;
@@ -166,6 +173,8 @@ module sequencer_tb;
             if (!precharge && precharge_prev && charge_cycles != PRECHARGE_CYCLES)
                 fail($sformatf("precharge released after %0d cycles", charge_cycles));
             if (ready && !ready_prev && (precharge_prev || !bias_prev)) fail("ready raised before precharge was released");
+            if (ready && !ready_prev && settle_cycles != SETTLE_CYCLES)
+                fail($sformatf("ready raised %0d cycles after the release", settle_cycles));
             if (precharge && !precharge_prev && (ready_prev || ready)) fail("precharge raised before ready dropped");
             if (!bias_en && bias_prev && !precharge_prev) fail("bias dropped before precharge was raised");
             if (ready && !ready_prev && trim !== expected_trim) fail("trim code on wake is not the sampled one");
@@ -186,6 +195,7 @@ module sequencer_tb;
             if (bias_en && precharge && precharge_prev && !dut.awake_requested) dropped_in_charge++;
         end
         charge_cycles  = (bias_en && precharge) ? charge_cycles + 1 : 0;
+        settle_cycles  = (bias_en && !precharge && !ready) ? settle_cycles + 1 : 0;
         bias_prev      = bias_en;
         precharge_prev = precharge;
         ready_prev     = ready;
@@ -240,30 +250,28 @@ module sequencer_tb;
 
     task automatic wait_usable();
         wait (ready === 1'b1);
-        if ($realtime < ready_time + USABLE_AFTER_READY_NS)
-            #(ready_time + USABLE_AFTER_READY_NS - $realtime);
     endtask
 
-    // out - vref at the usable time of a fresh wake
+    // out - vref at the rise of ready on a fresh wake
     task automatic measure(input int index, input logic [5:0] code, output real balance);
         sleep();
         wake(code);
         wait_usable();
-        balance = channel_out[index] - channel_vref[index];
+        balance = ready_out[index] - channel_vref[index];
     endtask
 
     // ------------------------------------------------------------------
     // Output checks
     // ------------------------------------------------------------------
-    // At the usable time out must be within BAND_FRACTION of its step from power-down.
+    // Once ready is high, out must be within BAND_FRACTION of its step from power-down.
     task automatic check_band(input int index, input string when);
         real settled, error, allowed;
         settled = settled_out(index, rf_power, trim);
-        error   = channel_out[index] - settled;
+        error   = ready_out[index] - settled;
         allowed = BAND_FRACTION * absolute(settled - out_powerdown[index]);
         if (absolute(error) > allowed)
-            fail($sformatf("%s: channel %0d out %.4f V at %.2f us after ready, settled %.4f V, allowed %.4f V",
-                           when, index, channel_out[index], ($realtime - ready_time) / 1000.0, settled, allowed));
+            fail($sformatf("%s: channel %0d out %.4f V at ready (%0t), settled %.4f V, allowed %.4f V",
+                           when, index, ready_out[index], ready_time, settled, allowed));
     endtask
 
     task automatic check_settled(input int index, input string when);
@@ -273,7 +281,7 @@ module sequencer_tb;
             fail($sformatf("%s: channel %0d out %.6f V, expected %.6f V", when, index, channel_out[index], settled));
     endtask
 
-    // Band at the usable time and the level long after, with the code now held
+    // Band at ready and the level long after, with the code now held
     task automatic check_wake_levels(input int index, input string when);
         wait_usable();
         check_band(index, when);
@@ -293,7 +301,7 @@ module sequencer_tb;
             sleep();
             wake(code);
             wait_usable();
-            if (!(channel_out[index] > channel_vref[index])) code[bit_index] = 1'b0;
+            if (!(ready_out[index] > channel_vref[index])) code[bit_index] = 1'b0;
         end
 
         if (code != 6'd63) begin
@@ -372,7 +380,7 @@ module sequencer_tb;
         if (last_level(pattern)) begin
             fork
                 @(posedge ready);
-                clocks(PRECHARGE_CYCLES + 12);
+                clocks(PRECHARGE_CYCLES + SETTLE_CYCLES + 12);
             join_any
             disable fork;
             #1;
@@ -381,7 +389,7 @@ module sequencer_tb;
             if (ready === 1'b1) check_wake_levels(0, when);
             expect_outputs(1'b1, 1'b0, 1'b1, when);
         end else begin
-            clocks(PRECHARGE_CYCLES + 12);
+            clocks(PRECHARGE_CYCLES + SETTLE_CYCLES + 12);
             expect_outputs(1'b0, 1'b1, 1'b0, when);
             if (trim !== 6'd0) fail($sformatf("%s: trim %0d in power-down", when, trim));
             expect_channels_down(when);
@@ -414,6 +422,64 @@ module sequencer_tb;
     endtask
 
     // ------------------------------------------------------------------
+    // trim_in around its window
+    // ------------------------------------------------------------------
+    // trim_in must be stable from WINDOW_LEAD cycles before enable rises until
+    // ready. A move outside the window must leave the code that was stable in
+    // it. A move inside breaks the rule, and then the code taken must still be
+    // one of the two whole codes and held until power-down.
+    localparam int WINDOW_LEAD = 2;
+    localparam int READY_AFTER = PRECHARGE_CYCLES + SETTLE_CYCLES + 3;
+
+    // trim_in moves from held to moved at offset periods from the rising enable
+    // (negative before it), or on the rise of ready when at_ready is set.
+    task automatic trim_moved(input int offset, input bit at_ready, input logic [5:0] held, input logic [5:0] moved);
+        bit    in_window;
+        string when;
+
+        in_window = !at_ready && offset > -WINDOW_LEAD && offset < READY_AFTER;
+        if (at_ready) when = "trim_in moved at ready";
+        else          when = $sformatf("trim_in moved %0d cycles from enable", offset);
+        sleep();
+        trim_in = held;
+        clocks(WINDOW_LEAD + 4);
+        expected_trim = (at_ready || offset >= READY_AFTER) ? held : moved;
+
+        @(negedge clk);
+        if (!at_ready && offset < 0) begin
+            trim_in = moved;
+            repeat (-offset) @(negedge clk);
+            enable = 1'b1;
+        end else begin
+            enable = 1'b1;
+            if (!at_ready) fork
+                begin
+                    repeat (offset) @(negedge clk);
+                    trim_in = moved;
+                end
+            join_none
+        end
+
+        wait (bias_en === 1'b1);
+        #1;
+        if (in_window) begin
+            if (trim === held || trim === moved) expected_trim = trim;
+            else fail($sformatf("%s: trim %b is neither %0d nor %0d", when, trim, held, moved));
+        end
+
+        wait (ready === 1'b1);
+        if (at_ready) trim_in = moved;
+        clocks(3);
+        if (offset >= READY_AFTER) clocks(offset - READY_AFTER + 1);
+        $display("%s: %0d to %0d, inside the window %0b, sampled %0d", when, held, moved, in_window, trim);
+        if (trim !== expected_trim)
+            fail($sformatf("%s: trim %0d, expected %0d", when, trim, expected_trim));
+        clocks(SETTLE_CYCLES);
+        if (trim !== expected_trim)
+            fail($sformatf("%s: trim %0d moved while awake", when, trim));
+    endtask
+
+    // ------------------------------------------------------------------
     // Sequence
     // ------------------------------------------------------------------
     initial begin
@@ -443,7 +509,7 @@ module sequencer_tb;
         wake_start = $time;
         wake(6'd45);
         wake_cycles = ($time - wake_start) / PERIOD_NS;
-        if (wake_cycles > PRECHARGE_CYCLES + 6) fail($sformatf("wake took %0d cycles", wake_cycles));
+        if (wake_cycles > PRECHARGE_CYCLES + SETTLE_CYCLES + 5) fail($sformatf("wake took %0d cycles", wake_cycles));
         expect_outputs(1'b1, 1'b0, 1'b1, "awake");
         if (trim !== 6'd45) fail("trim code not sampled on wake");
         trim_in = 6'd3;
@@ -513,6 +579,18 @@ module sequencer_tb;
         if (raised_in_drop_ready == 0)      fail("no enable seen high in drop-ready");
         if (raised_in_raise_precharge == 0) fail("no enable seen high in raise-precharge");
         if (dropped_in_charge == 0)         fail("no enable seen low during the count");
+        sleep();
+
+        // trim_in moved outside its window, at both of its edges and inside it
+        trim_moved(-WINDOW_LEAD - 1, 1'b0, 6'd21, 6'd42);
+        trim_moved(-WINDOW_LEAD,     1'b0, 6'd42, 6'd21);
+        trim_moved(0,                1'b1, 6'd21, 6'd42);
+        trim_moved(READY_AFTER,      1'b0, 6'd42, 6'd21);
+        trim_moved(-WINDOW_LEAD + 1, 1'b0, 6'd21, 6'd42);
+        trim_moved(0,                1'b0, 6'd42, 6'd21);
+        trim_moved(1,                1'b0, 6'd21, 6'd42);
+        trim_moved(3,                1'b0, 6'd42, 6'd21);
+        trim_moved(READY_AFTER - 1,  1'b0, 6'd21, 6'd42);
         sleep();
 
         // Trim search through the sequencer, each step a power-down and a wake
