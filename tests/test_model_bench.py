@@ -173,6 +173,41 @@ def test_fit_wake_fails_on_a_flat_output_or_no_release():
 
 
 # ----------------------------------------------------------------------
+# Operating points
+# ----------------------------------------------------------------------
+OPERATING_LOG = """No. of Data Rows : 1
+difference_31 = 0.0155317
+difference_32 = -1.0466E-05
+balance_31 = 0.16347
+balance_32 = 0.00831072
+balance_precharged = 0.00841276
+"""
+
+
+def test_operating_points_give_the_trim_step_and_precharge_offset():
+    points = model_bench.operating_points(OPERATING_LOG, 10.0)
+    assert points["trim_step"] == pytest.approx(0.0155317 + 1.0466e-5, rel=1e-9)
+    assert points["trim_step_out"] == pytest.approx((0.16347 - 0.00831072) / 10.0, rel=1e-9)
+    assert points["precharge_offset"] == pytest.approx(0.00841276, rel=1e-9)
+
+
+def test_operating_points_fail_on_swapped_codes():
+    swapped = OPERATING_LOG.replace("difference_31", "first").replace("difference_32", "difference_31")
+    swapped = swapped.replace("first", "difference_32")
+    with pytest.raises(ModelError, match="instead of falling"):
+        model_bench.operating_points(swapped, 10.0)
+
+
+def test_operating_points_fail_on_a_missing_or_garbled_line():
+    with pytest.raises(ModelError, match="balance_precharged"):
+        model_bench.operating_points(OPERATING_LOG.replace("balance_precharged", "balance_other"), 10.0)
+    with pytest.raises(Exception):
+        model_bench.operating_points(OPERATING_LOG.replace("0.16347", "0.16x"), 10.0)
+    with pytest.raises(ModelError):
+        model_bench.operating_points(OPERATING_LOG, 0.0)
+
+
+# ----------------------------------------------------------------------
 # Parameter file
 # ----------------------------------------------------------------------
 def test_parameter_file_writes_reals_and_integers():
@@ -248,3 +283,22 @@ def test_a_missing_parameter_stops_the_frame_bench(tmp_path):
     del parameters["GAIN"]
     with pytest.raises(ModelError):
         model_bench.run_model(str(tmp_path), ROOT, parameters, "test", SHORT)
+
+
+# ----------------------------------------------------------------------
+# Ratio bench
+# ----------------------------------------------------------------------
+@pytest.mark.parametrize("gain", [10.0, 4.0])
+def test_responsivity_alone_gives_the_gain_as_the_ratio(tmp_path, gain):
+    parameters = dict(model_bench.NOMINAL, GAIN=gain)
+    log = model_bench.run_model(str(tmp_path), ROOT, parameters, "test", {"FRAMES": 0})
+    assert model_bench.printed(log, "output_ratio") == pytest.approx(gain, rel=1e-6)
+    assert "netd_k" not in log
+
+
+def test_ratio_bench_fails_without_its_environment_or_on_a_wrong_argument(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert model_bench.main(["ratio"]) == 1
+    assert "SIGNOFF_DIR" in capsys.readouterr().err
+    assert model_bench.main(["ratios"]) == 1
+    assert "ratios" in capsys.readouterr().err

@@ -2,7 +2,9 @@
 # model_bench.py
 # Block runs, parameters and frames of the channel model
 # ----------------------------------------------------------------------
-"""Command bench of the channel model, run by signoff once for each corner."""
+"""Command bench of the channel model, run by signoff once for each corner.
+With the argument 'ratio' it runs the amplifier alone and the model's
+responsivity, for the output ratio."""
 
 import math
 import os
@@ -17,10 +19,11 @@ import netlist
 DETECTOR_DECK   = "benches/det.sp"
 AMPLIFIER_DECK  = "benches/amp.sp"
 NOISE_DECK      = "benches/model/noise.sp"
+OPERATING_DECK  = "benches/model/operating_points.sp"
 WAKE_DECK       = "benches/wake.sp"
 POWERDOWN_DECK  = "benches/model/powerdown.sp"
 CHANNEL_DECK    = "benches/chan.sp"
-MODEL_SOURCES   = ["model/radiometer_model.sv", "benches/model/model_frame.sv"]
+MODEL_SOURCES   = ["model/radiometer_model.sv", "model/dicke_integrator.sv", "benches/model/model_frame.sv"]
 
 # Each band point, and the channel on transistors, averages 50 cycles of RF
 # after the settling time of the det and chan benches.
@@ -28,7 +31,6 @@ BAND_GHZ        = [88, 91, 94, 97, 100]
 CENTRE_GHZ      = 94
 BAND_CYCLES     = 50
 NOISE_FREQUENCY = 1.0e3
-MID_CODE        = 32
 
 # The power-down state between frames is the one after a wake. The window
 # starts 15 us after the falling enable, as the pd bench's does, once the
@@ -39,6 +41,26 @@ POWERDOWN_WINDOW = 10e-6
 # Wake fit, as shares of out's step after the precharge release
 FIT_UPPER = 0.5
 FIT_LOWER = 0.02
+
+
+# Parameters of the ratio bench other than the gain, which cancel in the ratio
+# as long as out stays inside its range
+NOMINAL = {
+    "CURRENT_RESPONSIVITY": 4.9,
+    "LOAD":                 100.0e3,
+    "GAIN":                 10.0,
+    "NOISE_DENSITY":        0.0,
+    "NOISE_SEED":           1,
+    "VREF":                 1.4,
+    "PRECHARGE_OFFSET":     0.016,
+    "TRIM_STEP":            0.0148,
+    "OUT_POWERDOWN":        0.0,
+    "OUT_HIGH":             3.3,
+    "WAKE_TAU":             0.24e-6,
+    "ACTIVE_CURRENT":       107.0e-6,
+    "POWERDOWN_CURRENT":    1.0e-9,
+    "BANDWIDTH":            10.0e9,
+}
 
 
 class ModelError(Exception):
@@ -225,6 +247,21 @@ def fit_wake(time, out, vref, precharge, threshold, final):
     }
 
 
+def operating_points(log, gain):
+    """TRIM_STEP from rep_out - det_out at codes 31 and 32, PRECHARGE_OFFSET
+    from out - vref with precharge held, and the step that out sees."""
+    step = printed(log, "difference_31") - printed(log, "difference_32")
+    if not step > 0:
+        raise ModelError(f"rep_out - det_out rises by {-step:g} V from code 31 to 32 instead of falling")
+    if not gain > 0:
+        raise ModelError(f"the gain is {gain:g}")
+    return {
+        "trim_step":        step,
+        "trim_step_out":    (printed(log, "balance_31") - printed(log, "balance_32")) / gain,
+        "precharge_offset": printed(log, "balance_precharged"),
+    }
+
+
 # ----------------------------------------------------------------------
 # Model
 # ----------------------------------------------------------------------
@@ -258,7 +295,8 @@ def run_model(folder, root, parameters, corner, overrides=None):
 # ----------------------------------------------------------------------
 # Bench
 # ----------------------------------------------------------------------
-def bench(root, folder, header, netlist, corner, supply, supply_logic):
+def block_runner(root, folder, header, netlist, corner):
+    """A function that runs one block deck, with .param changes, in a folder of its own."""
     cells = subcircuit_names(read_text(netlist))
 
     def simulate(name, deck_path, changes=None):
@@ -267,6 +305,20 @@ def bench(root, folder, header, netlist, corner, supply, supply_logic):
             text = set_parameter(text, key, value)
         deck = compose(text, f"* {name}: block run of the channel model at {corner}", root, header, netlist, cells)
         return os.path.join(folder, name), run_ngspice(os.path.join(folder, name), deck)
+
+    return simulate
+
+
+def bench(root, folder, header, netlist, corner, supply, supply_logic):
+    simulate = block_runner(root, folder, header, netlist, corner)
+
+    # Amplifier alone
+    _, log = simulate("amplifier", AMPLIFIER_DECK)
+    gain = printed(log, "gain_cl")
+
+    # Operating points at codes 31 and 32 and in precharge
+    _, log = simulate("operating_points", OPERATING_DECK)
+    points = operating_points(log, gain)
 
     # Detector with its match and load, across the band
     band = []
@@ -284,10 +336,6 @@ def bench(root, folder, header, netlist, corner, supply, supply_logic):
         handle.write("frequency_ghz,resp_kvw\n")
         handle.writelines(f"{frequency / 1e9:g},{response:.6g}\n" for frequency, response in band)
 
-    # Amplifier alone
-    _, log = simulate("amplifier", AMPLIFIER_DECK)
-    gain = printed(log, "gain_cl")
-
     # Output noise of the trimmed channel
     run, _ = simulate("noise", NOISE_DECK)
     try:
@@ -297,9 +345,8 @@ def bench(root, folder, header, netlist, corner, supply, supply_logic):
     except figures.FigureError as error:
         raise ModelError(f"noise: {error}") from None
 
-    # Wake on the pin, one code below the detector
+    # Wake on the pin
     run, _ = simulate("wake", WAKE_DECK)
-    wake_code = parameter(read_text(os.path.join(root, WAKE_DECK)), "trim_code")
     try:
         table = figures.read_table(os.path.join(run, "wake.txt"))
         time = figures.column(table, "time")
@@ -310,7 +357,6 @@ def bench(root, folder, header, netlist, corner, supply, supply_logic):
         active_current = -figures.window_average(time, figures.column(table, "i_vdd"), enable + 8e-6, enable + 10e-6)
     except figures.FigureError as error:
         raise ModelError(f"wake: {error}") from None
-    trim_step = (wake["settled"] - wake["vref"] - wake["precharge_offset"]) / gain / (MID_CODE - wake_code)
 
     # Power-down current between frames
     run, _ = simulate("powerdown", POWERDOWN_DECK)
@@ -334,8 +380,8 @@ def bench(root, folder, header, netlist, corner, supply, supply_logic):
         "NOISE_DENSITY":        noise_density,
         "NOISE_SEED":           1,
         "VREF":                 wake["vref"],
-        "PRECHARGE_OFFSET":     wake["precharge_offset"],
-        "TRIM_STEP":            trim_step,
+        "PRECHARGE_OFFSET":     points["precharge_offset"],
+        "TRIM_STEP":            points["trim_step"],
         "OUT_POWERDOWN":        out_powerdown,
         "OUT_HIGH":             supply,
         "WAKE_TAU":             wake["tau"],
@@ -364,11 +410,24 @@ def bench(root, folder, header, netlist, corner, supply, supply_logic):
         "noise_nv":            noise_density * 1e9,
         "bandwidth_ghz":       band_hz / 1e9,
         "wake_tau_us":         wake["tau"] * 1e6,
-        "precharge_offset_mv": wake["precharge_offset"] * 1e3,
-        "trim_step_mv":        trim_step * 1e3,
+        "precharge_offset_mv": points["precharge_offset"] * 1e3,
+        "release_offset_mv":   wake["precharge_offset"] * 1e3,
+        "trim_step_mv":        points["trim_step"] * 1e3,
+        "trim_step_out_mv":    points["trim_step_out"] * 1e3,
         "i_active_ua":         active_current * 1e6,
         "i_pd_na":             powerdown_current * 1e9,
     }
+
+
+def ratio_bench(root, folder, header, netlist, corner, supply):
+    """The model's responsivity at its pins over the detector's, with the gain
+    of the amplifier's block run and nominal values for the rest."""
+    simulate = block_runner(root, folder, header, netlist, corner)
+    _, log = simulate("amplifier", AMPLIFIER_DECK)
+    gain = printed(log, "gain_cl")
+    parameters = dict(NOMINAL, GAIN=gain, OUT_HIGH=supply)
+    log = run_model(os.path.join(folder, "model"), root, parameters, corner, {"FRAMES": 0})
+    return {"output_ratio": printed(log, "output_ratio"), "gain": gain}
 
 
 def environment(name):
@@ -378,14 +437,19 @@ def environment(name):
     return value
 
 
-def main():
+def main(arguments=None):
+    arguments = sys.argv[1:] if arguments is None else arguments
     try:
+        if arguments not in ([], ["ratio"]):
+            raise ModelError(f"the bench takes no arguments or 'ratio', not {' '.join(arguments)}")
         root = os.getcwd()
         folder = environment("SIGNOFF_DIR")
         supply = float(environment("SIGNOFF_VDD"))
-        supply_logic = float(environment("SIGNOFF_VDD_LOGIC"))
-        results = bench(root, folder, environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"),
-                        environment("SIGNOFF_CORNER"), supply, supply_logic)
+        header, netlist, corner = (environment(name) for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER"))
+        if arguments == ["ratio"]:
+            results = ratio_bench(root, folder, header, netlist, corner, supply)
+        else:
+            results = bench(root, folder, header, netlist, corner, supply, float(environment("SIGNOFF_VDD_LOGIC")))
     except (ModelError, figures.FigureError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
