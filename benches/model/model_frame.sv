@@ -5,7 +5,8 @@
 `timescale 1ns / 1ps
 
 // The imager reads one frame in 40 ms (25 frames a second), and the channel
-// integrates over the whole frame after each wake.
+// integrates over the whole frame after each wake. FRAMES = 0 gives the
+// responsivity alone.
 module model_frame #(
     parameter real FRAME_TIME            = 40.0e-3,   // s
     parameter int  FRAMES                = 32,
@@ -18,7 +19,7 @@ module model_frame #(
 
     // Frame
     localparam real DICKE_FREQUENCY       = 1.0e3;     // Hz
-    localparam real SAMPLE                = 1.0e-6;    // s
+    localparam real SAMPLE                = 1.0e-6;    // s, period of the sample clock
 
     // Bench
     localparam real BOLTZMANN             = 1.380649e-23;
@@ -33,6 +34,12 @@ module model_frame #(
     logic       precharge = 1'b1;
     logic [5:0] trim      = 6'd32;
     integer     seed      = RADIOMETRIC_SEED;
+    logic       sample_clk  = 1'b0;
+    logic       frame_start = 1'b0;
+    real        responsivity = 0.0;
+    logic       antenna, busy, frame_done;
+    real        temperature, mean_temperature, netd;
+    int         frames_done;
 
     radiometer_model #(
         .CURRENT_RESPONSIVITY (CURRENT_RESPONSIVITY),
@@ -73,6 +80,30 @@ module model_frame #(
         .out (out_noisy), .vref (vref_noisy), .i_vdd (i_noisy)
     );
 
+    dicke_integrator #(
+        .SAMPLE                (SAMPLE),
+        .DICKE_FREQUENCY       (DICKE_FREQUENCY),
+        .FRAME_TIME            (FRAME_TIME),
+        .BANDWIDTH             (BANDWIDTH),
+        .REFERENCE_TEMPERATURE (REFERENCE_TEMPERATURE)
+    ) integrator (
+        .sample_clk, .frame_start, .out (out_noisy), .responsivity, .antenna, .busy, .frame_done,
+        .temperature, .frames (frames_done), .mean_temperature, .netd
+    );
+
+    // Sample clock, its edges a quarter period off the model's update ticks
+    initial begin
+        #(0.25 * SAMPLE * 1.0e9);
+        forever #(0.5 * SAMPLE * 1.0e9) sample_clk = ~sample_clk;
+    end
+
+    // Thermal source behind the Dicke switch, one draw for each sample
+    always @(posedge sample_clk) begin
+        #1;
+        if (busy) rf_noisy = antenna ? thermal_power(SCENE_TEMPERATURE) : thermal_power(REFERENCE_TEMPERATURE);
+        else      rf_noisy = 0.0;
+    end
+
     task automatic wait_seconds(input real seconds);
         #(seconds * 1.0e9);
     endtask
@@ -98,10 +129,7 @@ module model_frame #(
     endfunction
 
     initial begin
-        real out_dark, out_lit, responsivity, powerdown_current;
-        real estimate, estimate_sum, estimate_square_sum, netd, netd_equation, noise_power;
-        real antenna_sum, reference_sum;
-        int  antenna_count, reference_count, samples, half_period;
+        real out_dark, out_lit, powerdown_current, netd_equation, noise_power;
 
         // Power-down current
         wait_seconds(SETTLE_TIME);
@@ -119,54 +147,32 @@ module model_frame #(
         power_down();
         wait_seconds(SETTLE_TIME);
 
-        // Dicke frames, antenna in the first half of each period
-        samples     = int'(FRAME_TIME / SAMPLE);
-        half_period = int'(0.5 / DICKE_FREQUENCY / SAMPLE);
-        estimate_sum        = 0.0;
-        estimate_square_sum = 0.0;
+        $display("model_resp_mvw = %.6g", responsivity / 1.0e6);
+        $display("output_ratio = %.6g", responsivity / (CURRENT_RESPONSIVITY * LOAD));
+        $display("model_i_pd_na = %.6g", powerdown_current * 1.0e9);
+
+        // Dicke frames, one wake each
         for (int frame = 0; frame < FRAMES; frame++) begin
             wake();
             wait_seconds(SETTLE_TIME);
-            wait_seconds(0.5 * SAMPLE);
-            antenna_sum     = 0.0;
-            reference_sum   = 0.0;
-            antenna_count   = 0;
-            reference_count = 0;
-            for (int index = 0; index < samples; index++) begin
-                if ((index / half_period) % 2 == 0) rf_noisy = thermal_power(SCENE_TEMPERATURE);
-                else                                rf_noisy = thermal_power(REFERENCE_TEMPERATURE);
-                wait_seconds(SAMPLE);
-                if ((index / half_period) % 2 == 0) begin
-                    antenna_sum += out_noisy;
-                    antenna_count++;
-                end else begin
-                    reference_sum += out_noisy;
-                    reference_count++;
-                end
-            end
-            rf_noisy = 0.0;
+            @(negedge sample_clk) frame_start = 1'b1;
+            @(negedge sample_clk) frame_start = 1'b0;
+            @(posedge frame_done);
             power_down();
             wait_seconds(SETTLE_TIME);
-            estimate = REFERENCE_TEMPERATURE + (antenna_sum / antenna_count - reference_sum / reference_count)
-                     / (responsivity * BOLTZMANN * BANDWIDTH);
-            estimate_sum        += estimate;
-            estimate_square_sum += estimate * estimate;
         end
-        netd = $sqrt((estimate_square_sum - estimate_sum * estimate_sum / FRAMES) / (FRAMES - 1));
 
         // Dicke radiometer equation with the detector's noise as a second term
-        noise_power   = NOISE_DENSITY / responsivity;
-        netd_equation = $sqrt(2.0 / (BANDWIDTH * FRAME_TIME)
-                              * (SCENE_TEMPERATURE ** 2 + REFERENCE_TEMPERATURE ** 2)
-                              + 2.0 * noise_power ** 2 / (BOLTZMANN * BANDWIDTH) ** 2 / FRAME_TIME);
-
-        $display("model_resp_mvw = %.6g", responsivity / 1.0e6);
-        $display("output_ratio = %.6g", responsivity / (CURRENT_RESPONSIVITY * LOAD));
-        $display("model_nep_pw = %.6g", noise_power * 1.0e12);
-        $display("model_i_pd_na = %.6g", powerdown_current * 1.0e9);
-        $display("netd_k = %.6g", netd);
-        $display("netd_equation_k = %.6g", netd_equation);
-        $display("scene_estimate_k = %.6g", estimate_sum / FRAMES);
+        if (FRAMES > 1) begin
+            noise_power   = NOISE_DENSITY / responsivity;
+            netd_equation = $sqrt(2.0 / (BANDWIDTH * FRAME_TIME)
+                                  * (SCENE_TEMPERATURE ** 2 + REFERENCE_TEMPERATURE ** 2)
+                                  + 2.0 * noise_power ** 2 / (BOLTZMANN * BANDWIDTH) ** 2 / FRAME_TIME);
+            $display("model_nep_pw = %.6g", noise_power * 1.0e12);
+            $display("netd_k = %.6g", netd);
+            $display("netd_equation_k = %.6g", netd_equation);
+            $display("scene_estimate_k = %.6g", mean_temperature);
+        end
         $finish;
     end
 
