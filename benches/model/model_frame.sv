@@ -38,7 +38,7 @@ module model_frame #(
     logic       frame_start = 1'b0;
     real        responsivity = 0.0;
     logic       antenna, busy, frame_done;
-    real        temperature, mean_temperature, netd;
+    real        frame_temperature, mean_temperature, netd;
     int         frames_done;
 
     radiometer_model #(
@@ -88,7 +88,7 @@ module model_frame #(
         .REFERENCE_TEMPERATURE (REFERENCE_TEMPERATURE)
     ) integrator (
         .sample_clk, .frame_start, .out (out_noisy), .responsivity, .antenna, .busy, .frame_done,
-        .temperature, .frames (frames_done), .mean_temperature, .netd
+        .temperature (frame_temperature), .frames (frames_done), .mean_temperature, .netd
     );
 
     // Sample clock, its edges a quarter period off the model's update ticks
