@@ -15,7 +15,7 @@ COSIM_TOP  := benches/cosim/sequencer_cosim.sv
 LOGIC_TB   := benches/logic/sequencer_tb.sv
 MODEL      := model/radiometer_model.sv
 
-.PHONY: all cosim logic-bench lint unit benches main model flow test signoff mismatch30 crossings plots layout layout-plot results clean
+.PHONY: all cosim logic-bench lint unit benches main model model_ratio flow test signoff mismatch30 crossings plots layout layout-plot results clean
 
 all: benches
 
@@ -53,7 +53,7 @@ benches: cosim layout
 	signoff sim $(CONFIG) $(BENCHES) --corner $(CORNER) --samples 0 -j $(JOBS) --out $(BUILD)/benches
 	@echo; echo "Results at $(CORNER):"; cat $(BUILD)/benches/spec/table.md
 
-main model: cosim layout
+main model model_ratio: cosim layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --out $(BUILD)/$@
 	@echo; cat $(BUILD)/$@/spec/table.md
 
@@ -104,8 +104,8 @@ crossings: cosim layout
 	$(PYTHON) tools/crossings.py | tee runs/crossings.log
 
 # Results tables of the README and datasheet, from the last whole sign-off run
-WAKE_FIGURES  := t_ready_us,t_wake_us,t_settle_us,out_after_ready_us,out_settled_mv,vref_excursion_mv
-MODEL_FIGURES := model_resp_mvw,chan_resp_mvw,err_signed_db,netd_k,netd_equation_k,scene_estimate_k,bandwidth_ghz,current_resp_a_w,load_kohm,gain,noise_nv,wake_tau_us,precharge_offset_mv,trim_step_mv,i_active_ua,i_pd_na
+WAKE_FIGURES  := t_ready_us,out_at_ready_pct,t_wake_us,t_settle_us,out_settled_mv,vref_excursion_mv
+MODEL_FIGURES := model_resp_mvw,chan_resp_mvw,err_signed_db,netd_k,netd_equation_k,scene_estimate_k,bandwidth_ghz,current_resp_a_w,load_kohm,gain,noise_nv,wake_tau_us,precharge_offset_mv,release_offset_mv,trim_step_mv,trim_step_out_mv,i_active_ua,i_pd_na
 results:
 	@test -n "$(LABEL)" || { echo "make results needs LABEL, the run that the tables name"; exit 1; }
 	$(PYTHON) tools/results_tables.py --label "$(LABEL)" \

@@ -206,20 +206,21 @@ are the design's nominal values.
 In power-down bias_en is low and precharge is high. Every static path on the
 3.3 V rail is cut, vb, vcas and the amplifier output are clamped to ground,
 and the level shifters hold the same state while vdd_logic is absent. On a
-rising enable the sequencer samples trim_in, raises bias_en two clock cycles
-after the synchroniser, holds precharge for PRECHARGE_CYCLES (20) cycles,
-releases it and asserts ready one cycle later. While precharge is high the
+rising enable the sequencer leaves power-down, samples trim_in, raises
+bias_en two clock cycles after the synchroniser, holds precharge for
+PRECHARGE_CYCLES (20) cycles and releases it. While precharge is high the
 detector and replica outputs are shorted, so the amplifier wakes at zero
 differential input under its own feedback. On a falling enable it drops
 ready, raises precharge and drops bias_en, one clock apart. An enable that
 falls during the count ends the wake the same way.
 
-ready marks the release of precharge, not a settled output. out settles to
-1% of its step from power-down (the wake time) and the detectors settle to
-1% of one trim step (the settling time) later than ready, by the amounts
-that section 4 lists for each corner (out_after_ready_us of the wake bench).
-out is usable 1.0 us after ready at every corner, and a system that reads
-the channel must wait that long after ready.
+ready rises SETTLE_CYCLES (18) clock cycles after the release, about 4.0 us
+after the enable edge. out is then within 1% of its step from power-down at
+every corner (out_at_ready_pct of the wake bench, section 4), so the channel
+can be read as soon as ready is high. trim_in must be stable from two clock
+cycles before enable rises until ready, because the sequencer samples it on
+the third clock edge after enable rises. rst_n asserts at once and is
+released through a two-flop reset synchroniser.
 
 If vdd_logic is lost while the channel is awake, a sense on the 3.3 V rail
 resets every level shifter to its power-down state once vdd_logic falls
@@ -413,8 +414,10 @@ stock flow 53 s.
 The logic bench runs the sequencer around seven noiseless channel models: a
 nominal one, four with seeded offsets of 141 mV spread, and two beyond the
 trim range. It checks the order of the outputs and the precharge count at
-every clock, that out lies within 1% of its wake step 1.0 us after ready
-with RF off and at -40 dBm, that the trim search through power-down and wake
+every clock, that ready rises SETTLE_CYCLES clocks after the release and
+that out lies within 1% of its wake step when ready rises, with RF off and
+at -40 dBm, that a trim_in moved outside, at the edges of and inside its
+window gives a code that was stable there, that the trim search through power-down and wake
 ends at the code that each model's own offset gives (within half a step at
 the output), that a part beyond the range ends at the end code and is
 reported so, that enable toggled during the count and during power-down

@@ -377,3 +377,43 @@ the same settling time. At 94 GHz that reads 520.94 kV/W against 520.61 of
 300 cycles, and the channel 5.0965 MV/W against 5.0930 (tt). The power-down current comes from a deck of its own with one
 wake, which gives the same 0.059 nA at tt as the pd deck's window after a
 wake. The bench takes 4.3 minutes at tt.
+
+7.7 ready rose before out had settled
+-------------------------------------
+
+ready rose one clock after the precharge release, 2.33 us after enable,
+while the wake bench showed out still 70 to 195 mV from settled against a
+1% band of about 15 mV. The wake time was 2.76 to 3.11 us. The sequencer now
+counts SETTLE_CYCLES (18) clocks after the release before it raises ready,
+which puts ready about 4.0 us after enable. The wake bench prints out's
+distance from settled at the rise of ready (out_at_ready_pct), judged by the
+row ready_settled.
+
+7.8 Trim step and precharge offset read while out settled
+---------------------------------------------------------
+
+The model bench took both parameters at the precharge release, while out was
+still moving. At ss_cold that gave a trim step of 5.04 mV against 12.6 mV
+from the corner's own load and current, and a precharge offset of 79 mV
+against 10 to 33 mV at the other corners. The trim step is now the change of
+rep_out - det_out between codes 31 and 32 at two operating points
+(benches/model/operating_points.sp), and the precharge offset is out - vref
+at an operating point with precharge held, the level that a long precharge
+ends at.
+
+7.9 Precharge operating point set from a lost vector
+----------------------------------------------------
+
+The precharge source of the operating-point deck was first set from a vector
+made before earlier ``op`` runs, and ngspice stopped with "no such
+variable", because each ``op`` opens a plot of its own. It is set from the
+control variable that holds the logic level.
+
+7.10 The divider fault reran the whole model bench
+--------------------------------------------------
+
+The output-ratio row took its figure from the whole model bench, so its
+planted fault reran that bench at four corners for 13 minutes after the spec
+group. The row now has a bench of its own (model_ratio), the amplifier's
+block run and the model's responsivity in Icarus, of about 20 s a corner,
+and the fault is aimed at it.

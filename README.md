@@ -17,11 +17,11 @@ babyradiometer is one pixel of a passive millimetre-wave imager on IHP SG13G2: a
 
 ## Results
 
-The detector, replica, bias generator and switches are drawn (radiometer_core, 164.5 um by 379.6 um, layout/radiometer_core.tcl), and every bench that holds the core simulates its Magic extraction with capacitance, so the rows that the specification holds on the extracted core are judged there. The amplifier and the level shifters are schematics with junction areas and estimated wire loads. The model's figures come from the real-number model in Icarus, whose parameters the model bench takes from block runs on the extracted core at the same corner, and the sequencer's slack and routing come from its routed layout in the stock flow. The corners are tt (3.3 V, 27 C), ss_hot (ss, 3.0 V, 85 C, wcs passives and HBT), ss_cold (ss, 3.0 V, -20 C, wcs) and ff_cold (ff, 3.6 V, -20 C, bcs).
+The detector, replica, bias generator and switches are drawn (radiometer_core, layout/radiometer_core.tcl), and every bench that holds the core simulates its Magic extraction with capacitance, so the rows that the specification holds on the extracted core are judged there. The amplifier and the level shifters are schematics with junction areas and estimated wire loads. The model's figures come from the real-number model in Icarus, whose parameters the model bench takes from block runs on the extracted core at the same corner, and the sequencer's slack and routing come from its routed layout in the stock flow. The corners are tt (3.3 V, 27 C), ss_hot (ss, 3.0 V, 85 C, wcs passives and HBT), ss_cold (ss, 3.0 V, -20 C, wcs) and ff_cold (ff, 3.6 V, -20 C, bcs).
 
-The tables come from the whole sign-off run of `make test` in `.ci/run` on a clean clone of e46fedd on 2026-12-23, which took 39 minutes of wall time on 8 cores. Both configurations ended in SIGNOFF PASS. The core's had zero DRC errors, an LVS match, its row met on the extracted netlist and its layout fault caught. The channel's passed all 25 of its spec items and caught its four planted faults. main took 27.5 minutes of the run at tt, and the faults, which rerun the model bench at every corner for the divider fault, took 9.7 minutes after it.
+The tables below are written by tools/results_tables.py (`make results`) from the values of the whole sign-off run that each table names (spec/values.csv and report.json of each configuration, and the wall and CPU time of each configuration's run). The Bench column names the deck or command of each row. The Source column gives the view of every block that the row's runs held, as the cells.spice files of the run folders name them. The datasheet's curves are drawn from the same run by tools/plot_datasheet.py (`make plots`).
 
-The tables below are written by tools/results_tables.py (`make results`) from the values of that run (spec/values.csv and report.json of each configuration). The Source column says whether a figure comes from the model, the schematic or the extracted layout, as the cells.spice files of each bench's run folders name the core. The datasheet's curves are drawn from the same run by tools/plot_datasheet.py (`make plots`).
+The channel's configuration lists the amplifier and level shifters as schematics, so signoff's own table in the CI log prints "met on the schematic" for every row of babyradiometer.toml, also for rows whose runs held the extracted core. The core's own configuration (radiometer_core.toml) has a layout alone and prints "met". Both are true of the same runs: in the channel's rows the core is extracted and the amplifier and shifters are schematics, as the Source column says.
 
 <!-- results: written by tools/results_tables.py -->
 radiometer_core.toml (verdict PASS, make test in .ci/run on a clean clone of e46fedd, 2026-12-23):
@@ -64,13 +64,11 @@ babyradiometer.toml (verdict PASS, make test in .ci/run on a clean clone of e46f
 | vref_buffer_phase_margin | at least 55 | deg | 76.4 | 80.4 | 77.78 | 72.35 |  | extracted layout | pass |
 <!-- end of results -->
 
-The datasheet (doc/datasheet.rst) gives the same tables with the figures that are not rows.
-
-Nothing is pending: signoff/pending is empty.
+The datasheet (doc/datasheet.rst) gives the same tables with the figures that are not rows. The open items are listed in signoff/pending, which CI prints after the runs.
 
 ## Commands
 
-`make` builds the sequencer's co-simulation module and the core's GDS and runs the quick benches at the typical corner side by side on the machine's cores through `signoff sim`, without mismatch samples, and prints one results table. It took 2 minutes 17 s on 8 cores. main (the whole sequenced channel with RF, 27.5 minutes in the whole run at tt), the model bench (4 to 6 minutes a corner at one corner) and the stock flow (about a minute) have targets of their own. `make test` is the continuous-integration command: unit tests of the project's own measurements, a lint and synthesis check of the sequencer, the core's GDS, and the whole `signoff run` of each configuration in signoff/ (the drawn core's first, then the channel's), after which it prints the open items of `signoff/pending`. It fails when either run fails. `.ci/run` installs what it needs and calls `make test`.
+`make` builds the sequencer's co-simulation module and the core's GDS and runs the quick benches at the typical corner side by side on the machine's cores through `signoff sim`, without mismatch samples, and prints one results table. main (the whole sequenced channel with RF, the longest run of the sign-off), the model bench and the stock flow have targets of their own. `make test` is the continuous-integration command: unit tests of the project's own measurements, a lint and synthesis check of the sequencer, the core's GDS, and the whole `signoff run` of each configuration in signoff/. The configurations run side by side, each with its own share of the cores (the channel's, which holds main, takes all but one), and `make test` prints each run's log, each configuration's wall and CPU time, and then the open items of `signoff/pending`. It fails when any run fails. `.ci/run` installs what it needs and calls `make test`. The time of each configuration in the run that the tables name is in the last results table.
 
 | Target | What it does |
 |---|---|
