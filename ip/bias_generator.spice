@@ -26,9 +26,14 @@ xqb6  nc   na   ne   vss  npn13G2 Nx=1
 xqb7  nc   na   ne   vss  npn13G2 Nx=1
 xqb8  nc   na   ne   vss  npn13G2 Nx=1
 
-* The core current is Delta-Vbe over rhigh, and the detector loads are
-* rhigh too, so Ic R_L is PTAT and free of the sheet spread.
-xrp   ne   vss  vss  rhigh        w=4u   l=32u
+* The core resistor is rppd alone. Its sheet spreads 234 to 286 Ohm/sq
+* (rhigh 1020 to 1700) and its +170 ppm/K leaves the core current close
+* to PTAT, so Q1 holds 7.6 to 13.1 uA over the corners and their
+* crossings, where rhigh gave 5.9 to 18.2 uA. Any rhigh share brings its
+* sheet spread back. An rsil share would flatten the current over
+* temperature, but the hot corners' responsivity would fall with it.
+* Ic R_L now carries the rhigh to rppd sheet ratio, 0.8 to 1.2 V.
+xrp   ne   vss  vss  rppd         w=2u   l=85.9u
 
 * Self-biased cascodes hold both collectors near one Vbe at any supply
 xmna  ca   ca   na   vss  sg13_hv_nmos w=5u   l=0.5u ng=1 as=1.7p  ad=1.7p  ps=10.68u pd=10.68u
@@ -69,19 +74,25 @@ xmc   vcas pb   sc   vdd  sg13_hv_pmos w=4u   l=4u   ng=1 as=1.36p ad=1.36p ps=8
 
 * xmr is one finger of the detector cascode (10u/0.5u, two fingers, at
 * 10 uA) scaled to 2.5 uA at the same current density. nx sits where Q1's
-* collector will, Vbe plus a PTAT drop, near 0.9 V.
+* collector will, Vbe plus a PTAT drop, near 0.9 V. xrx is rppd like xrp,
+* so the drop is Delta-Vbe times a resistor ratio.
 xmr   vcas vcas nx   vss  sg13_hv_nmos w=2.5u l=0.5u ng=1 as=0.85p ad=0.85p ps=5.68u  pd=5.68u
-xrx   nx   qx   vss  rhigh        w=0.5u l=28.4u
+xrx1  nx   xm   vss  rppd         w=0.5u l=90.5u
+xrx2  xm   qx   vss  rppd         w=0.5u l=90.5u
 xqx   qx   qx   vss  vss  npn13G2 Nx=1
 
 * ----------------------------------------------------------------------
 * vref and amplifier bias
 * ----------------------------------------------------------------------
-* Vbe plus a PTAT drop, near 1.4 V at every corner
+* Vbe plus a PTAT drop, near 1.4 V at every corner. xrf is rppd like xrp,
+* in four units that fit the row of mirror resistors.
 xrr1  vdd  srh  vss  rppd         w=0.5u l=150u
 xrr2  srh  sr   vss  rppd         w=0.5u l=150u
 xmrf  vref pb   sr   vdd  sg13_hv_pmos w=4u   l=4u   ng=1 as=1.36p ad=1.36p ps=8.68u  pd=8.68u
-xrf   vref qr   vss  rhigh        w=0.5u l=88u
+xrf1  vref vr1  vss  rppd         w=0.5u l=140.1u
+xrf2  vr1  vr2  vss  rppd         w=0.5u l=140.1u
+xrf3  vr2  vr3  vss  rppd         w=0.5u l=140.1u
+xrf4  vr3  qr   vss  rppd         w=0.5u l=140.1u
 xqr   qr   qr   vss  vss  npn13G2 Nx=1
 
 * 10 uA into the amplifier's diode

@@ -21,8 +21,10 @@ XM1   out  vcas coll vss sg13_hv_nmos w=10u l=0.5u ng=2
 * absorbs the plate parasitic more easily than at base.
 Xcin  base rf   cap_cmim w=10.65u l=10.65u
 
-* Fundamental short, 600 fF
-Xcc   coll vss  cap_cmim w=20u l=20u
+* Fundamental short, 600 fF in two halves, so that the detector's and
+* the replica's are drawn interleaved
+Xcca  coll vss  cap_cmim w=9.97u l=20u
+Xccb  coll vss  cap_cmim w=9.97u l=20u
 
 * ----------------------------------------------------------------------
 * Load with binary trim string

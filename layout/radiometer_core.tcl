@@ -376,7 +376,7 @@ switches rep dn
 channel {vdd vss trim0 trim1 trim2 trim3 trim4 trim5 base_rf vb_rf}
 
 # ----------------------------------------------------------------------
-# Row 3: input devices with dummies, cascodes ABBA, and capacitors
+# Row 3: input devices with dummies, cascodes and collector shorts ABBA
 # ----------------------------------------------------------------------
 newrow
 cap det_cin 10.65 10.65 1
@@ -395,34 +395,34 @@ foreach name {det_m1a rep_m1a rep_m1b det_m1b} {
     wires $name D up ${side}_out G up vcas S up ${side}_coll B up vss
 }
 
-cap det_cc 20 20
-cap rep_cc 20 20
+# Collector shorts in halves, ABBA. Each half keeps the 20 um height of
+# a whole plate, because the row's height sets the length of rf's stub,
+# whose capacitance the match was fitted with.
+foreach name {det_cc_a rep_cc_a rep_cc_b det_cc_b} {cap $name 9.97 20}
 cap rep_cin 10.65 10.65 1
-wires det_cc C1 up det_coll C2 dn vss
-wires rep_cc C1 up rep_coll C2 dn vss
+wires det_cc_a C1 up det_coll C2 dn vss
+wires det_cc_b C1 up det_coll C2 dn vss
+wires rep_cc_a C1 up rep_coll C2 dn vss
+wires rep_cc_b C1 up rep_coll C2 dn vss
 wires rep_cin C1 dn vb_rf C2 up vss
 channel {vss rf det_emitter det_coll rep_coll det_out rep_out vcas na qx qr vb_rf}
 
 # ----------------------------------------------------------------------
-# Row 4: delta-Vbe pair 1:8 in common centroid, diodes and rhigh
+# Row 4: delta-Vbe pair 1:8 in common centroid with dummies, and diodes
 # ----------------------------------------------------------------------
 newrow
-foreach name {qb1 qb2 qb3 qb4 qa qb5 qb6 qb7 qb8} {
+foreach name {qb_dummy0 qb1 qb2 qb3 qb4 qa qb5 qb6 qb7 qb8 qb_dummy1} {
     npn $name
-    if {$name eq "qa"} {
-        wires qa C up na B dn na E up vss
-    } else {
-        wires $name C up nc B dn na E up ne
+    switch -glob $name {
+        qa      {wires qa C up na B dn na E up vss}
+        qb_dum* {wires $name C up vss B dn vss E up vss}
+        default {wires $name C up nc B dn na E up ne}
     }
 }
 foreach name {qv1 qx qr} net {vb_rf qx qr} {
     npn $name
     wires $name C up $net B dn $net E up vss
 }
-res xrp rhigh 4 32
-res xrx rhigh 0.5 28.4
-wires xrp R1 up ne R2 dn vss
-wires xrx R1 up nx R2 dn qx
 channel {vss na nc ne nx qx qr vb_rf}
 
 # ----------------------------------------------------------------------
@@ -473,10 +473,10 @@ foreach {name w l drain gate source} {
     set sdir [expr {$source in {pb rep_out vdd} ? "dn" : "up"}]
     wires $name D dn $drain G up $gate S $sdir $source B up vdd
 }
-channel {vdd vss pb vcas en pre_b sa sb sv1 sv2 sc sr si1 si2 vref vb_rf}
+channel {vdd vss pb vcas en pre_b sa sb sv1 sv2 sc sr si1 si2 vref vb_rf ne nx qx qr vr2}
 
 # ----------------------------------------------------------------------
-# Row 7: rppd mirror degeneration, vref rhigh and the vb bypass
+# Row 7: rppd mirror degeneration, PTAT resistors and the vb bypass
 # ----------------------------------------------------------------------
 newrow
 foreach {name top bottom} {
@@ -494,12 +494,23 @@ foreach {name top bottom} {
     res $name rppd 0.5 150
     wires $name R1 up $top R2 dn $bottom
 }
-res xrf rhigh 0.5 88
-wires xrf R1 up qr R2 dn vref
+res xrp rppd 2 85.9
+wires xrp R1 up vss R2 dn ne
+foreach {name length top bottom} {
+    xrx1 90.5  xm  nx
+    xrx2 90.5  xm  qx
+    xrf1 140.1 vr1 vref
+    xrf2 140.1 vr1 vr2
+    xrf3 140.1 vr3 vr2
+    xrf4 140.1 vr3 qr
+} {
+    res $name rppd 0.5 $length
+    wires $name R1 up $top R2 dn $bottom
+}
 skip 2.0
 cap cvb 26 26 1 2
 wires cvb C1 dn vb_rf C2 up vss
-channel {vdd vss sch srh qr}
+channel {vdd vss sch srh xm vr1 vr3}
 
 finish {rf base_rf vb_rf det_out rep_out vref iamp en en_b pre pre_b
         trim0 trim1 trim2 trim3 trim4 trim5 det_emitter vdd vss}
