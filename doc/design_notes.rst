@@ -171,6 +171,29 @@ The first kick device (1 um by 0.5 um) pulled pb to 0.42 V, vcas overshot to
 2.3 V while vb was still low, and Q1's collector reached 1.485 V at ff_cold.
 A 0.5 um by 4 um kick device keeps Q1 under 1.16 V.
 
+3.5 Q1's current outside the core's own row at the crossings
+-------------------------------------------------------------
+
+The PTAT core resistor was rhigh, so Q1's current carried rhigh's 1.67 to 1
+sheet spread and its -2300 ppm/K on top of the PTAT Delta-Vbe. The crossings
+of fast passives with 85 C gave 18.2 uA and slow passives cold 5.9 uA,
+against 5 to 15 uA, and that ratio of 3.07 was wider than the row allows, so
+no centring could fix it. The core resistor is now rppd (234 to 286 Ohm/sq,
++170 ppm/K), which keeps the current close to PTAT, and Q1 runs at 7.6 to
+13.1 uA over the corners and crossings (runs/crossings.log). Ic R_L now
+carries the ratio of the rhigh and rppd sheets, so det_out reaches 2.83 V at
+ff_cold, above the 2.75 V of the plan's budget, with every row still met.
+
+3.6 vref and the start-up drop moved with the core resistor
+-----------------------------------------------------------
+
+vref and the nx drop are Vbe plus Delta-Vbe times a resistor ratio. With the
+vref resistor left in rhigh, a hand estimate put vref near 1.25 V at the
+crossing of fast passives with 85 C. Both resistors are rppd too, in their
+old ratios to the core resistor, which were taken from resistances read in
+ngspice at typical. A first cut from hand values that left out rhigh's
+narrowing and head resistance put vref 50 to 80 mV low.
+
 4 Difference amplifier and level shifter
 ========================================
 
@@ -320,6 +343,23 @@ then took 35.5 minutes inside a whole sign-off run (about 10 s for each
 nanosecond there), too near the limit, so the window is now 0.18 us, and
 main's figure stays a lower bound of the settled response.
 
+6.7 Square halves of the collector shorts detuned the match
+-----------------------------------------------------------
+
+The collector shorts were split into halves to interleave them ABBA. Square
+halves of 14.13 um lowered their row and shortened the rf stub, and rf lost
+0.45 fF on which the match had been fitted. S11 went from -11.52 to
+-10.20 dB at tt and from -11.04 to -9.97 dB at ss_hot. Halves of 9.97 um by
+20 um keep the row's height, and S11 is back to -11.52 and -11.05 dB.
+
+6.8 det is only meaningful on the extracted core
+------------------------------------------------
+
+The match is fitted on the extracted core, so det on the schematic reads
+49 kV/W at ss_hot. When the schematic and the layout disagree, extraction
+keeps geometric net names and det's HBT-voltage step stops on a missing
+node, so the layout is rebuilt before any extracted run.
+
 7 Model, logic and flow
 =======================
 
@@ -370,8 +410,8 @@ from it. Their worst must agree with the flow's own report.
 
 The first model bench took 7 minutes at one corner (tt, 414 s in the whole
 sign-off run), with five det runs of 300 cycles across the band, the whole pd
-deck of 140 us and chan. The divider fault reruns it at every corner on two
-cores after main, and the faults took 16 minutes of a 46-minute run. Every
+deck of 140 us and chan. The divider fault reran it at every corner on two
+cores after main (section 7.10), and the faults took 16 minutes of a 46-minute run. Every
 band point and the channel on transistors now average 50 cycles of RF after
 the same settling time. At 94 GHz that reads 520.94 kV/W against 520.61 of
 300 cycles, and the channel 5.0965 MV/W against 5.0930 (tt). The power-down current comes from a deck of its own with one
