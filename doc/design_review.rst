@@ -65,8 +65,10 @@ following table.
        40, and one run per corner for each model parameter.
      - main at tt. The first two main decks did not finish or stopped (see
        the design notes). On the extracted core the RF window is 0.18 us with
-       the step set by the truncation error, and main takes 32.7 minutes
-       (1.21 MV/W, a lower bound). The model bench takes 4.1 to 5.6 minutes a corner and reruns at every corner for the divider fault. The whole run of e46fedd took 39 minutes, 27.5 of them in main.
+       the step set by the truncation error, and main's figure is a lower
+       bound. The time of each configuration's run is the last results
+       table of the datasheet (section 4), and case P1 below holds the
+       budget.
    * - R5
      - At ss_cold the bias current is 6.1 uA, and charging the vb bypass
        takes past the precharge count.
@@ -251,3 +253,143 @@ inverter outputs of the level shifters as built. The drawn core added no
 change of circuit beyond narrower trim switches (40 um in four fingers), whose
 on-resistance each trim segment now allows for, and a match fitted again on
 the extracted core.
+
+5 Second review of the channel as built
+=======================================
+
+The drawn core, the model and the flow were read once more at the signed-off
+state, with short decks on the schematic core at tt and ss_hot. The cases of
+the next table were found. No limit of the specification was eased, and each
+case is now a row, a figure or a check of a bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 27 32
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test
+   * - B1
+     - 1 V ac on the 3.3 V rail, trimmed operating point. vdd to out - vref
+       is about -54 dB at 1 kHz and rises 20 dB a decade to +3.4 dB at
+       1 MHz, because the Miller capacitor returns to stage 1, whose PMOS
+       mirror follows vdd.
+     - serious for an array
+     - B1_FIX
+     - Rows supply_rejection_1khz (at most -60 dB) and
+       supply_rejection_1mhz (at most -20 dB) of the supply bench at every
+       corner, on the extracted core with the schematic amplifier
+   * - B2
+     - Crossings of fast passives with 85 C. Q1 runs at 18.2 uA against the
+       core's own row of at most 15 uA, which the crossings did not judge.
+       The spread of 3.07 to 1 is wider than the row's 3 to 1.
+     - moderate
+     - The PTAT core resistor, and the nx and vref resistors in their old
+       ratios, are rppd, so Q1's current stays close to PTAT and free of
+       rhigh's sheet spread and temperature coefficient.
+     - q1_bias_current at the four corners, and at the four crossings in
+       runs/crossings.log (7.56 to 13.09 uA)
+   * - B3
+     - Every corner, wake. ready rose 2.33 us after enable with out still
+       70 to 195 mV short of settled against a 1% band of about 15 mV.
+     - moderate
+     - ready rises SETTLE_CYCLES (18) clocks after the precharge release,
+       about 4.0 us after enable. The datasheet's claim of a usable output
+       1.0 us after ready is gone.
+     - Rows ready_time (at most 5 us) and ready_settled (at most 1% of the
+       step at the rise of ready) of the wake bench at every corner, and the
+       logic bench's check of the band at ready
+   * - B4
+     - ss_cold, model. TRIM_STEP was 5.04 mV against 12.6 mV, and
+       PRECHARGE_OFFSET 79 mV, because both were read at the release while
+       out still settled.
+     - moderate
+     - The trim step comes from operating points at codes 31 and 32, the
+       precharge offset from an operating point with precharge held.
+     - The model bench's parameter list at every corner (trim_step_mv
+       against trim_step_out_mv, and precharge_offset_mv against
+       release_offset_mv), and model_agreement
+   * - B5
+     - The two Q1 sat side by side between dummies, the collector caps side
+       by side, and the 1:8 row had no end dummies.
+     - moderate
+     - Collector shorts split in halves and interleaved ABBA, a dummy
+       npn13G2 at each end of the 1:8 row. Q1 stays one single-emitter
+       device a side, mirrored between dummies, for the reason that the
+       datasheet gives (section 1).
+     - DRC, LVS and q1_bias_current of radiometer_core.toml, the extracted
+       rows of the channel, and the layout plot
+   * - B6
+     - Flow, fast corner. The enable synchroniser's own path had 0.123 ns of
+       hold slack with no clock uncertainty. enable had no false path,
+       rst_n no synchroniser, and trim_in's window was not stated.
+     - moderate
+     - Clock uncertainty for setup and hold, enable and rst_n as false paths
+       into their synchronisers, a reset synchroniser, and trim_in stable
+       from two cycles before enable until ready.
+     - sequencer_setup_slack, sequencer_hold_slack and sequencer_route of
+       the flow bench, and the logic bench's moves of trim_in outside, at
+       the edges of and inside its window
+   * - B7
+     - The drawn core is about twice the planned 0.03 mm2.
+     - minor
+     - The reason stands beside the budget in the datasheet (section 5).
+     - none
+
+6 Review of the column, D-band and sign-off plan
+================================================
+
+The plan's sections for the column, the D-band variant and the sign-off time
+were read against the timings of the signed-off run. The cases of the next
+table were found, and the plan was changed as the fix says.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 27 32
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test
+   * - P1
+     - The sign-off run took 46 minutes and 115 CPU-minutes, with seven
+       cores idle beside main, a 13-minute tail from the fault that reran
+       the whole model bench, and the configurations one after another.
+     - serious
+     - The configurations run side by side, each with its own share of the
+       cores, and the divider fault in the model is aimed at the short
+       model_ratio bench. Budget of 40 minutes on 8 cores and 170
+       CPU-minutes.
+     - The wall and CPU time of each configuration, printed by ``make
+       test`` and written into the last results table
+   * - P2
+     - The D-band's whole sequenced 140 GHz step would take 65 to 90
+       minutes to read 1 MV/W as a lower bound.
+     - serious
+     - The D-band's main function is its channel bench at every corner. The
+       sequenced step is a make target whose result is recorded.
+     - Not built yet. The D-band variant stands in signoff/pending.
+   * - P3
+     - Four pixels in one RF run cost about 3.7 times the channel a step,
+       and crosstalk cannot be read while every pixel is driven.
+     - serious
+     - Crosstalk, supply and bias paths read at baseband by pulling one
+       det_out with its RF current change, detector currents from one
+       50-cycle transient a corner.
+     - Not built yet. The column stands in signoff/pending.
+   * - P4
+     - A D-band detector aimed at 100 kV/W at ss_hot gives a channel just
+       under 1 MV/W.
+     - serious
+     - The first cut aims at 160 kV/W at ss_hot after extraction.
+     - Not built yet. The D-band variant stands in signoff/pending.
+   * - P5
+     - The column's supply rejection, against the amplifier as it was
+       (case B1).
+     - moderate
+     - The amplifier is changed before it is drawn, as case B1 says.
+     - The supply rows of the single channel (case B1). The column's own
+       rows are not built yet.

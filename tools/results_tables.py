@@ -26,15 +26,17 @@ class ResultsError(Exception):
 # ----------------------------------------------------------------------
 # Inputs
 # ----------------------------------------------------------------------
+def load(path):
+    """A configuration or limits file, by its path from the project's root."""
+    try:
+        with open(os.path.join(ROOT, path), "rb") as handle:
+            return tomllib.load(handle)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise ResultsError(f"cannot read {path}: {error}") from None
+
+
 def read_rows(config):
     """[(name, row)] of the configuration's [[spec]] rows, locked ones first."""
-    def load(path):
-        try:
-            with open(os.path.join(ROOT, path), "rb") as handle:
-                return tomllib.load(handle)
-        except (OSError, tomllib.TOMLDecodeError) as error:
-            raise ResultsError(f"cannot read {path}: {error}") from None
-
     settings = load(config)
     rows = load(settings["include"]).get("spec", []) if "include" in settings else []
     return [(row["name"], row) for row in rows + settings.get("spec", [])]
@@ -98,13 +100,6 @@ def cell_views(run):
 
 def read_benches(config):
     """{bench: its deck or command}, from the configuration and what it includes."""
-    def load(path):
-        try:
-            with open(os.path.join(ROOT, path), "rb") as handle:
-                return tomllib.load(handle)
-        except (OSError, tomllib.TOMLDecodeError) as error:
-            raise ResultsError(f"cannot read {path}: {error}") from None
-
     settings = load(config)
     entries = settings.get("bench", []) + (load(settings["include"]).get("bench", []) if "include" in settings else [])
     benches = {}
