@@ -16,17 +16,22 @@ Xbias1               bias_n         bias_n         vss            vss  sg13_hv_n
 Xbias_stack0         iamp           iamp           bias_n         vss  sg13_hv_nmos w=24u   l=4u    ng=4  as=6.36p  ad=4.56p  ps=38.1u  pd=25.5u
 Xbias_stack1         iamp           iamp           bias_n         vss  sg13_hv_nmos w=24u   l=4u    ng=4  as=6.36p  ad=4.56p  ps=38.1u  pd=25.5u
 
-* bias_p is a PMOS unit's gate. Its sink is cascoded, because the sink's
-* drain follows vdd and its own output conductance would move every PMOS
-* source current by about 2% a volt.
-Xbias_sink           bias_sink      bias_n         vss            vss  sg13_hv_nmos w=24u   l=4u    ng=4  as=6.36p  ad=4.56p  ps=38.1u  pd=25.5u
-Xbias_sink_cascode   bias_p         iamp           bias_sink      vss  sg13_hv_nmos w=24u   l=4u    ng=4  as=6.36p  ad=4.56p  ps=38.1u  pd=25.5u
-Xbias_source         bias_p         bias_p         vdd            vdd  sg13_hv_pmos w=16u   l=24u   ng=2  as=5.44p  ad=3.04p  ps=33.4u  pd=16.8u
+* bias_p is the gate of the PMOS source units, two of them as its diode.
+* The sinks are cascoded, because their drain follows vdd and their own
+* output conductance would move every PMOS source current by about 2% a
+* volt. Two units of current pull bias_p down from vdd at wake, so the
+* folds are biased within about 0.5 us.
+Xbias_sink0          bias_sink      bias_n         vss            vss  sg13_hv_nmos w=24u   l=4u    ng=4  as=6.36p  ad=4.56p  ps=38.1u  pd=25.5u
+Xbias_sink1          bias_sink      bias_n         vss            vss  sg13_hv_nmos w=24u   l=4u    ng=4  as=6.36p  ad=4.56p  ps=38.1u  pd=25.5u
+Xbias_sink_cascode0  bias_p         iamp           bias_sink      vss  sg13_hv_nmos w=24u   l=4u    ng=4  as=6.36p  ad=4.56p  ps=38.1u  pd=25.5u
+Xbias_sink_cascode1  bias_p         iamp           bias_sink      vss  sg13_hv_nmos w=24u   l=4u    ng=4  as=6.36p  ad=4.56p  ps=38.1u  pd=25.5u
+Xbias_source0        bias_p         bias_p         vdd            vdd  sg13_hv_pmos w=8u    l=12u   ng=1  as=2.72p  ad=2.72p  ps=16.7u  pd=16.7u
+Xbias_source1        bias_p         bias_p         vdd            vdd  sg13_hv_pmos w=8u    l=12u   ng=1  as=2.72p  ad=2.72p  ps=16.7u  pd=16.7u
 
 * bias_cascode sits a cascode's Vsg below bias_top, so every folding node
 * rests near bias_top, about 1.1 V below vdd. The top diode is wider than a
 * fold source, which leaves each source about 0.4 V above saturation.
-Xbias_top            bias_top       bias_top       vdd            vdd  sg13_hv_pmos w=16u   l=8u    ng=2  as=5.44p  ad=3.04p  ps=33.4u  pd=16.8u
+Xbias_top            bias_top       bias_top       vdd            vdd  sg13_hv_pmos w=8u    l=4u    ng=1  as=2.72p  ad=2.72p  ps=16.7u  pd=16.7u
 Xbias_cascode        bias_cascode   bias_cascode   bias_top       vdd  sg13_hv_pmos w=12u   l=2u    ng=2  as=4.08p  ad=2.28p  ps=25.4u  pd=12.8u
 Xbias_cascode_sink   bias_cascode   bias_n         vss            vss  sg13_hv_nmos w=24u   l=4u    ng=4  as=6.36p  ad=4.56p  ps=38.1u  pd=25.5u
 
@@ -63,12 +68,12 @@ Xfb_r                fold_stage1    buffer_output  tail_fb        vss  sg13_hv_n
 * against vss then carries no current when vdd moves. A PMOS driver's gate
 * must follow vdd, and through the Miller capacitor that took the whole
 * stage-1 current above a few kHz.
-* Long sources against flicker noise. Two units a side, so each cascode keeps
+* Sources at a low W/L against flicker noise. Two units a side, so each cascode keeps
 * current while both pairs steer their whole tails to one side.
-Xfold_m0             fold_mirror    bias_p         vdd            vdd  sg13_hv_pmos w=16u   l=24u   ng=2  as=5.44p  ad=3.04p  ps=33.4u  pd=16.8u
-Xfold_m1             fold_mirror    bias_p         vdd            vdd  sg13_hv_pmos w=16u   l=24u   ng=2  as=5.44p  ad=3.04p  ps=33.4u  pd=16.8u
-Xfold_s0             fold_stage1    bias_p         vdd            vdd  sg13_hv_pmos w=16u   l=24u   ng=2  as=5.44p  ad=3.04p  ps=33.4u  pd=16.8u
-Xfold_s1             fold_stage1    bias_p         vdd            vdd  sg13_hv_pmos w=16u   l=24u   ng=2  as=5.44p  ad=3.04p  ps=33.4u  pd=16.8u
+Xfold_m0             fold_mirror    bias_p         vdd            vdd  sg13_hv_pmos w=8u    l=12u   ng=1  as=2.72p  ad=2.72p  ps=16.7u  pd=16.7u
+Xfold_m1             fold_mirror    bias_p         vdd            vdd  sg13_hv_pmos w=8u    l=12u   ng=1  as=2.72p  ad=2.72p  ps=16.7u  pd=16.7u
+Xfold_s0             fold_stage1    bias_p         vdd            vdd  sg13_hv_pmos w=8u    l=12u   ng=1  as=2.72p  ad=2.72p  ps=16.7u  pd=16.7u
+Xfold_s1             fold_stage1    bias_p         vdd            vdd  sg13_hv_pmos w=8u    l=12u   ng=1  as=2.72p  ad=2.72p  ps=16.7u  pd=16.7u
 Xcascode_m           mirror         bias_cascode   fold_mirror    vdd  sg13_hv_pmos w=12u   l=2u    ng=2  as=4.08p  ad=2.28p  ps=25.4u  pd=12.8u
 Xcascode_s           stage1         bias_cascode   fold_stage1    vdd  sg13_hv_pmos w=12u   l=2u    ng=2  as=4.08p  ad=2.28p  ps=25.4u  pd=12.8u
 
@@ -86,9 +91,9 @@ Xload_o              stage1         mirror         vss            vss  sg13_hv_n
 * rail, where the drive is off. fold_stage1 follows vdd as bias_top does.
 Xdrive               out            stage1         vss            vss  sg13_hv_nmos w=24u   l=2u    ng=4  as=6.36p  ad=4.56p  ps=38.1u  pd=25.5u
 Xsource0             out            fold_stage1    vdd            vdd  sg13_hv_pmos w=4u    l=2u    ng=1  as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
-Xsource1             out            bias_top       vdd            vdd  sg13_hv_pmos w=16u   l=8u    ng=2  as=5.44p  ad=3.04p  ps=33.4u  pd=16.8u
-Xsource2             out            bias_top       vdd            vdd  sg13_hv_pmos w=16u   l=8u    ng=2  as=5.44p  ad=3.04p  ps=33.4u  pd=16.8u
-Xsource3             out            bias_top       vdd            vdd  sg13_hv_pmos w=16u   l=8u    ng=2  as=5.44p  ad=3.04p  ps=33.4u  pd=16.8u
+Xsource1             out            bias_top       vdd            vdd  sg13_hv_pmos w=8u    l=4u    ng=1  as=2.72p  ad=2.72p  ps=16.7u  pd=16.7u
+Xsource2             out            bias_top       vdd            vdd  sg13_hv_pmos w=8u    l=4u    ng=1  as=2.72p  ad=2.72p  ps=16.7u  pd=16.7u
+Xsource3             out            bias_top       vdd            vdd  sg13_hv_pmos w=8u    l=4u    ng=1  as=2.72p  ad=2.72p  ps=16.7u  pd=16.7u
 
 * Miller compensation, 0.44 pF and 208k
 Xzero                stage1         miller         vss            rppd              w=1u    l=800u
@@ -106,8 +111,8 @@ Xcc                  miller         out            cap_cmim                     
 Xbuffer_input        buffer_fold_s  vref           buffer_tail    vss  sg13_hv_nmos w=8u    l=8u    ng=2  as=2.72p  ad=1.52p  ps=17.4u  pd=8.76u
 Xbuffer_feedback     buffer_fold_m  buffer_sense   buffer_tail    vss  sg13_hv_nmos w=8u    l=8u    ng=2  as=2.72p  ad=1.52p  ps=17.4u  pd=8.76u
 Xbuffer_tail         buffer_tail    bias_n         vss            vss  sg13_hv_nmos w=24u   l=4u    ng=4  as=6.36p  ad=4.56p  ps=38.1u  pd=25.5u
-Xbuffer_fold_m       buffer_fold_m  bias_p         vdd            vdd  sg13_hv_pmos w=16u   l=24u   ng=2  as=5.44p  ad=3.04p  ps=33.4u  pd=16.8u
-Xbuffer_fold_s       buffer_fold_s  bias_p         vdd            vdd  sg13_hv_pmos w=16u   l=24u   ng=2  as=5.44p  ad=3.04p  ps=33.4u  pd=16.8u
+Xbuffer_fold_m       buffer_fold_m  bias_p         vdd            vdd  sg13_hv_pmos w=8u    l=12u   ng=1  as=2.72p  ad=2.72p  ps=16.7u  pd=16.7u
+Xbuffer_fold_s       buffer_fold_s  bias_p         vdd            vdd  sg13_hv_pmos w=8u    l=12u   ng=1  as=2.72p  ad=2.72p  ps=16.7u  pd=16.7u
 Xbuffer_cascode_m    buffer_mirror  bias_cascode   buffer_fold_m  vdd  sg13_hv_pmos w=6u    l=2u    ng=1  as=2.04p  ad=2.04p  ps=12.7u  pd=12.7u
 Xbuffer_cascode_s    buffer_stage1  bias_cascode   buffer_fold_s  vdd  sg13_hv_pmos w=6u    l=2u    ng=1  as=2.04p  ad=2.04p  ps=12.7u  pd=12.7u
 Xbuffer_load_diode   buffer_mirror  buffer_mirror  vss            vss  sg13_hv_nmos w=4u    l=16u   ng=1  as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
@@ -117,9 +122,9 @@ Xbuffer_load_output  buffer_stage1  buffer_mirror  vss            vss  sg13_hv_n
 * (out - buffer_output) / (10 r_unit) into buffer_output, up to 1.7 units at
 * full swing, and the drive must stay on.
 Xbuffer_drive        buffer_output  buffer_stage1  vss            vss  sg13_hv_nmos w=24u   l=2u    ng=4  as=6.36p  ad=4.56p  ps=38.1u  pd=25.5u
-Xbuffer_source0      buffer_output  bias_top       vdd            vdd  sg13_hv_pmos w=16u   l=8u    ng=2  as=5.44p  ad=3.04p  ps=33.4u  pd=16.8u
-Xbuffer_source1      buffer_output  bias_top       vdd            vdd  sg13_hv_pmos w=16u   l=8u    ng=2  as=5.44p  ad=3.04p  ps=33.4u  pd=16.8u
-Xbuffer_source2      buffer_output  bias_top       vdd            vdd  sg13_hv_pmos w=16u   l=8u    ng=2  as=5.44p  ad=3.04p  ps=33.4u  pd=16.8u
+Xbuffer_source0      buffer_output  bias_top       vdd            vdd  sg13_hv_pmos w=8u    l=4u    ng=1  as=2.72p  ad=2.72p  ps=16.7u  pd=16.7u
+Xbuffer_source1      buffer_output  bias_top       vdd            vdd  sg13_hv_pmos w=8u    l=4u    ng=1  as=2.72p  ad=2.72p  ps=16.7u  pd=16.7u
+Xbuffer_source2      buffer_output  bias_top       vdd            vdd  sg13_hv_pmos w=8u    l=4u    ng=1  as=2.72p  ad=2.72p  ps=16.7u  pd=16.7u
 
 * Series unit in the buffer's feedback, where its loop gain is probed
 Xbuffer_sense        buffer_output  buffer_sense   vss            rppd              w=1u    l=38u
