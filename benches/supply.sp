@@ -2,9 +2,8 @@
 * supply.sp
 * Supply rejection of the trimmed channel
 * ----------------------------------------------------------------------
-* 1 V ac on the 3.3 V source, read on out - vref at the pins. The rail's
-* 2 ohm series resistor is kept, so the figure is the same transfer that a
-* ripple on the supply pin sees.
+* 1 V ac on the 3.3 V source, read on out - vref at the pins. The trim
+* search and the ac run need no RF, so the deck runs in seconds.
 
 .param trim_code = 32
 .param rf_amp    = 0
