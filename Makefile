@@ -5,7 +5,7 @@
 CONFIG     := signoff/babyradiometer.toml
 BUILD      := build
 CORNER     ?= tt
-BENCHES    ?= det s11 amp startup chan nep wake pd logic
+BENCHES    ?= det s11 amp supply startup chan nep wake pd model_ratio logic
 JOBS       ?= $(shell nproc)
 IVERILOG   := iverilog -g2012 -Wall
 PYTHON     ?= python3

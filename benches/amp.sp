@@ -3,45 +3,13 @@
 * Difference amplifier loop gain, gain, range and noise
 * ----------------------------------------------------------------------
 
-.include ip/input_match.spice
-
 * ----------------------------------------------------------------------
-* Supplies and static controls
-* ----------------------------------------------------------------------
-Vdd_src   vdd_source      0        {vdd}
-Rdd       vdd_source      vdd      2
-Vdd_amp   vdd_amp_source  0        {vdd}
-Rdd_amp   vdd_amp_source  vdd_amp  2
-
-* Awake, precharge released, replica at the mid code
-Ven       en_source       0        {vdd}
-Ren       en_source       en       1k
-Ven_b     en_b_source     0        0
-Ren_b     en_b_source     en_b     1k
-Vpre      pre_source      0        0
-Rpre      pre_source      pre      1k
-Vpre_b    pre_b_source    0        {vdd}
-Rpre_b    pre_b_source    pre_b    1k
-Vtrim_lo  trim_lo         0        0
-Vtrim_hi  trim_hi         0        {vdd}
-Rtrim0    trim_lo         trim0    1k
-Rtrim1    trim_lo         trim1    1k
-Rtrim2    trim_lo         trim2    1k
-Rtrim3    trim_lo         trim3    1k
-Rtrim4    trim_lo         trim4    1k
-Rtrim5    trim_hi         trim5    1k
-
-* ----------------------------------------------------------------------
-* Core and amplifier under test
+* Awake core and amplifier under test, RF source off
 * ----------------------------------------------------------------------
 Vrf       rf_source       0        0
 Rrf       rf_source       rf_in    50
-Xmatch    rf_in rf base_rf vb_rf 0 input_match
-Xcore     rf base_rf vb_rf det_out rep_out vref iamp en en_b pre pre_b
-+         trim0 trim1 trim2 trim3 trim4 trim5 det_emitter vdd 0 radiometer_core
-Vemitter  det_emitter     0        0
-Xamp      rep_out det_out vref iamp out en_b vdd_amp 0 difference_amp
-Cadc      out             0        2p
+
+.include benches/common/awake_core.spice
 
 * Signal current out of the detector output, as RF would draw
 Isig      det_out         0        dc 0 ac 0
@@ -105,7 +73,7 @@ op
 let r_unit  = @n.xamp.xrf1.nr1[r_dc]
 let r_sense = @n.xamp.xbuffer_sense.nr1[r_dc]
 let i_bias  = @n.xamp.xbias0.nsg13_hv_nmos[ids] + @n.xamp.xbias1.nsg13_hv_nmos[ids]
-let i_amp   = i_bias - i(Vdd_amp)
+let i_amp   = i_bias - i(Vdd_amp_src)
 let v_det   = v(det_out)
 let v_rep   = v(rep_out)
 let v_ref   = v(vref)

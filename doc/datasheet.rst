@@ -28,7 +28,11 @@ two-stage differential-difference amplifier takes the replica output against
 the detector output at high impedance and gains the difference by ten, so
 the output rises with RF power from a rest level near vref (1.4 V). An
 internal unity-gain buffer drives the feedback divider from vref, so no
-current is drawn from the bias generator's vref tap.
+current is drawn from the bias generator's vref tap. The first stage of the
+amplifier and of its buffer is a folded cascode into an nMOS mirror that
+drives an nMOS output stage, so the compensation capacitor lies between nodes
+referred to ground and ripple on the 3.3 V rail is rejected at out - vref
+(rows supply_rejection_1khz and supply_rejection_1mhz).
 
 The detector, replica, bias generator and switches form radiometer_core,
 the drawn cell (166.1 um by 357.3 um). Its layout is written by one Magic
@@ -468,12 +472,14 @@ device in the source.
      - vb and vcas clamps on en_b, precharge transmission gate of 2 um by
        0.5 um between det_out and rep_out
    * - difference_amp
-     - nMOS input pairs of 24 um by 24 um, PMOS mirror of 14 um by 16 um,
-       PMOS output stage of 40 um by 1 um, Miller compensation of 0.44 pF
-       with a 208 kohm nulling resistor, signal-tail cascode on the buffered
-       reference, vref buffer with three sink units and 0.73 pF, feedback
-       divider of ten 4 um wide rhigh units (nine to one), output clamp on
-       en_b
+     - nMOS input pairs of 14.3 um by 24 um folded through PMOS cascodes
+       into an nMOS mirror of 4 um by 12 um, nMOS output stage of 24 um by
+       2 um with four PMOS source units, Miller compensation of 0.44 pF
+       with a 208 kohm nulling resistor, signal-tail cascode on the
+       buffered reference, vref buffer folded the same way with three
+       source units and 0.73 pF, feedback divider of ten 4 um wide rhigh
+       units (nine to one), clamps on en_b and en for every bias node and
+       the output
    * - level_shifter
      - lv input inverter on vdd_logic, sg13_hv cross-coupled latch with 6 um
        pull-downs, weak 0.5 um by 10 um default pull-down, reset nMOS of

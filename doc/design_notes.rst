@@ -264,6 +264,56 @@ trim switch, whose gate capacitance to the rail pulled the latch node up as
 vdd rose. The latch now drives only a pair of output inverters, and the
 current in that phase is 3.5 nA.
 
+4.10 Supply reached the output through the Miller capacitor
+------------------------------------------------------------
+
+With a PMOS mirror and a PMOS output driver, the driver's gate must follow
+vdd, and the Miller capacitor tied that gate to out. Above a few kHz it
+carried the whole stage-1 current, so vdd reached out - vref at -50 to
+-54 dB at 1 kHz and at about +4 dB at 1 MHz. The input pairs now fold
+through PMOS cascodes into an nMOS mirror that drives an nMOS output stage,
+so the capacitor lies between two nodes referred to vss. The vref buffer is
+folded the same way. The supply bench (benches/supply.sp) reads the
+rejection on out - vref at every corner.
+
+4.11 Fold bias moved with vdd
+-----------------------------
+
+The sink that fed the diode of the PMOS fold sources had its drain on a node
+that follows vdd. Its output conductance moved every fold source by about 2%
+a volt, and the cancellation left -59 dB at 1 kHz. The sink is cascoded from
+a stacked diode on iamp, and the folds' cascode gate has a branch of its own.
+
+4.12 Operating point lost with degenerated mirrors
+--------------------------------------------------
+
+Degeneration resistors in the nMOS mirror and cascode bulks tied to their
+sources made ``op`` fail at some trim codes, which mis-trims the channel
+without an error. The mirror uses long devices instead, and the cascode
+bulks are on vdd.
+
+4.13 Output flat against the upper rail
+---------------------------------------
+
+With current-source pull-ups and input pairs that steered their whole tails
+within 0.4 V, out was exactly flat at the upper rail, and the amp bench's
+slope measure stopped on the logarithm of zero at ss_cold. One pull-up unit
+hangs from the fold node, and the pairs run at a W/L of 0.6.
+
+4.14 Slow wake of the folded amplifier
+--------------------------------------
+
+About 9 pF of fold-source gates on one diode fed by 5 uA delayed the fold
+bias by about 3 us, and the detectors settled 5.5 us after enable at tt.
+Smaller source units and 10 uA into the diode bring that to 3.8 us.
+
+4.15 Mirror pole near 1 MHz
+---------------------------
+
+An nMOS mirror of 24 um length put its pole near 1 MHz and lost about 15 dB
+of the rejection there, because the fold currents that vdd moves no longer
+cancel. The mirror is 12 um long.
+
 5 Whole channel
 ===============
 

@@ -277,7 +277,10 @@ case is now a row, a figure or a check of a bench.
        1 MHz, because the Miller capacitor returns to stage 1, whose PMOS
        mirror follows vdd.
      - serious for an array
-     - B1_FIX
+     - The input pairs fold through PMOS cascodes into an nMOS mirror and
+       an nMOS output stage, so the Miller capacitor lies between nodes
+       referred to vss. The vref buffer is folded the same way. The phase
+       margin of both loops stays above 55 degrees with 2 pF.
      - Rows supply_rejection_1khz (at most -60 dB) and
        supply_rejection_1mhz (at most -20 dB) of the supply bench at every
        corner, on the extracted core with the schematic amplifier
