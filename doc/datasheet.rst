@@ -267,6 +267,43 @@ amplifier inside the precharge interval (section 4) is not modelled, because
 out is not used before ready. White noise of NOISE_DENSITY is added at every
 update, and the output is held within the rails.
 
+The Dicke switching and the frame integration are a module of their own,
+dicke_integrator (model/dicke_integrator.sv), which a system designer
+instantiates beside the channel model. Its ports are listed in the next
+table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Meaning
+   * - sample_clk
+     - input
+     - sample clock, period SAMPLE (1 us)
+   * - frame_start
+     - input
+     - begins a frame at the next sample
+   * - out
+     - input, real
+     - channel output in V
+   * - responsivity
+     - input, real
+     - responsivity at the pins in V/W, from calibration
+   * - antenna
+     - output
+     - high for the antenna, low for the matched reference load, toggled
+       every half period of DICKE_FREQUENCY (1 kHz)
+   * - busy, frame_done
+     - output
+     - a frame is running, or has ended
+   * - temperature, mean_temperature
+     - output, real
+     - the last frame's scene estimate and the mean over frames in K
+   * - frames, netd
+     - output
+     - frames so far and the spread of their estimates in K
+
 The model bench frames a Dicke radiometer around the model. Every frame wakes
 the channel, switches rf_in between the scene and a matched reference load at
 1 kHz, and integrates out for 40 ms, the frame time of a 25 frame-a-second
@@ -305,68 +342,75 @@ fast one. Every bench that holds the core simulates its Magic extraction
 are schematics with junction areas and estimated wire loads, and the lumped
 match is outside the core. The model's figures come from the model in
 Icarus with parameters from block runs on the extracted core, and the logic
-bench's from the sequencer around the model. The figures below come from the
-whole sign-off run of the continuous-integration command (``make test`` in
-.ci/run) on a clean clone of e46fedd on 2026-12-23, which took 39 minutes on 8 cores and
-ended in SIGNOFF PASS for both the core and the channel.
+bench's from the sequencer around the model.
 
 The tables of this section are written by tools/results_tables.py from the
-values of that run. The Source column says whether a figure comes from the
-model, the schematic or the extracted layout, as the cells.spice file of each
-run folder names the core.
+values of the whole sign-off run of the continuous-integration command
+(``make test`` in .ci/run) that each table's title names. The Bench column
+names each row's deck or command, and the Source column gives the view of
+every block that the row's runs held, as the cells.spice file of each run
+folder names it. signoff's own table prints "met on the schematic" for the
+channel's rows because the amplifier and level shifters are schematics,
+also where the core is extracted. The last table gives the wall and CPU time
+of each configuration's run.
 
 .. include:: results.rst
 
-ready rises 2.33 us after the enable edge at every corner, one clock after
-precharge is released. out is within 1% of its step from power-down 0.43 us
-(ff_cold) to 0.79 us (ss_hot) after ready (out_after_ready_us), and the
-detectors settle to 1% of one trim step 3.2 to 3.9 us after the enable edge
-(t_settle_us). While the amplifier starts inside the precharge interval, out
-swings up to 3.1 V for about 0.3 us (tt) before it settles under feedback.
+ready rises SETTLE_CYCLES clocks after precharge is released (t_ready_us in
+the wake bench's table), and out's distance from its settled value at that
+instant is out_at_ready_pct, within the 1% of the row ready_settled at every
+corner. The detectors settle to 1% of one trim step at t_settle_us. While
+the amplifier starts inside the precharge interval, out swings toward the
+upper rail for a few hundred nanoseconds before it settles under feedback.
 
 The wake sequence at tt is drawn in the next figure, from the table that the
 wake bench wrote in the same run. The replica runs one code low, so out
-settles about 163 mV above vref.
+settles above vref by out_settled_mv.
 
 .. figure:: wake_tt.png
 
    Wake at tt: enable, precharge, ready, out and vref.
 
 The untrimmed offset is reported as ten times rep_out - det_out at the mid
-code, ahead of the gain, so a part that would rail still gives its value.
-Over the ten samples of the run its 3 sigma band is -5.47 V to +5.69 V. The
-30-sample record (``make mismatch30``, runs/chan_mismatch30.log, 2026-12-23)
-gives untrimmed offsets of -3.24 V to +2.13 V, trim codes of 11 to 47, and
-residuals after the search of -93 mV to +76 mV at the output. The -93 mV
-sample (code 25) is within half of its own step (191 mV), because the step
-in volts grows with the replica's current. The same record gives 3.96 to
-7.00 MV/W.
+code, ahead of the gain, so a part that would rail still gives its value
+(row channel_offset, a 3 sigma band over ten samples). The 30-sample record
+(``make mismatch30``, runs/chan_mismatch30.log) gives the untrimmed offsets,
+the trim codes and the residuals after the search at the output of every
+sample. A residual can exceed half of the nominal step, because the step in
+volts grows with the replica's current, and each residual stays within half
+of its own part's step.
 
-At -38 dBm, 2 dB above the row's input, the output change stays within
-0.01 dB of the small-signal transimpedance at every corner and in every
-sample (channel_compression). On the amp bench the slope gain stays within
-1 dB of ten up to 1.48 V (ss_hot) to 2.22 V (ff_cold) above vref, about
-50 mV short of the rail at each supply.
+At -38 dBm, 2 dB above the row's input, the output change stays within the
+1 dB of the rows channel_compression and channel_compression_mismatch of the
+small-signal transimpedance at every corner and in every sample. The amp
+bench's out_linear_v gives how far above vref the slope gain stays within
+1 dB of ten.
 
-The whole sequenced channel at tt (main) wakes through the sequencer, ready
-rises at 3.33 us, and a 0.18 us RF step then raises out by 121 mV, a lower
-bound of 1.21 MV/W against the 5.09 MV/W of chan. main took 32.7 minutes of
-the run, and its RF window was cut from 0.3 us because each nanosecond of RF
-costs about 10 s of CPU time on the extracted core. The shortest benches at four crossings outside the corner set
-(``make crossings``, runs/crossings.log, 2026-12-23) met every row. There,
-det gives 486 kV/W or more, S11 -11.08 dB or less, the phase margin 76.7 deg
-or more, the gain 9.945 to 10.053, the wake 3.09 us and the detector
-settling 3.89 us at most.
+The whole sequenced channel at tt (main) wakes through the sequencer, and a
+0.18 us RF step after ready raises out. Its figure (row
+channel_responsivity_typical) is a lower bound of the settled response of
+chan, because each nanosecond of RF costs about 10 s of CPU time on the
+extracted core and the window is cut short. The shortest benches at four
+crossings outside the corner set (``make crossings``, runs/crossings.log)
+are recorded with their figures and row verdicts, including Q1's current,
+which the core's own row judges there.
 
-The NEP at tt is 0.63 pW/rtHz with an output noise of 3.2 uV/rtHz at 1 kHz,
-and 1.20 pW/rtHz at ss_hot. The rhigh loads of detector and replica give 10
-to 16% of the output noise power (rl_flicker_share). The output noise of the
-trimmed channel around 1 kHz is drawn in the next figure, from the noise runs
-of the model bench.
+The NEP is the output noise at 1 kHz over the channel responsivity of the
+same run. The rhigh loads of detector and replica give the share
+rl_flicker_share of the output noise power. The output noise of the trimmed
+channel around 1 kHz is drawn in the next figure, from the noise runs of the
+model bench.
 
 .. figure:: output_noise.png
 
    Output noise density of the trimmed channel at the four corners.
+
+Ripple on the 3.3 V rail reaches out - vref as the supply bench reads it at
+1 kHz and 1 MHz, on the trimmed channel with the 2 pF load (rows
+supply_rejection_1khz and supply_rejection_1mhz). The core's detector and
+replica loads carry the ripple to both amplifier inputs alike, so the rows
+measure the amplifier's rejection of its own supply and of the common mode
+together.
 
 The detector's responsivity over the band and the input reflection are drawn
 in the next two figures, from the band runs of the model bench and the s11
@@ -396,16 +440,14 @@ current in the whole channel times the channel's transimpedance.
 
    Channel responsivity of the model and of the transistors at 94 GHz.
 
-The model's NETD over 32 seeded frames of 40 ms (model_netd) lies 5.4%
-below the Dicke radiometer equation with the same parameters
-(netd_equation_k) at every corner. The share is the same because every
-corner draws the same seeded noise, and it is within the 13% spread that 32
-frames leave on an estimated standard deviation. The detector's NEP sets
-both, and the radiometric term is about 0.03 K. The mean scene estimate
-lies within its own standard error of the 310 K scene. The bandwidth B of
-the band runs is about 11.4 GHz at every corner, a little under the 12 GHz
-of the band, because the responsivity falls by 20 to 30% toward 100 GHz
-(previous figures).
+The model's NETD over 32 seeded frames of 40 ms (model_netd) and the Dicke
+radiometer equation with the same parameters (netd_equation_k) are both in
+the table of the model bench's figures. They differ by the spread that 32
+frames leave on an estimated standard deviation (about 13%), because the
+seeded noise is a finite draw. The detector's NEP sets both, and the
+radiometric term is about 0.03 K. The bandwidth B of the band runs
+(bandwidth_ghz) is a little under the 12 GHz of the band, because the
+responsivity falls toward 100 GHz (previous figures).
 
 The model assumes a white output noise at its 1 kHz density, whereas the
 demodulator also sees the odd harmonics of 1 kHz, where the density is 8 to
@@ -414,9 +456,6 @@ demodulator sees is about 2% below the model's. The model takes the trim as
 linear in the code, and it leaves out the amplifier's start-up swing inside
 the precharge interval, the output's own bandwidth beyond WAKE_TAU, and
 compression above -38 dBm.
-
-The model bench took 4.1 to 5.6 minutes a corner in the run above, and the
-stock flow 53 s.
 
 4.2 Sequencer
 -------------
@@ -527,5 +566,9 @@ The core's area budget and the drawn area are compared in the next table.
 6 Open items
 ============
 
-Nothing is open. signoff/pending is empty, every row of the specification
-is met, and both configurations end in SIGNOFF PASS in the run of section 4.
+Every row of the specification and every row of the project's own is met in
+the run of section 4. The open items are the later blocks of the plan that
+are not built yet: the D-band variant (its core, match and channel), the
+four-pixel column (its pixel core, shared bias generator and column), and
+the drawn amplifier and level shifters. Each stands in signoff/pending with
+its reason, and CI prints that list after the runs.

@@ -21,6 +21,7 @@ RUNS = (
     (CHANNEL, "det"),
     (CHANNEL, "s11"),
     (CHANNEL, "amp"),
+    (CHANNEL, "supply"),
     (CHANNEL, "wake"),
     (CORE,    "core"),
 )
