@@ -46,9 +46,8 @@ Vn_en_b   n_en_b          0        0
 Xamp_n    n_inp n_inn n_vref n_iamp n_out n_en_b vdd_n 0 difference_amp
 Cadc_n    n_out           0        2p
 
-* 1 TOhm from every node to ground. The first iteration of the operating
-* point finds the rhigh nodes of the trim strings singular and can then fail.
-.options sparse rshunt=1e12
+* The sparse solver, because KLU breaks .noise in this ngspice
+.options sparse
 
 .control
 * ----------------------------------------------------------------------

@@ -74,6 +74,16 @@ returned through a 0 V source in every bench, and the load is taken as the
 drop over that current, so the base current cancels in the responsivity
 for a constant beta.
 
+1.8 Operating point of s11 failed at a crossing
+-----------------------------------------------
+
+At the crossing of ss with 3.6 V and -20 C, the operating point of s11 found
+the rhigh nodes of the feedback divider singular on its first iteration,
+gmin and source stepping failed, and the run gave no figure. The amp deck
+had long carried 1 TOhm from every node to ground for the same reason. The
+shared harness of the awake core (benches/common/awake_core.spice) now sets
+that shunt for det, s11 and amp alike, and s11 reads -10.97 dB there.
+
 2 Detector, match and core
 ==========================
 

@@ -7,6 +7,11 @@
 
 .include ip/input_match.spice
 
+* 1 TOhm from every node to ground. The first iteration of the operating
+* point finds the rhigh nodes of the trim strings and the divider singular,
+* and at ss 3.6 V -20 C the operating point of s11 then failed.
+.options rshunt=1e12
+
 * ----------------------------------------------------------------------
 * Supplies and static controls
 * ----------------------------------------------------------------------

@@ -7,6 +7,11 @@
 
 .include ip/radiometer_channel.spice
 
+* 1 TOhm from every node to ground. A mismatch sample's trim search found
+* the feedback divider's rhigh nodes singular at one code and lost its
+* operating point without it.
+.options rshunt=1e12
+
 * ----------------------------------------------------------------------
 * Supplies and logic levels
 * ----------------------------------------------------------------------
