@@ -74,15 +74,19 @@ returned through a 0 V source in every bench, and the load is taken as the
 drop over that current, so the base current cancels in the responsivity
 for a constant beta.
 
-1.8 Operating point of s11 failed at a crossing
------------------------------------------------
+1.8 Operating points lost on singular divider nodes
+---------------------------------------------------
 
 At the crossing of ss with 3.6 V and -20 C, the operating point of s11 found
 the rhigh nodes of the feedback divider singular on its first iteration,
 gmin and source stepping failed, and the run gave no figure. The amp deck
 had long carried 1 TOhm from every node to ground for the same reason. The
 shared harness of the awake core (benches/common/awake_core.spice) now sets
-that shunt for det, s11 and amp alike, and s11 reads -10.97 dB there.
+that shunt for det, s11 and amp alike, and s11 reads -10.97 dB there. The
+30-sample record of chan then lost sample 28 the same way, on xamp.fb1 in
+one operating point of its trim search, so the direct channel's harness
+(benches/common/direct_channel.spice) sets the shunt too, for chan, nep,
+supply and the model's operating points.
 
 2 Detector, match and core
 ==========================
