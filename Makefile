@@ -61,9 +61,10 @@ flow:
 	signoff sim $(CONFIG) flow --out $(BUILD)/flow-bench
 	@echo; cat $(BUILD)/flow-bench/spec/table.md
 
-# The configurations run side by side. The channel's run holds main, so it
-# takes every core but one, and the drawn core's short run takes the last.
-CONFIG_JOBS := signoff/radiometer_core.toml:1 $(CONFIG):$(shell echo $$(( $(JOBS) > 1 ? $(JOBS) - 1 : 1 )))
+# The configurations run side by side. The channel's run holds main and
+# takes every core, because signoff shares them among its faults after the
+# spec group. The drawn core's run takes one more for its first half minute.
+CONFIG_JOBS := signoff/radiometer_core.toml:1 $(CONFIG):$(JOBS)
 SIGNOFF_LOGS := $(BUILD)/signoff-logs
 
 signoff: cosim layout
@@ -106,6 +107,7 @@ crossings: cosim layout
 # Results tables of the README and datasheet, from the last whole sign-off run
 WAKE_FIGURES  := t_ready_us,out_at_ready_pct,t_wake_us,t_settle_us,out_settled_mv,vref_excursion_mv
 MODEL_FIGURES := model_resp_mvw,chan_resp_mvw,err_signed_db,netd_k,netd_equation_k,scene_estimate_k,bandwidth_ghz,current_resp_a_w,load_kohm,gain,noise_nv,wake_tau_us,precharge_offset_mv,release_offset_mv,trim_step_mv,trim_step_out_mv,i_active_ua,i_pd_na
+SUPPLY_FIGURES := psr_1khz_db,psr_10khz_db,psr_100khz_db,psr_1mhz_db,psr_worst_db
 results:
 	@test -n "$(LABEL)" || { echo "make results needs LABEL, the run that the tables name"; exit 1; }
 	$(PYTHON) tools/results_tables.py --label "$(LABEL)" \
@@ -113,6 +115,7 @@ results:
 		--run $(CONFIG)=$(BUILD)/signoff/babyradiometer \
 		--figures "$(CONFIG)=wake:$(WAKE_FIGURES)" \
 		--figures "$(CONFIG)=model:$(MODEL_FIGURES)" \
+		--figures "$(CONFIG)=supply:$(SUPPLY_FIGURES)" \
 		--source "model=model" --source "logic=model" --source "flow=routed layout of the stock flow" \
 		--time $(SIGNOFF_LOGS)/radiometer_core.time --time $(SIGNOFF_LOGS)/babyradiometer.time
 

@@ -77,6 +77,7 @@ let v_det   = v(det_out)
 let v_rep   = v(rep_out)
 let v_ref   = v(vref)
 let v_out   = v(out)
+let v_rail  = v(vdd_amp)
 set r_unit  = $&r_unit
 set r_sense = $&r_sense
 set i_bias  = $&i_bias
@@ -85,6 +86,7 @@ set v_det   = $&v_det
 set v_rep   = $&v_rep
 set v_ref   = $&v_ref
 set v_out   = $&v_out
+set v_rail  = $&v_rail
 
 * ----------------------------------------------------------------------
 * Loop gain
@@ -135,6 +137,8 @@ ac lin 1 1k 1k
 let g_cl    = mag(v(out) / (v(rep_out) - v(det_out)))
 let gain_cl = g_cl
 set gain_cl = $&gain_cl
+let z_t     = mag(v(out)) / 1u
+set z_t     = $&z_t
 alter Isig acmag=0
 
 * ----------------------------------------------------------------------
@@ -143,7 +147,9 @@ alter Isig acmag=0
 * Isig is stepped from the trimmed point until the output rails. The range
 * is the largest out - vref at which the slope gain is still within 1 dB of
 * its small-signal value.
-let i_stop = $i_null + 4u
+* The sweep runs to 1.5 times the current that would take out to vdd at
+* the small-signal transimpedance, so a low gain still reaches the rail.
+let i_stop = $i_null + 1.5 * ($v_rail - $v_out) / $z_t
 set i_stop = $&i_stop
 dc Isig $i_null $i_stop 5n
 let v_in     = v(rep_out) - v(det_out)

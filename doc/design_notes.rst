@@ -358,6 +358,25 @@ nanosecond of RF. main now sets xtrtol=15, about 14 steps a cycle, and reads
 the detector current 2% low against a 0.125 ps fixed step on the direct
 channel.
 
+5.4 main past its allowance with the folded amplifier
+----------------------------------------------------
+
+The folded amplifier adds devices to every step of main, and with the
+0.18 us RF window main took 34.5 minutes of a whole sign-off run, beyond the
+40-minute allowance less 20%, and the whole of CI took 40 minutes. The
+window is now 0.15 us. The figure stays a lower bound of the settled
+response.
+
+5.5 Divider fault broke the amplifier's range sweep
+---------------------------------------------------
+
+With the feedback divider planted at a ratio of four, the amp bench's range
+sweep of a fixed 4 uA no longer took out to the rail at ff_cold, the 1 dB
+measure found no crossing, and the run gave no figure, so neither the gain
+row nor the model's ratio row could catch the fault. The sweep now runs to
+1.5 times the current that would take out to the rail at the measured
+transimpedance, and the planted fault gives a gain of 4.99, which fails.
+
 6 Drawn core
 ============
 
