@@ -1,6 +1,6 @@
 .. Written by tools/results_tables.py from the values of a whole sign-off run. Do not edit.
 
-radiometer_core.toml (verdict PASS, make test in .ci/run on a clean clone of e46fedd, 2026-12-23):
+radiometer_core.toml (verdict PASS, make test in .ci/run on a clean clone of 8f0e451, 2026-12-23):
 
 .. list-table::
    :header-rows: 1
@@ -13,20 +13,22 @@ radiometer_core.toml (verdict PASS, make test in .ci/run on a clean clone of e46
      - ss_cold
      - ff_cold
      - Mismatch samples
+     - Bench
      - Source
      - Status
    * - q1_bias_current
      - at least 5 and at most 15
      - uA
-     - 9.87
-     - 10.81
-     - 5.929
-     - 9.919
+     - 9.876
+     - 10.62
+     - 7.555
+     - 9.274
      -
-     - extracted layout
+     - core (benches/core.sp)
+     - extracted core
      - pass
 
-babyradiometer.toml (verdict PASS, make test in .ci/run on a clean clone of e46fedd, 2026-12-23):
+babyradiometer.toml (verdict PASS, make test in .ci/run on a clean clone of 8f0e451, 2026-12-23):
 
 .. list-table::
    :header-rows: 1
@@ -39,107 +41,118 @@ babyradiometer.toml (verdict PASS, make test in .ci/run on a clean clone of e46f
      - ss_cold
      - ff_cold
      - Mismatch samples
+     - Bench
      - Source
      - Status
    * - detector_responsivity
      - at least 100
      - kV/W
-     - 520.6
-     - 315.8
-     - 486.9
-     - 809
+     - 520.7
+     - 310.5
+     - 608.6
+     - 760
      -
-     - extracted layout
+     - det (benches/det.sp)
+     - extracted core with the schematic amplifier
      - pass
    * - channel_nep
      - at most 5
      - pW/rtHz
-     - 0.6281
-     - 1.199
-     - 0.6926
-     - 0.3399
+     - 0.7755
+     - 1.505
+     - 0.7244
+     - 0.4415
      -
-     - extracted layout
+     - nep (benches/nep.sp)
+     - extracted core with the schematic amplifier, level shifters and sg13g2_inv_1
      - pass
    * - input_match
      - at most -8
      - dB
      - -11.52
-     - -11.04
-     - -11.07
-     - -11.2
+     - -11.05
+     - -10.96
+     - -11.19
      -
-     - extracted layout
+     - s11 (benches/s11.sp)
+     - extracted core with the schematic amplifier
      - pass
    * - wake_time
      - at most 5
      - us
-     - 2.93
-     - 3.114
-     - 3.083
-     - 2.761
+     - 3.016
+     - 3.279
+     - 3.247
+     - 2.806
      -
-     - extracted layout
+     - wake (benches/wake.sp)
+     - extracted core with the schematic amplifier, level shifters, sg13g2_buf_1 and sg13g2_inv_1
      - pass
    * - powerdown_current
      - at most 200
      - nA
      -
-     - 0.1813
+     - 0.288
      -
-     - 2.918
+     - 3.258
      -
-     - extracted layout
+     - pd (benches/pd.sp)
+     - extracted core with the schematic amplifier, level shifters, sg13g2_buf_1 and sg13g2_inv_1
      - pass
    * - active_power
      - at most 1
      - mW
-     - 0.3543
+     - 0.4505
      -
      -
      -
      -
-     - extracted layout
+     - wake (benches/wake.sp)
+     - extracted core with the schematic amplifier, level shifters, sg13g2_buf_1 and sg13g2_inv_1
      - pass
    * - amplifier_phase_margin
      - at least 55
      - deg
-     - 77.27
-     - 81.35
-     - 78.17
-     - 73.58
+     - 91.12
+     - 93.44
+     - 91.1
+     - 88.66
      -
-     - extracted layout
+     - amp (benches/amp.sp)
+     - extracted core with the schematic amplifier
      - pass
    * - detector_responsivity_stretch
      - at least 300 (stretch)
      - kV/W
-     - 520.6
+     - 520.7
      -
      -
      -
      -
-     - extracted layout
+     - det (benches/det.sp)
+     - extracted core with the schematic amplifier
      - stretch
    * - channel_responsivity_typical
      - at least 1
      - MV/W
-     - 1.21
+     - 1.287
      -
      -
      -
      -
-     - extracted layout
+     - main (benches/main.sp)
+     - extracted core with the schematic amplifier, level shifters, sg13g2_buf_1 and sg13g2_inv_1
      - pass
    * - channel_responsivity
      - at least 1
      - MV/W
-     - 5.093
-     - 3.09
-     - 4.751
-     - 7.907
+     - 5.094
+     - 3.047
+     - 5.926
+     - 7.414
      -
-     - extracted layout
+     - chan (benches/chan.sp)
+     - extracted core with the schematic amplifier, level shifters and sg13g2_inv_1
      - pass
    * - channel_responsivity_mismatch
      - at least 1
@@ -148,8 +161,9 @@ babyradiometer.toml (verdict PASS, make test in .ci/run on a clean clone of e46f
      -
      -
      -
-     - 4.598 to 6.999 (10)
-     - extracted layout
+     - 3.77 to 5.877 (10)
+     - chan (benches/chan.sp)
+     - extracted core with the schematic amplifier, level shifters and sg13g2_inv_1
      - pass
    * - channel_offset
      - reported (stretch)
@@ -158,38 +172,42 @@ babyradiometer.toml (verdict PASS, make test in .ci/run on a clean clone of e46f
      -
      -
      -
-     - -5473 to 5687 (3sigma of 10)
-     - extracted layout
+     - -5030 to 5710 (3sigma of 10)
+     - chan (benches/chan.sp)
+     - extracted core with the schematic amplifier, level shifters and sg13g2_inv_1
      - stretch
    * - bias_startup
      - at most 5
      - us
-     - 0.5665
-     - 0.4374
-     - 0.6105
-     - 0.5524
+     - 0.6243
+     - 0.4532
+     - 0.5372
+     - 0.5922
      -
-     - extracted layout
+     - startup (benches/startup.sp)
+     - extracted core with the schematic amplifier and level shifters
      - pass
    * - model_agreement
      - at most 0.5
      - dB
-     - 0.1743
-     - 0.1661
-     - 0.2204
-     - 0.1868
+     - 0.1748
+     - 0.1664
+     - 0.2209
+     - 0.1871
      -
-     - model (extracted layout)
+     - model (python3 tools/model_bench.py)
+     - model (extracted core with the schematic amplifier, level shifters, sg13g2_buf_1 and sg13g2_inv_1)
      - pass
    * - model_netd
      - reported (stretch)
      - K
-     - 25.99
-     - 50.09
-     - 28.79
-     - 14.16
+     - 31.15
+     - 60.99
+     - 29.21
+     - 17.86
      -
-     - model (extracted layout)
+     - model (python3 tools/model_bench.py)
+     - model (extracted core with the schematic amplifier, level shifters, sg13g2_buf_1 and sg13g2_inv_1)
      - stretch
    * - sequencer_bench
      - at most 0
@@ -199,6 +217,7 @@ babyradiometer.toml (verdict PASS, make test in .ci/run on a clean clone of e46f
      -
      -
      -
+     - logic (make -s logic-bench)
      - model
      - pass
    * - sequencer_reset
@@ -209,26 +228,29 @@ babyradiometer.toml (verdict PASS, make test in .ci/run on a clean clone of e46f
      -
      -
      -
+     - logic (make -s logic-bench)
      - model
      - pass
    * - sequencer_setup_slack
      - at least 0
      - ns
-     - 78.81
+     - 77.56
      -
      -
      -
      -
+     - flow (flow/run.sh)
      - routed layout of the stock flow
      - pass
    * - sequencer_hold_slack
      - at least 0
      - ns
-     - 0.1227
+     - 0.0999
      -
      -
      -
      -
+     - flow (flow/run.sh)
      - routed layout of the stock flow
      - pass
    * - sequencer_route
@@ -239,37 +261,41 @@ babyradiometer.toml (verdict PASS, make test in .ci/run on a clean clone of e46f
      -
      -
      -
+     - flow (flow/run.sh)
      - routed layout of the stock flow
      - pass
    * - hbt_voltage_awake
      - at most 1.5
      - V
-     - 1.135
-     - 1.069
-     - 1.134
-     - 1.197
+     - 1.126
+     - 1.063
+     - 1.114
+     - 1.193
      -
-     - extracted layout
+     - wake (benches/wake.sp)
+     - extracted core with the schematic amplifier, level shifters, sg13g2_buf_1 and sg13g2_inv_1
      - pass
    * - hbt_voltage_powerdown
      - at most 1.5
      - V
      -
-     - 1.069
+     - 1.062
      -
-     - 1.088
+     - 1.111
      -
-     - extracted layout
+     - pd (benches/pd.sp)
+     - extracted core with the schematic amplifier, level shifters, sg13g2_buf_1 and sg13g2_inv_1
      - pass
    * - channel_compression
      - at least -1 and at most 1
      - dB
-     - -0.003919
-     - -0.003713
-     - -0.00607
-     - 8.598e-05
+     - -0.006274
+     - -0.005257
+     - -0.007849
+     - -0.005489
      -
-     - extracted layout
+     - chan (benches/chan.sp)
+     - extracted core with the schematic amplifier, level shifters and sg13g2_inv_1
      - pass
    * - channel_compression_mismatch
      - at least -1 and at most 1
@@ -278,51 +304,100 @@ babyradiometer.toml (verdict PASS, make test in .ci/run on a clean clone of e46f
      -
      -
      -
-     - -0.008032 to 0.003699 (10)
-     - extracted layout
+     - -0.01927 to 0.005566 (10)
+     - chan (benches/chan.sp)
+     - extracted core with the schematic amplifier, level shifters and sg13g2_inv_1
      - pass
    * - detector_settling
      - at most 5
      - us
-     - 3.452
-     - 3.673
-     - 3.88
-     - 3.219
+     - 3.757
+     - 4.093
+     - 4.12
+     - 3.494
      -
-     - extracted layout
+     - wake (benches/wake.sp)
+     - extracted core with the schematic amplifier, level shifters, sg13g2_buf_1 and sg13g2_inv_1
      - pass
    * - amplifier_gain
      - at least 9.9 and at most 10.1
      -
      - 9.982
-     - 9.967
-     - 10
-     - 9.989
+     - 9.993
+     - 9.981
+     - 9.971
      -
-     - extracted layout
+     - amp (benches/amp.sp)
+     - extracted core with the schematic amplifier
      - pass
    * - model_output_ratio
      - at least 9.9 and at most 10.1
      -
      - 9.982
-     - 9.967
-     - 10
-     - 9.989
+     - 9.993
+     - 9.981
+     - 9.971
      -
-     - model (extracted layout)
+     - model_ratio (python3 tools/model_bench.py ratio)
+     - extracted core with the schematic amplifier
      - pass
    * - vref_buffer_phase_margin
      - at least 55
      - deg
-     - 76.4
-     - 80.4
-     - 77.78
-     - 72.35
+     - 79.91
+     - 84.33
+     - 84.1
+     - 73.74
      -
-     - extracted layout
+     - amp (benches/amp.sp)
+     - extracted core with the schematic amplifier
+     - pass
+   * - ready_time
+     - at most 5
+     - us
+     - 4.026
+     - 4.026
+     - 4.026
+     - 4.026
+     -
+     - wake (benches/wake.sp)
+     - extracted core with the schematic amplifier, level shifters, sg13g2_buf_1 and sg13g2_inv_1
+     - pass
+   * - ready_settled
+     - at most 1
+     - %
+     - 0.04088
+     - 0.1468
+     - 0.1328
+     - 0.008944
+     -
+     - wake (benches/wake.sp)
+     - extracted core with the schematic amplifier, level shifters, sg13g2_buf_1 and sg13g2_inv_1
+     - pass
+   * - supply_rejection_1khz
+     - at most -60
+     - dB
+     - -79.76
+     - -72.2
+     - -78.28
+     - -82.37
+     -
+     - supply (benches/supply.sp)
+     - extracted core with the schematic amplifier, level shifters and sg13g2_inv_1
+     - pass
+   * - supply_rejection_1mhz
+     - at most -20
+     - dB
+     - -35.36
+     - -36.33
+     - -38.7
+     - -36.05
+     -
+     - supply (benches/supply.sp)
+     - extracted core with the schematic amplifier, level shifters and sg13g2_inv_1
      - pass
 
-Figures of the wake bench (make test in .ci/run on a clean clone of e46fedd, 2026-12-23):
+Figures of the wake bench (make test in .ci/run on a clean clone of 8f0e451, 2026-12-23):
 
 .. list-table::
    :header-rows: 1
@@ -333,37 +408,37 @@ Figures of the wake bench (make test in .ci/run on a clean clone of e46fedd, 202
      - ss_cold
      - ff_cold
    * - wake.t_ready_us
-     - 2.326
-     - 2.326
-     - 2.326
-     - 2.326
+     - 4.026
+     - 4.026
+     - 4.026
+     - 4.026
+   * - wake.out_at_ready_pct
+     - 0.04088
+     - 0.1468
+     - 0.1328
+     - 0.008944
    * - wake.t_wake_us
-     - 2.93
-     - 3.114
-     - 3.083
-     - 2.761
+     - 3.016
+     - 3.279
+     - 3.247
+     - 2.806
    * - wake.t_settle_us
-     - 3.452
-     - 3.673
-     - 3.88
-     - 3.219
-   * - wake.out_after_ready_us
-     - 0.6039
-     - 0.7872
-     - 0.7571
-     - 0.4346
+     - 3.757
+     - 4.093
+     - 4.12
+     - 3.494
    * - wake.out_settled_mv
-     - 163.5
-     - 231.7
-     - 129.4
-     - 122.8
+     - 148.3
+     - 207.4
+     - 156.1
+     - 100.9
    * - wake.vref_excursion_mv
-     - 0.2211
-     - 0.242
-     - 0.2471
-     - 0.2187
+     - 0.2634
+     - 0.2715
+     - 0.2156
+     - 0.2701
 
-Figures of the model bench (make test in .ci/run on a clean clone of e46fedd, 2026-12-23):
+Figures of the model bench (make test in .ci/run on a clean clone of 8f0e451, 2026-12-23):
 
 .. list-table::
    :header-rows: 1
@@ -374,82 +449,158 @@ Figures of the model bench (make test in .ci/run on a clean clone of e46fedd, 20
      - ss_cold
      - ff_cold
    * - model.model_resp_mvw
-     - 5.2
-     - 3.145
-     - 4.867
-     - 8.09
+     - 5.202
+     - 3.101
+     - 6.073
+     - 7.588
    * - model.chan_resp_mvw
-     - 5.096
-     - 3.085
-     - 4.745
-     - 7.918
+     - 5.099
+     - 3.043
+     - 5.921
+     - 7.427
    * - model.err_signed_db
-     - 0.1743
-     - 0.1661
-     - 0.2204
-     - 0.1868
+     - 0.1748
+     - 0.1664
+     - 0.2209
+     - 0.1871
    * - model.netd_k
-     - 25.99
-     - 50.09
-     - 28.79
-     - 14.16
+     - 31.15
+     - 60.99
+     - 29.21
+     - 17.86
    * - model.netd_equation_k
-     - 27.48
-     - 52.96
-     - 30.44
-     - 14.97
+     - 33.92
+     - 66.43
+     - 31.81
+     - 19.45
    * - model.scene_estimate_k
+     - 308.9
      - 307.8
-     - 305.8
-     - 307.6
-     - 308.8
+     - 308.9
+     - 309.3
    * - model.bandwidth_ghz
      - 11.46
      - 11.4
-     - 11.37
+     - 11.38
      - 11.36
    * - model.current_resp_a_w
-     - 5.213
-     - 2.891
-     - 3.511
-     - 9.697
+     - 5.215
+     - 2.844
+     - 4.388
+     - 9.112
    * - model.load_kohm
      - 99.94
      - 109.1
-     - 138.6
-     - 83.53
+     - 138.7
+     - 83.52
    * - model.gain
      - 9.982
-     - 9.967
-     - 10
-     - 9.989
-   * - model.noise_nv
-     - 3199
-     - 3706
-     - 3290
-     - 2687
-   * - model.wake_tau_us
-     - 0.245
-     - 0.2945
-     - 0.3318
-     - 0.1962
-   * - model.precharge_offset_mv
-     - 15.82
-     - 33.44
-     - 79.01
      - 9.993
+     - 9.981
+     - 9.971
+   * - model.noise_nv
+     - 3950
+     - 4585
+     - 4293
+     - 3273
+   * - model.wake_tau_us
+     - 0.3175
+     - 0.3899
+     - 0.3902
+     - 0.2602
+   * - model.precharge_offset_mv
+     - -6.799
+     - -8.995
+     - -5.263
+     - -5.848
+   * - model.release_offset_mv
+     - -6.197
+     - -15.51
+     - -6.818
+     - -4.577
    * - model.trim_step_mv
-     - 14.79
-     - 19.9
-     - 5.036
-     - 11.29
+     - 15.55
+     - 21.69
+     - 16.18
+     - 10.72
+   * - model.trim_step_out_mv
+     - 15.55
+     - 21.68
+     - 16.18
+     - 10.71
    * - model.i_active_ua
-     - 107.4
-     - 116.8
-     - 65.15
-     - 108.9
+     - 136.5
+     - 145.4
+     - 104.1
+     - 130
    * - model.i_pd_na
-     - 0.05934
-     - 0.1636
-     - 0.03028
-     - 0.2574
+     - 0.1629
+     - 0.288
+     - 0.1177
+     - 0.3868
+
+Figures of the supply bench (make test in .ci/run on a clean clone of 8f0e451, 2026-12-23):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - supply.psr_1khz_db
+     - -79.76
+     - -72.2
+     - -78.28
+     - -82.37
+   * - supply.psr_10khz_db
+     - -78.19
+     - -70.72
+     - -75.23
+     - -80.87
+   * - supply.psr_100khz_db
+     - -61.3
+     - -55.71
+     - -57.74
+     - -63.83
+   * - supply.psr_1mhz_db
+     - -35.36
+     - -36.33
+     - -38.7
+     - -36.05
+   * - supply.psr_worst_db
+     - -35.36
+     - -36.33
+     - -38.7
+     - -36.05
+
+Time of each configuration's sign-off run (make test in .ci/run on a clean clone of 8f0e451, 2026-12-23):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Configuration
+     - Cores
+     - Wall (min)
+     - CPU (min)
+     - Spec group (min)
+     - Faults group (min)
+   * - radiometer_core
+     - 1
+     - 0.7
+     - 0.7
+     - 0.5
+     - 0.2
+   * - babyradiometer
+     - 8
+     - 32.3
+     - 99.7
+     - 30.6
+     - 1.7
+   * - all, side by side
+     -
+     - 32.3
+     - 100.3
+     -
+     -

@@ -24,44 +24,56 @@ The tables below are written by tools/results_tables.py (`make results`) from th
 The channel's configuration lists the amplifier and level shifters as schematics, so signoff's own table in the CI log prints "met on the schematic" for every row of babyradiometer.toml, also for rows whose runs held the extracted core. The core's own configuration (radiometer_core.toml) has a layout alone and prints "met". Both are true of the same runs: in the channel's rows the core is extracted and the amplifier and shifters are schematics, as the Source column says.
 
 <!-- results: written by tools/results_tables.py -->
-radiometer_core.toml (verdict PASS, make test in .ci/run on a clean clone of e46fedd, 2026-12-23):
+radiometer_core.toml (verdict PASS, make test in .ci/run on a clean clone of 8f0e451, 2026-12-23):
 
-| Row | Limit | Unit | tt | ss_hot | ss_cold | ff_cold | Mismatch samples | Source | Status |
-|---|---|---|---|---|---|---|---|---|---|
-| q1_bias_current | at least 5 and at most 15 | uA | 9.87 | 10.81 | 5.929 | 9.919 |  | extracted layout | pass |
+| Row | Limit | Unit | tt | ss_hot | ss_cold | ff_cold | Mismatch samples | Bench | Source | Status |
+|---|---|---|---|---|---|---|---|---|---|---|
+| q1_bias_current | at least 5 and at most 15 | uA | 9.876 | 10.62 | 7.555 | 9.274 |  | core (benches/core.sp) | extracted core | pass |
 
-babyradiometer.toml (verdict PASS, make test in .ci/run on a clean clone of e46fedd, 2026-12-23):
+babyradiometer.toml (verdict PASS, make test in .ci/run on a clean clone of 8f0e451, 2026-12-23):
 
-| Row | Limit | Unit | tt | ss_hot | ss_cold | ff_cold | Mismatch samples | Source | Status |
-|---|---|---|---|---|---|---|---|---|---|
-| detector_responsivity | at least 100 | kV/W | 520.6 | 315.8 | 486.9 | 809 |  | extracted layout | pass |
-| channel_nep | at most 5 | pW/rtHz | 0.6281 | 1.199 | 0.6926 | 0.3399 |  | extracted layout | pass |
-| input_match | at most -8 | dB | -11.52 | -11.04 | -11.07 | -11.2 |  | extracted layout | pass |
-| wake_time | at most 5 | us | 2.93 | 3.114 | 3.083 | 2.761 |  | extracted layout | pass |
-| powerdown_current | at most 200 | nA |  | 0.1813 |  | 2.918 |  | extracted layout | pass |
-| active_power | at most 1 | mW | 0.3543 |  |  |  |  | extracted layout | pass |
-| amplifier_phase_margin | at least 55 | deg | 77.27 | 81.35 | 78.17 | 73.58 |  | extracted layout | pass |
-| detector_responsivity_stretch | at least 300 (stretch) | kV/W | 520.6 |  |  |  |  | extracted layout | stretch |
-| channel_responsivity_typical | at least 1 | MV/W | 1.21 |  |  |  |  | extracted layout | pass |
-| channel_responsivity | at least 1 | MV/W | 5.093 | 3.09 | 4.751 | 7.907 |  | extracted layout | pass |
-| channel_responsivity_mismatch | at least 1 | MV/W |  |  |  |  | 4.598 to 6.999 (10) | extracted layout | pass |
-| channel_offset | reported (stretch) | mV |  |  |  |  | -5473 to 5687 (3sigma of 10) | extracted layout | stretch |
-| bias_startup | at most 5 | us | 0.5665 | 0.4374 | 0.6105 | 0.5524 |  | extracted layout | pass |
-| model_agreement | at most 0.5 | dB | 0.1743 | 0.1661 | 0.2204 | 0.1868 |  | model (extracted layout) | pass |
-| model_netd | reported (stretch) | K | 25.99 | 50.09 | 28.79 | 14.16 |  | model (extracted layout) | stretch |
-| sequencer_bench | at most 0 |  | 0 |  |  |  |  | model | pass |
-| sequencer_reset | at most 0 |  | 0 |  |  |  |  | model | pass |
-| sequencer_setup_slack | at least 0 | ns | 78.81 |  |  |  |  | routed layout of the stock flow | pass |
-| sequencer_hold_slack | at least 0 | ns | 0.1227 |  |  |  |  | routed layout of the stock flow | pass |
-| sequencer_route | at most 0 |  | 0 |  |  |  |  | routed layout of the stock flow | pass |
-| hbt_voltage_awake | at most 1.5 | V | 1.135 | 1.069 | 1.134 | 1.197 |  | extracted layout | pass |
-| hbt_voltage_powerdown | at most 1.5 | V |  | 1.069 |  | 1.088 |  | extracted layout | pass |
-| channel_compression | at least -1 and at most 1 | dB | -0.003919 | -0.003713 | -0.00607 | 8.598e-05 |  | extracted layout | pass |
-| channel_compression_mismatch | at least -1 and at most 1 | dB |  |  |  |  | -0.008032 to 0.003699 (10) | extracted layout | pass |
-| detector_settling | at most 5 | us | 3.452 | 3.673 | 3.88 | 3.219 |  | extracted layout | pass |
-| amplifier_gain | at least 9.9 and at most 10.1 |  | 9.982 | 9.967 | 10 | 9.989 |  | extracted layout | pass |
-| model_output_ratio | at least 9.9 and at most 10.1 |  | 9.982 | 9.967 | 10 | 9.989 |  | model (extracted layout) | pass |
-| vref_buffer_phase_margin | at least 55 | deg | 76.4 | 80.4 | 77.78 | 72.35 |  | extracted layout | pass |
+| Row | Limit | Unit | tt | ss_hot | ss_cold | ff_cold | Mismatch samples | Bench | Source | Status |
+|---|---|---|---|---|---|---|---|---|---|---|
+| detector_responsivity | at least 100 | kV/W | 520.7 | 310.5 | 608.6 | 760 |  | det (benches/det.sp) | extracted core with the schematic amplifier | pass |
+| channel_nep | at most 5 | pW/rtHz | 0.7755 | 1.505 | 0.7244 | 0.4415 |  | nep (benches/nep.sp) | extracted core with the schematic amplifier, level shifters and sg13g2_inv_1 | pass |
+| input_match | at most -8 | dB | -11.52 | -11.05 | -10.96 | -11.19 |  | s11 (benches/s11.sp) | extracted core with the schematic amplifier | pass |
+| wake_time | at most 5 | us | 3.016 | 3.279 | 3.247 | 2.806 |  | wake (benches/wake.sp) | extracted core with the schematic amplifier, level shifters, sg13g2_buf_1 and sg13g2_inv_1 | pass |
+| powerdown_current | at most 200 | nA |  | 0.288 |  | 3.258 |  | pd (benches/pd.sp) | extracted core with the schematic amplifier, level shifters, sg13g2_buf_1 and sg13g2_inv_1 | pass |
+| active_power | at most 1 | mW | 0.4505 |  |  |  |  | wake (benches/wake.sp) | extracted core with the schematic amplifier, level shifters, sg13g2_buf_1 and sg13g2_inv_1 | pass |
+| amplifier_phase_margin | at least 55 | deg | 91.12 | 93.44 | 91.1 | 88.66 |  | amp (benches/amp.sp) | extracted core with the schematic amplifier | pass |
+| detector_responsivity_stretch | at least 300 (stretch) | kV/W | 520.7 |  |  |  |  | det (benches/det.sp) | extracted core with the schematic amplifier | stretch |
+| channel_responsivity_typical | at least 1 | MV/W | 1.287 |  |  |  |  | main (benches/main.sp) | extracted core with the schematic amplifier, level shifters, sg13g2_buf_1 and sg13g2_inv_1 | pass |
+| channel_responsivity | at least 1 | MV/W | 5.094 | 3.047 | 5.926 | 7.414 |  | chan (benches/chan.sp) | extracted core with the schematic amplifier, level shifters and sg13g2_inv_1 | pass |
+| channel_responsivity_mismatch | at least 1 | MV/W |  |  |  |  | 3.77 to 5.877 (10) | chan (benches/chan.sp) | extracted core with the schematic amplifier, level shifters and sg13g2_inv_1 | pass |
+| channel_offset | reported (stretch) | mV |  |  |  |  | -5030 to 5710 (3sigma of 10) | chan (benches/chan.sp) | extracted core with the schematic amplifier, level shifters and sg13g2_inv_1 | stretch |
+| bias_startup | at most 5 | us | 0.6243 | 0.4532 | 0.5372 | 0.5922 |  | startup (benches/startup.sp) | extracted core with the schematic amplifier and level shifters | pass |
+| model_agreement | at most 0.5 | dB | 0.1748 | 0.1664 | 0.2209 | 0.1871 |  | model (python3 tools/model_bench.py) | model (extracted core with the schematic amplifier, level shifters, sg13g2_buf_1 and sg13g2_inv_1) | pass |
+| model_netd | reported (stretch) | K | 31.15 | 60.99 | 29.21 | 17.86 |  | model (python3 tools/model_bench.py) | model (extracted core with the schematic amplifier, level shifters, sg13g2_buf_1 and sg13g2_inv_1) | stretch |
+| sequencer_bench | at most 0 |  | 0 |  |  |  |  | logic (make -s logic-bench) | model | pass |
+| sequencer_reset | at most 0 |  | 0 |  |  |  |  | logic (make -s logic-bench) | model | pass |
+| sequencer_setup_slack | at least 0 | ns | 77.56 |  |  |  |  | flow (flow/run.sh) | routed layout of the stock flow | pass |
+| sequencer_hold_slack | at least 0 | ns | 0.0999 |  |  |  |  | flow (flow/run.sh) | routed layout of the stock flow | pass |
+| sequencer_route | at most 0 |  | 0 |  |  |  |  | flow (flow/run.sh) | routed layout of the stock flow | pass |
+| hbt_voltage_awake | at most 1.5 | V | 1.126 | 1.063 | 1.114 | 1.193 |  | wake (benches/wake.sp) | extracted core with the schematic amplifier, level shifters, sg13g2_buf_1 and sg13g2_inv_1 | pass |
+| hbt_voltage_powerdown | at most 1.5 | V |  | 1.062 |  | 1.111 |  | pd (benches/pd.sp) | extracted core with the schematic amplifier, level shifters, sg13g2_buf_1 and sg13g2_inv_1 | pass |
+| channel_compression | at least -1 and at most 1 | dB | -0.006274 | -0.005257 | -0.007849 | -0.005489 |  | chan (benches/chan.sp) | extracted core with the schematic amplifier, level shifters and sg13g2_inv_1 | pass |
+| channel_compression_mismatch | at least -1 and at most 1 | dB |  |  |  |  | -0.01927 to 0.005566 (10) | chan (benches/chan.sp) | extracted core with the schematic amplifier, level shifters and sg13g2_inv_1 | pass |
+| detector_settling | at most 5 | us | 3.757 | 4.093 | 4.12 | 3.494 |  | wake (benches/wake.sp) | extracted core with the schematic amplifier, level shifters, sg13g2_buf_1 and sg13g2_inv_1 | pass |
+| amplifier_gain | at least 9.9 and at most 10.1 |  | 9.982 | 9.993 | 9.981 | 9.971 |  | amp (benches/amp.sp) | extracted core with the schematic amplifier | pass |
+| model_output_ratio | at least 9.9 and at most 10.1 |  | 9.982 | 9.993 | 9.981 | 9.971 |  | model_ratio (python3 tools/model_bench.py ratio) | extracted core with the schematic amplifier | pass |
+| vref_buffer_phase_margin | at least 55 | deg | 79.91 | 84.33 | 84.1 | 73.74 |  | amp (benches/amp.sp) | extracted core with the schematic amplifier | pass |
+| ready_time | at most 5 | us | 4.026 | 4.026 | 4.026 | 4.026 |  | wake (benches/wake.sp) | extracted core with the schematic amplifier, level shifters, sg13g2_buf_1 and sg13g2_inv_1 | pass |
+| ready_settled | at most 1 | % | 0.04088 | 0.1468 | 0.1328 | 0.008944 |  | wake (benches/wake.sp) | extracted core with the schematic amplifier, level shifters, sg13g2_buf_1 and sg13g2_inv_1 | pass |
+| supply_rejection_1khz | at most -60 | dB | -79.76 | -72.2 | -78.28 | -82.37 |  | supply (benches/supply.sp) | extracted core with the schematic amplifier, level shifters and sg13g2_inv_1 | pass |
+| supply_rejection_1mhz | at most -20 | dB | -35.36 | -36.33 | -38.7 | -36.05 |  | supply (benches/supply.sp) | extracted core with the schematic amplifier, level shifters and sg13g2_inv_1 | pass |
+
+Time of each configuration's sign-off run (make test in .ci/run on a clean clone of 8f0e451, 2026-12-23):
+
+| Configuration | Cores | Wall (min) | CPU (min) | Spec group (min) | Faults group (min) |
+|---|---|---|---|---|---|
+| radiometer_core | 1 | 0.7 | 0.7 | 0.5 | 0.2 |
+| babyradiometer | 8 | 32.3 | 99.7 | 30.6 | 1.7 |
+| all, side by side |  | 32.3 | 100.3 |  |  |
 <!-- end of results -->
 
 The datasheet (doc/datasheet.rst) gives the same tables with the figures that are not rows. The open items are listed in signoff/pending, which CI prints after the runs.
