@@ -387,7 +387,7 @@ bench's out_linear_v gives how far above vref the slope gain stays within
 1 dB of ten.
 
 The whole sequenced channel at tt (main) wakes through the sequencer, and a
-0.18 us RF step after ready raises out. Its figure (row
+0.15 us RF step after ready raises out. Its figure (row
 channel_responsivity_typical) is a lower bound of the settled response of
 chan, because each nanosecond of RF costs about 10 s of CPU time on the
 extracted core and the window is cut short. The shortest benches at four

@@ -64,7 +64,7 @@ following table.
      - RF window of 0.5 us with the step capped only inside it, minutes =
        40, and one run per corner for each model parameter.
      - main at tt. The first two main decks did not finish or stopped (see
-       the design notes). On the extracted core the RF window is 0.18 us with
+       the design notes). On the extracted core the RF window is 0.15 us with
        the step set by the truncation error, and main's figure is a lower
        bound. The time of each configuration's run is the last results
        table of the datasheet (section 4), and case P1 below holds the
