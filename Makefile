@@ -128,7 +128,7 @@ plots:
 # Layout of the core
 # ----------------------------------------------------------------------
 # Magic exits 0 after a script error, so the size line it prints last is
-# the sign of a complete GDS.
+# the sign of a complete GDS and LEF.
 layout:
 	@mkdir -p $(BUILD)/gds
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \

@@ -6,6 +6,7 @@
 * the schematic and on the extracted core.
 
 .include ip/input_match.spice
+.include ip/core_wiring.spice
 
 * ----------------------------------------------------------------------
 * Supply and static controls
@@ -27,13 +28,14 @@ Rtrim3    trim_lo  trim3 1k
 Rtrim4    trim_lo  trim4 1k
 
 * ----------------------------------------------------------------------
-* Match and core
+* Match, RF paths and core
 * ----------------------------------------------------------------------
 Rrf       rf_in 0 50
-Xmatch    rf_in rf base_rf vb_rf 0 input_match
+Xmatch    rf_in match_rf match_base match_vb 0 input_match
+Xwire     match_rf match_base match_vb emitter rf base_rf vb_rf det_emitter core_wiring
 Xcore     rf base_rf vb_rf det_out rep_out vref iamp en en_b pre pre_b
 +         trim0 trim1 trim2 trim3 trim4 trim5 det_emitter vdd 0 radiometer_core
-Vemitter  det_emitter 0 0
+Vemitter  emitter 0 0
 
 .control
 op

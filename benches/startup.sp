@@ -4,6 +4,7 @@
 * ----------------------------------------------------------------------
 
 .include ip/input_match.spice
+.include ip/core_wiring.spice
 
 .param t_enable  = 20u
 .param t_release = {t_enable + 2u}
@@ -43,13 +44,14 @@ Rtrim4 0         trim4 1k
 Rtrim5 trim_high trim5 1k
 
 * ----------------------------------------------------------------------
-* Core with its match and amplifier load
+* Core with its match, RF paths and amplifier load
 * ----------------------------------------------------------------------
 Rrf    rf_in 0 50
-Xmatch rf_in rf base_rf vb_rf 0 input_match
+Xmatch rf_in match_rf match_base match_vb 0 input_match
+Xwire  match_rf match_base match_vb emitter rf base_rf vb_rf det_emitter core_wiring
 Xcore  rf base_rf vb_rf det_out rep_out vref iamp en en_b pre pre_b
 +      trim0 trim1 trim2 trim3 trim4 trim5 det_emitter vdd 0 radiometer_core
-Vemitter  det_emitter 0 0
+Vemitter  emitter 0 0
 Xamp   rep_out det_out vref iamp out en_b vdd_load 0 difference_amp
 Cadc   out 0 2p
 

@@ -35,7 +35,7 @@ referred to ground and ripple on the 3.3 V rail is rejected at out - vref
 (rows supply_rejection_1khz and supply_rejection_1mhz).
 
 The detector, replica, bias generator and switches form radiometer_core,
-the drawn cell (166.1 um by 357.3 um). Its layout is written by one Magic
+the drawn cell (177.2 um by 362.6 um). Its layout is written by one Magic
 script from the kit's generators, with the two loads interleaved ABBA with
 dummies, the cascodes interleaved, the two collector shorts each split into
 halves and interleaved ABBA, and the 1:8 pair in common centroid between
@@ -44,8 +44,9 @@ npn13G2. Q1 is one single-emitter device a side, because splitting it in two
 for a common centroid would double its input capacitance and retune the
 match, while the gradient over the 6 um between them is far below the kit's
 random 10% area spread of every npn13G2, which the replica trim removes.
-The lumped match stays
-outside the cell, and the amplifier and level shifters are schematics.
+The lumped match stays outside the cell and lands on RF pins along its
+bottom edge, where vb_rf has an RF bypass of its own. The amplifier and
+level shifters are schematics.
 
 The channel powers down between frames. A SystemVerilog sequencer on the
 1.2 V logic supply raises bias, holds precharge for 20 clock cycles (2 us at
@@ -338,11 +339,12 @@ specification: tt (3.3 V, 27 C), ss_hot (ss, 3.0 V, 85 C, wcs passives and
 HBT), ss_cold (ss, 3.0 V, -20 C, wcs) and ff_cold (ff, 3.6 V, -20 C, bcs),
 with the 1.2 V logic supply at 1.08 V at the slow corners and 1.32 V at the
 fast one. Every bench that holds the core simulates its Magic extraction
-(capacitance only). The amplifier, the level shifters and the logic sense
-are schematics with junction areas and estimated wire loads, and the lumped
-match is outside the core. The model's figures come from the model in
-Icarus with parameters from block runs on the extracted core, and the logic
-bench's from the sequencer around the model.
+(capacitance only) behind the estimated inductance and resistance of its RF
+paths (core_wiring, section 5.1). The amplifier, the level shifters and the
+logic sense are schematics with junction areas and estimated wire loads, and
+the lumped match is outside the core. The model's figures come from the
+model in Icarus with parameters from block runs on the extracted core, and
+the logic bench's from the sequencer around the model.
 
 The tables of this section are written by tools/results_tables.py from the
 values of the whole sign-off run of the continuous-integration command
@@ -497,10 +499,13 @@ device in the source.
        50.1 kohm part and six binary trim segments of 1.53 kohm per step,
        each shorted by an sg13_hv_pmos of 40 um by 0.45 um in four fingers
    * - input_match
-     - shunt L0 34 pH with a 7.87 um square cap_cmim at rf_in, series L1
-       336 pH, shunt L2 551 pH to vb_rf, every inductor with the series
+     - shunt L0 32.9 pH with a 7.87 um square cap_cmim at rf_in, series L1
+       307.6 pH, shunt L2 496.8 pH to vb_rf, every inductor with the series
        resistance of Q 15 at 94 GHz (lumped, outside the drawn core, fitted
-       on the extracted core)
+       on the extracted core behind core_wiring)
+   * - core_wiring
+     - inductance and resistance of the drawn core's RF paths, in series at
+       its rf, base_rf, vb_rf and det_emitter pins (section 5.1)
    * - bias_generator
      - Delta-Vbe pair of 1 and 8 npn13G2 with an 11.1 kohm rppd, 5 uA a
        branch, self-biased sg13_hv cascodes on both collectors, PMOS mirrors
@@ -536,16 +541,17 @@ device in the source.
 
 The drawn core is shown in the next figure, written by tools/plot_layout.py
 (``make layout-plot``) from the GDS of ``make layout``. From the bottom, its
-rows hold the detector's trim switches, the two loads interleaved ABBA, the
-replica's trim switches, the Q1 pair with the cascodes, C_in and the
-collector shorts interleaved ABBA, the bias generator's npn row with the 1:8
-pair between dummies, its nMOS and PMOS rows, and at the top the rppd
-resistors (mirror degeneration, the PTAT core, nx and vref) and the 4 pF vb
-bypass.
+rows hold the RF bay with the match's pins, the vb_rf RF bypass, C_in, the
+Q1 pair between dummies with the cascodes and the collector shorts
+interleaved ABBA, then the detector's trim switches, the two loads
+interleaved ABBA, the replica's trim switches, the bias generator's npn row
+with the 1:8 pair between dummies, its nMOS and PMOS rows, and at the top the
+rppd resistors (mirror degeneration, the PTAT core, nx and vref) and the
+4 pF vb bypass.
 
 .. figure:: radiometer_core_layout.png
 
-   radiometer_core as drawn, 166.1 um by 357.3 um.
+   radiometer_core as drawn, 177.2 um by 362.6 um.
 
 The core's area budget and the drawn area are compared in the next table.
 
@@ -558,10 +564,71 @@ The core's area budget and the drawn area are compared in the next table.
      - Reason
    * - Core area
      - 0.03 mm2
-     - 0.059 mm2
-     - Set by the 4 pF vb bypass (52 um square of cap_cmim) and the six
-       trim switches of 40 um a side, whose on-resistance each 1.5 kohm
-       trim segment must allow for, which the plan's estimate left out
+     - 0.064 mm2
+     - Set by the 4 pF vb bypass (52 um square of cap_cmim), the 1 pF RF
+       bypass of vb_rf at its pin and the six trim switches of 40 um a
+       side, whose on-resistance each 1.5 kohm trim segment must allow for,
+       which the plan's estimate left out
+
+5.1 RF paths of the drawn core
+------------------------------
+
+The match lands on five pins along the core's bottom edge, from left to
+right vss (Metal5) and vb_rf (TopMetal1) on the plates of a 1 pF cap_cmim,
+rf (Metal5) on C_in's bottom plate, base_rf (Metal2) under Q1's base, and
+det_emitter (Metal2) under its emitter. The choke's RF current therefore
+turns round in the 1 pF within 8 um of the pins, and the 4 pF behind it
+only holds vb at low frequency. C_in's top plate reaches Q1's base by a
+Metal2 strap through arrays of cuts, and the emitter runs on Metal2 with no
+cut. The other pins are on Metal3. The layout script writes the core's LEF
+(build/gds/radiometer_core.lef) from Magic, with every port a pin on its
+own net's metal and all other metal an obstruction, and the core's sign-off
+checks it against the layout.
+
+Magic extracts capacitance only, so the inductance of each RF path is
+estimated from its drawn length l, width w and thickness t as a straight
+bar, L = (mu0 l / 2 pi)(ln(2 l / (w + t)) + 0.5), and its resistance from
+the kit's sheet resistance and via cuts. ip/core_wiring.spice puts each
+path in series at the core's pins, beside the match, in every bench. The
+paths are listed in the next table, with Q taken at 94 GHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path
+     - Drawn segments
+     - L
+     - R
+     - Q
+   * - rf to Q1's base through C_in
+     - Metal5 tab 8.3 um by 2 um, TopMetal1 tab 2.6 um by 3 um, cut
+       arrays to Metal2, Metal2 strap 15.8 um by 2 um, two Metal2 risers
+       3.1 um by 0.4 um, six Via1 cuts on the base bar
+     - 14.7 pH
+     - 4.9 ohm
+     - 1.8
+   * - base_rf to the strap
+     - Metal2 tab 5.7 um by 1.6 um
+     - 2.5 pH
+     - 0.31 ohm
+     - 4.7
+   * - vb_rf through the 1 pF to vss
+     - TopMetal1 tab 8.3 um by 4 um, Metal5 tab 8.3 um by 4 um
+     - 5.5 pH
+     - 0.30 ohm
+     - 10.8
+   * - Q1's emitter to det_emitter
+     - Metal2 3.6 um by 1 um and 11.0 um by 1 um
+     - 8.5 pH
+     - 1.3 ohm
+     - 3.9
+
+C_in is in series, so the paths on both of its sides are added at the rf
+pin. The collector short's path (about 25 um of 0.4 um Metal2 and 50 to
+85 um of 0.4 um Metal3 to its halves) lies inside the core and is not in
+core_wiring. 100 pH in series with each half lowered the detector at tt
+from 445.5 to 425.3 kV/W in one det run at tt on the extracted core,
+outside the sign-off.
 
 6 Open items
 ============

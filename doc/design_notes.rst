@@ -443,6 +443,37 @@ The match is fitted on the extracted core, so det on the schematic reads
 keeps geometric net names and det's HBT-voltage step stops on a missing
 node, so the layout is rebuilt before any extracted run.
 
+6.9 The choke's RF current returned across the core
+---------------------------------------------------
+
+L2 landed at the vb_rf pin on the core's left edge, and vb_rf's 4 pF
+bypass sat at the top right, so the choke's RF current ran about 0.2 nH of
+track and vss that the capacitance-only extraction did not see. The input
+row now sits at the bottom of the core over an RF bay. A 1 pF cap_cmim
+stands at the bay's edge with its top plate on a TopMetal1 tab (the vb_rf
+pin) and its bottom plate on a Metal5 tab (the vss pin) 2 um beside it, so
+the choke's current turns round within 8 um of the pins. The 4 pF stays as
+the bias bypass behind it. The rf, C_in-to-base, vb_rf and emitter paths
+are estimated from the drawn geometry in core_wiring, which sits in series
+at the core's pins in every bench. The new core with the old match read
+-9.46 dB at tt and -7.19 dB at ss_cold through core_wiring. The match was
+fitted again over the four corners (L0 32.9 pH, C0 7.87 um square, L1
+307.6 pH, L2 496.8 pH), for -12.2 dB at worst, and the detector reads
+445.5 kV/W at tt and 268.5 kV/W at ss_hot (signoff sim at each corner).
+
+6.10 Single cuts on the RF paths
+--------------------------------
+
+The first drawing of the bay brought C_in's top plate to Q1's base through
+a single TopVia1 and a stack of single Via4 to Via1 cuts, about 38 ohm in
+series with a base whose own resistance is about 108 ohm, and Q1's emitter
+through two single cuts (18 ohm against its own 28.5 ohm). The capacitance-
+only extraction sees none of it. C_in's plate now comes down through 3 by 3
+TopVia1 and 4 by 4 Via4 to Via2 arrays to a Metal2 strap, the strap meets
+the base bar at both ends with six Via1 cuts along it, and the emitter runs
+on Metal2 to its pin with no cut. The estimated series resistance is 4.9 ohm
+on the rf path and 1.3 ohm on the emitter, and core_wiring carries it.
+
 7 Model, logic and flow
 =======================
 

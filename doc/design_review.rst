@@ -396,3 +396,42 @@ table were found, and the plan was changed as the fix says.
      - The amplifier is changed before it is drawn, as case B1 says.
      - The supply rows of the single channel (case B1). The column's own
        rows are not built yet.
+
+7 Review of the folded amplifier as built
+=========================================
+
+The folded amplifier, the sequencer, the model, the layout and the flow were
+read at the signed-off state, with operating points of every amplifier
+device at three corners, held-out decks on the trimmed channel for the
+supply and ground paths, a burst deck for main and a sweep of the drawn
+core's RF return. The next table holds the case that changed the drawn core.
+Cases C1 to C4 (ready against the detector's band, the amplifier's input
+noise, main's window and the signal-tail cascode) stand open in the plan
+and are not in this table yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 27 32
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test
+   * - C5
+     - The shunt choke L2 landed at vb_rf on the core's left edge, while
+       vb_rf's 4 pF bypass sat at the top right, so its RF current ran
+       about 95 um of Metal3 and 110 um of TopMetal1 (about 0.2 nH) and
+       returned through vss. Magic extracts no inductance, so every row saw
+       an ideal RF ground. With 200 pH of Q 10 in series with L2, worst S11
+       was -7.3 dB (ss_cold) against -8 dB, and the detector 261 kV/W at
+       ss_hot against 311.
+     - serious
+     - The input row is drawn at the bottom of the core over an RF bay. A
+       1 pF bypass stands on vb_rf's and vss's pins, side by side, where
+       L2 lands. The rf, C_in-to-base, vb_rf and emitter paths are
+       estimated from their drawn length, width and layer, with their
+       metal and via resistance, in core_wiring, which every bench puts in
+       series at the core's pins. The match was fitted again with it.
+     - input_match and detector_responsivity at every corner, through
+       core_wiring on the extracted core (datasheet, section 4)

@@ -4,6 +4,7 @@
 * ----------------------------------------------------------------------
 
 .include ip/input_match.spice
+.include ip/core_wiring.spice
 .include ip/radiometer_core.spice
 .include ip/difference_amp.spice
 .include ip/level_shifter.spice
@@ -14,11 +15,12 @@
 *.PININFO rf_in:I bias_en:I precharge:I trim0:I trim1:I trim2:I trim3:I trim4:I trim5:I out:O vref:O det_out:O rep_out:O det_emitter:B vdd:B vdd_logic:B vss:B
 
 * ----------------------------------------------------------------------
-* Match, core and amplifier
+* Match, RF paths of the drawn core, core and amplifier
 * ----------------------------------------------------------------------
-Xmatch rf_in rf base_rf vb_rf vss input_match
+Xmatch rf_in match_rf match_base match_vb vss input_match
+Xwire  match_rf match_base match_vb det_emitter rf base_rf vb_rf core_emitter core_wiring
 Xcore  rf base_rf vb_rf det_out rep_out vref iamp en en_b pre pre_b
-+      trim_hv0 trim_hv1 trim_hv2 trim_hv3 trim_hv4 trim_hv5 det_emitter vdd vss radiometer_core
++      trim_hv0 trim_hv1 trim_hv2 trim_hv3 trim_hv4 trim_hv5 core_emitter vdd vss radiometer_core
 
 * RF raises Q1's mean current and lowers det_out, so the replica takes the
 * non-inverting input and the output rises with power.

@@ -25,7 +25,11 @@ Xrep  vss vb_rf   vcas rep_out vss         trim0 trim1 trim2 trim3 trim4 trim5 v
 Xbias en en_b pre pre_b vb_rf vcas vref iamp vdd vss bias_generator
 Xsw   en en_b pre pre_b vb_rf vcas det_out rep_out vdd vss switches
 
-* vb bypass, 4 pF, also the RF ground of L2
+* vb bypass, 4 pF
 Xcvb  vb_rf vss cap_cmim w=52u l=52u
+
+* RF ground of the shunt choke, 1 pF, drawn at the vb_rf and vss pins where
+* the choke lands
+Xcvb_rf vb_rf vss cap_cmim w=26u l=26u
 
 .ends radiometer_core

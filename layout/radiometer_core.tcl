@@ -5,7 +5,9 @@
 # Rows of devices are separated by routing channels. Every terminal runs
 # straight to its net's track in the channel above (metal2) or below
 # (metal4), tracks are metal3, and a net that appears in more than one
-# channel is joined by a metal5 trunk left of the devices.
+# channel is joined by a metal5 trunk left of the devices. The input row
+# sits at the bottom, over an RF bay that holds the match's pins, the
+# local bypass of vb_rf and the straps to Q1.
 
 crashbackups stop
 drc off
@@ -195,6 +197,45 @@ proc cap {name w l {flip 0} {n 1}} {
     set ::T($name/C2) [list $xc $bottom]
 }
 
+# cap_cmim of the RF bay, standing on the row's base. The bay draws its
+# tabs.
+proc rf_cap {name w l} {
+    box values $::X $::Y $::X $::Y
+    magic::gencell sg13g2::cap_cmim $name w $w l $l
+    place $name
+}
+
+# Metal5 to TopMetal1, under a TopMetal1 strap or tab
+proc top_via {x y} {
+    rect metal5 [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}]
+    rect via5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
+}
+
+# Square via from metal N to N+1 on an RF path, painted n cuts of the
+# kit's size and pitch wide. Magic aligns its cuts to a grid, so the
+# lower vias hold one row and column fewer (n 5 gives 4 by 4), and
+# TopMetal1 must stand 0.32 um beyond a TopVia1 array.
+proc via_array {level x y n} {
+    if {$level == 5} {
+        lassign {0.42 0.42 0.1 0.1} size space border margin
+    } else {
+        lassign {0.19 0.22 0.005 0.05} size space border margin
+    }
+    set half [expr {($n * $size + ($n - 1) * $space) / 2.0 + $border + 0.01}]
+    set pad [expr {$half + $margin}]
+    rect metal$level [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
+    if {$level < 5} {
+        rect metal[expr {$level + 1}] [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
+    }
+    rect via$level [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# Port on a tab at the bottom edge
+proc pin_label {net x layer} {
+    box values $x 0.3 $x 0.3
+    label $net c $layer
+}
+
 # ----------------------------------------------------------------------
 # Channels
 # ----------------------------------------------------------------------
@@ -264,7 +305,8 @@ proc finish {ports} {
                 lappend xs $trunk($net)
                 stack 3 5 $trunk($net) $y
             }
-            wire metal3 [tcl::mathfunc::min {*}$xs] $y [tcl::mathfunc::max {*}$xs] $y
+            set width [expr {[info exists ::WIDTH($channel,$net)] ? $::WIDTH($channel,$net) : 0.4}]
+            wire metal3 [tcl::mathfunc::min {*}$xs] $y [tcl::mathfunc::max {*}$xs] $y $width
             lappend ys $y
             if {![info exists labelled($net)] && $net in $ports} {
                 set xl [tcl::mathfunc::min {*}$xs]
@@ -284,7 +326,7 @@ proc finish {ports} {
 }
 
 set ROW -1
-set Y 0.0
+set BAY 8.0
 
 # ----------------------------------------------------------------------
 # Trim switches
@@ -341,7 +383,93 @@ proc nodes {side names} {
 }
 
 # ----------------------------------------------------------------------
-# Row 0: detector trim switches
+# Row 0: input devices with dummies, cascodes and collector shorts ABBA
+# ----------------------------------------------------------------------
+# The row starts above the RF bay. The vb_rf bypass and C_in stand on the
+# bay's edge with both plates leaving downward, so that the choke's
+# current turns round at the pin where it lands.
+set Y $BAY
+newrow
+rf_cap cvb_rf 26 26
+rf_cap det_cin 10.65 10.65
+npn q_dummy0
+npn det_q1
+npn rep_q1
+npn q_dummy1
+foreach name {q_dummy0 q_dummy1} {wires $name C up vss B up vss E up vss}
+wires det_q1 C up det_coll
+wires rep_q1 C up rep_coll B dn vb_rf E up vss
+
+foreach name {det_m1a rep_m1a rep_m1b det_m1b} {
+    mos $name sg13_hv_nmos 5 0.5 1
+    set side [lindex [split $name _] 0]
+    wires $name D up ${side}_out G up vcas S up ${side}_coll B up vss
+}
+
+# Collector shorts in halves, ABBA
+foreach name {det_cc_a rep_cc_a rep_cc_b det_cc_b} {cap $name 9.97 20}
+cap rep_cin 10.65 10.65 1
+wires det_cc_a C1 up det_coll C2 dn vss
+wires det_cc_b C1 up det_coll C2 dn vss
+wires rep_cc_a C1 up rep_coll C2 dn vss
+wires rep_cc_b C1 up rep_coll C2 dn vss
+wires rep_cin C1 dn vb_rf C2 up vss
+channel {vss det_coll rep_coll det_out rep_out vcas}
+
+# ----------------------------------------------------------------------
+# RF bay
+# ----------------------------------------------------------------------
+# Pins along the bottom edge, left to right: vss and vb_rf on the
+# bypass's plates, rf on C_in's bottom plate, base_rf under Q1's base
+# and det_emitter under its emitter. The bay's vss and vb_rf tracks join
+# the trunks.
+set TRACK(-1,vb_rf) 3.6
+set TRACK(-1,vss)   2.4
+set WIDTH(-1,vss)   1.0
+
+lassign [bbox cvb_rf] x1 y1 x2 y2
+rect metal5 [expr {$x2 - 11}] 0 [expr {$x2 - 7}] [expr {$y1 + 0.5}]
+rect metal6 [expr {$x2 - 5}] 0 [expr {$x2 - 1}] [expr {$y1 + 1.5}]
+stack 3 5 [expr {$x2 - 9}] $TRACK(-1,vss)
+lappend STUBS(-1,vss) [expr {$x2 - 9}]
+top_via [expr {$x2 - 3}] $TRACK(-1,vb_rf)
+stack 3 5 [expr {$x2 - 3}] $TRACK(-1,vb_rf)
+lappend STUBS(-1,vb_rf) [expr {$x2 - 3}]
+pin_label vss   [expr {$x2 - 9}] metal5
+pin_label vb_rf [expr {$x2 - 3}] metal6
+
+# C_in's top plate comes down to a Metal2 strap through arrays of cuts,
+# and the strap meets Q1's base bar at both ends. A plain stack of single
+# cuts would put about 40 ohm in series with the base.
+lassign [bbox det_cin] x1 y1 x2 y2
+lassign [pin det_q1 E] xe ye
+set yb [lindex $T(det_q1/B) 1]
+set xt [expr {$x2 - 2}]
+rect metal5 [expr {$x1 + 1}] 0 [expr {$x1 + 3}] [expr {$y1 + 0.5}]
+rect metal6 [expr {$xt - 1.5}] 4.5 [expr {$xt + 1.5}] [expr {$y1 + 1.5}]
+via_array 5 $xt 6.0 3
+foreach level {4 3 2} {via_array $level $xt 6.0 5}
+rect metal2 [expr {$xt - 1}] 5.0 [expr {$xe + 1.8}] 7.0
+
+# Cuts along the base bar, and one at each end of it
+rect metal1 [expr {$xe + 0.9}] [expr {$yb - 0.12}] [expr {$xe + 1.75}] [expr {$yb + 0.12}]
+via 1 [expr {$xe + 1.6}] $yb
+rect via1 [expr {$xe - 0.72}] [expr {$yb - 0.1}] [expr {$xe + 0.72}] [expr {$yb + 0.1}]
+rect metal2 [expr {$xe - 1.75}] [expr {$yb - 0.1}] [expr {$xe + 1.75}] [expr {$yb + 0.1}]
+foreach x [list [expr {$xe - 1.6}] [expr {$xe + 1.6}]] {
+    rect metal2 [expr {$x - 0.2}] 7.0 [expr {$x + 0.2}] $yb
+}
+rect metal2 [expr {$xe - 0.8}] 0 [expr {$xe + 0.8}] 7.0
+pin_label rf      [expr {$x1 + 2}] metal5
+pin_label base_rf $xe metal2
+
+# Emitter on Metal2 all the way, with no cut
+rect metal2 $xe [expr {$ye - 0.5}] [expr {$xe + 4.1}] [expr {$ye + 0.5}]
+rect metal2 [expr {$xe + 3.1}] 0 [expr {$xe + 4.1}] [expr {$ye + 0.5}]
+pin_label det_emitter [expr {$xe + 3.6}] metal2
+
+# ----------------------------------------------------------------------
+# Row 1: detector trim switches
 # ----------------------------------------------------------------------
 newrow
 switches det up
@@ -349,7 +477,7 @@ channel [concat vdd vss [nodes det {n4 n3 n2 n1 n0 nb n5b nbb out}] \
     [nodes rep {n5a n5c n4a n2 n0 nba nbc}]]
 
 # ----------------------------------------------------------------------
-# Row 1: loads interleaved ABBA with end dummies
+# Row 2: loads interleaved ABBA with end dummies
 # ----------------------------------------------------------------------
 newrow
 set GAP 1.0
@@ -369,43 +497,11 @@ channel [concat vdd vss [nodes det {n5a n5c n4a n2 n0 nba nbc}] \
     [nodes rep {n4 n3 n2 n1 n0 nb n5b nbb out}]]
 
 # ----------------------------------------------------------------------
-# Row 2: replica trim switches
+# Row 3: replica trim switches
 # ----------------------------------------------------------------------
 newrow
 switches rep dn
-channel {vdd vss trim0 trim1 trim2 trim3 trim4 trim5 base_rf vb_rf}
-
-# ----------------------------------------------------------------------
-# Row 3: input devices with dummies, cascodes and collector shorts ABBA
-# ----------------------------------------------------------------------
-newrow
-cap det_cin 10.65 10.65 1
-npn q_dummy0
-npn det_q1
-npn rep_q1
-npn q_dummy1
-wires det_cin C1 dn base_rf C2 up rf
-foreach name {q_dummy0 q_dummy1} {wires $name C up vss B dn vss E up vss}
-wires det_q1 C up det_coll B dn base_rf E up det_emitter
-wires rep_q1 C up rep_coll B dn vb_rf E up vss
-
-foreach name {det_m1a rep_m1a rep_m1b det_m1b} {
-    mos $name sg13_hv_nmos 5 0.5 1
-    set side [lindex [split $name _] 0]
-    wires $name D up ${side}_out G up vcas S up ${side}_coll B up vss
-}
-
-# Collector shorts in halves, ABBA. Each half keeps the 20 um height of
-# a whole plate, because the row's height sets the length of rf's stub,
-# whose capacitance the match was fitted with.
-foreach name {det_cc_a rep_cc_a rep_cc_b det_cc_b} {cap $name 9.97 20}
-cap rep_cin 10.65 10.65 1
-wires det_cc_a C1 up det_coll C2 dn vss
-wires det_cc_b C1 up det_coll C2 dn vss
-wires rep_cc_a C1 up rep_coll C2 dn vss
-wires rep_cc_b C1 up rep_coll C2 dn vss
-wires rep_cin C1 dn vb_rf C2 up vss
-channel {vss rf det_emitter det_coll rep_coll det_out rep_out vcas na qx qr vb_rf}
+channel {vdd vss trim0 trim1 trim2 trim3 trim4 trim5 na qx qr vb_rf}
 
 # ----------------------------------------------------------------------
 # Row 4: delta-Vbe pair 1:8 in common centroid with dummies, and diodes
@@ -512,15 +608,20 @@ cap cvb 26 26 1 2
 wires cvb C1 dn vb_rf C2 up vss
 channel {vdd vss sch srh xm vr1 vr3}
 
-finish {rf base_rf vb_rf det_out rep_out vref iamp en en_b pre pre_b
-        trim0 trim1 trim2 trim3 trim4 trim5 det_emitter vdd vss}
+finish {det_out rep_out vref iamp en en_b pre pre_b
+        trim0 trim1 trim2 trim3 trim4 trim5 vdd}
 
 # ----------------------------------------------------------------------
 # Output
 # ----------------------------------------------------------------------
 select top cell
 lassign [box values] x1 y1 x2 y2
-puts [format "radiometer_core: %.1f by %.1f um" [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
 file mkdir build/gds
 gds write build/gds/radiometer_core.gds
+
+# Abstract: each port a pin on its own net's metal, the other metal an
+# obstruction, gate poly left out
+port makeall
+lef write build/gds/radiometer_core.lef -nomaster
+puts [format "radiometer_core: %.1f by %.1f um" [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
 quit -noprompt

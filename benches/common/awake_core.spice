@@ -6,6 +6,7 @@
 * its supply current can be read apart from the core's.
 
 .include ip/input_match.spice
+.include ip/core_wiring.spice
 
 * 1 TOhm from every node to ground. The first iteration of the operating
 * point finds the rhigh nodes of the trim strings and the divider singular,
@@ -39,11 +40,12 @@ Rtrim4        trim_lo          trim4    1k
 Rtrim5        trim_hi          trim5    1k
 
 * ----------------------------------------------------------------------
-* Match, core, amplifier and ADC load
+* Match, RF paths, core, amplifier and ADC load
 * ----------------------------------------------------------------------
-Xmatch    rf_in rf base_rf vb_rf 0 input_match
+Xmatch    rf_in match_rf match_base match_vb 0 input_match
+Xwire     match_rf match_base match_vb emitter rf base_rf vb_rf det_emitter core_wiring
 Xcore     rf base_rf vb_rf det_out rep_out vref iamp en en_b pre pre_b
 +         trim0 trim1 trim2 trim3 trim4 trim5 det_emitter vdd 0 radiometer_core
-Vemitter  det_emitter 0 0
+Vemitter  emitter 0 0
 Xamp      rep_out det_out vref iamp out en_b vdd_amp 0 difference_amp
 Cadc      out 0 2p

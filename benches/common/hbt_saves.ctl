@@ -6,7 +6,7 @@
 * Each node is saved by its schematic and its extracted name, and
 * ngspice ignores the one that the netlist does not have.
 
-save v(xchan.xcore.xdet.coll) v(xchan.xcore.xdet_coll) v(xchan.base_rf) v(det_emitter)
+save v(xchan.xcore.xdet.coll) v(xchan.xcore.xdet_coll) v(xchan.base_rf) v(xchan.core_emitter)
 save v(xchan.xcore.xrep.coll) v(xchan.xcore.xrep_coll) v(xchan.vb_rf)
 save v(xchan.xcore.xbias.na) v(xchan.xcore.xbias_na)
 save v(xchan.xcore.xbias.nc) v(xchan.xcore.xbias_nc) v(xchan.xcore.xbias.ne) v(xchan.xcore.xbias_ne)

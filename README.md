@@ -17,7 +17,7 @@ babyradiometer is one pixel of a passive millimetre-wave imager on IHP SG13G2: a
 
 ## Results
 
-The detector, replica, bias generator and switches are drawn (radiometer_core, layout/radiometer_core.tcl), and every bench that holds the core simulates its Magic extraction with capacitance, so the rows that the specification holds on the extracted core are judged there. The amplifier and the level shifters are schematics with junction areas and estimated wire loads. The model's figures come from the real-number model in Icarus, whose parameters the model bench takes from block runs on the extracted core at the same corner, and the sequencer's slack and routing come from its routed layout in the stock flow. The corners are tt (3.3 V, 27 C), ss_hot (ss, 3.0 V, 85 C, wcs passives and HBT), ss_cold (ss, 3.0 V, -20 C, wcs) and ff_cold (ff, 3.6 V, -20 C, bcs).
+The detector, replica, bias generator and switches are drawn (radiometer_core, layout/radiometer_core.tcl), and every bench that holds the core simulates its Magic extraction with capacitance, so the rows that the specification holds on the extracted core are judged there. Magic extracts no inductance, so the core's RF paths (rf to Q1's base through C_in, base_rf, vb_rf through its RF bypass to vss, and Q1's emitter) are estimated from their drawn geometry in ip/core_wiring.spice, which every bench puts in series at the core's pins beside the match. The amplifier and the level shifters are schematics with junction areas and estimated wire loads. The model's figures come from the real-number model in Icarus, whose parameters the model bench takes from block runs on the extracted core at the same corner, and the sequencer's slack and routing come from its routed layout in the stock flow. The corners are tt (3.3 V, 27 C), ss_hot (ss, 3.0 V, 85 C, wcs passives and HBT), ss_cold (ss, 3.0 V, -20 C, wcs) and ff_cold (ff, 3.6 V, -20 C, bcs).
 
 The tables below are written by tools/results_tables.py (`make results`) from the values of the whole sign-off run that each table names (spec/values.csv and report.json of each configuration, and the wall and CPU time of each configuration's run). The Bench column names the deck or command of each row. The Source column gives the view of every block that the row's runs held, as the cells.spice files of the run folders name them. The datasheet's curves are drawn from the same run by tools/plot_datasheet.py (`make plots`).
 
@@ -89,7 +89,7 @@ The datasheet (doc/datasheet.rst) gives the same tables with the figures that ar
 | `make model` | the model bench at `CORNER`: block runs, model parameters, the model's frames in Icarus and the channel on transistors |
 | `make flow` | the sequencer through the stock ORFS flow, with its slack and routing figures |
 | `make test` | unit tests, lint, GDS, whole sign-off run of every configuration, open items |
-| `make layout` | GDS of the core in build/gds, from the Magic script and the resistor-layer step |
+| `make layout` | GDS and LEF of the core in build/gds, from the Magic script and the resistor-layer step |
 | `make layout-plot` | the datasheet's picture of the drawn core |
 | `make logic-bench` | self-checking sequencer testbench around the model in Icarus |
 | `make mismatch30` | 30 mismatch samples of chan at tt, recorded in runs/ |
@@ -101,12 +101,25 @@ The datasheet (doc/datasheet.rst) gives the same tables with the figures that ar
 
 The project needs `signoff`, the sign-off command of this workplace, which runs the benches at the corners of the specification and judges every figure against the locked limits. Only its last line `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list. It also needs ngspice 45 with d_cosim and the Icarus code model, Icarus Verilog, Verilator, Yosys with read_slang, OpenROAD-flow-scripts under `FLOW_HOME`, Magic, Netgen and KLayout with its Python module (`PYTHON_EXE` names a Python that has it), Python 3 with pytest, and the IHP SG13G2 PDK under `PDK_ROOT`.
 
+## Views
+
+Each block is delivered in the views listed in the next table. The GDS, the LEF and the extracted netlist are built from the sources and never committed.
+
+| Block | Views |
+|---|---|
+| radiometer_core | schematic (ip/radiometer_core.spice), layout (build/gds/radiometer_core.gds from `make layout`), abstract (build/gds/radiometer_core.lef from the same script, pins on their own nets' metal and all other metal as obstruction, checked by the core's sign-off), extracted netlist with capacitance (netlists/radiometer_core.spice of each signoff run folder), RF path wiring (ip/core_wiring.spice) |
+| input_match | schematic of lumped inductors of stated Q (ip/input_match.spice), not drawn |
+| difference_amp, level_shifter, logic_sense | schematic with junction areas and estimated wire loads |
+| radiometer_channel | schematic top level (ip/radiometer_channel.spice) |
+| sequencer | RTL (rtl/sequencer.sv), routed layout of the stock flow (`make flow`) |
+| radiometer_model | real-number model (model/radiometer_model.sv) |
+
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | ip/ | one hand-written SPICE subcircuit per block |
-| layout/ | Magic script of the drawn core |
+| layout/ | Magic script of the drawn core, which writes its GDS and LEF |
 | rtl/ | sequencer |
 | model/ | real-number model of the channel |
 | flow/ | stock ORFS flow script, design configuration, SDC and hooks of the sequencer |
