@@ -35,7 +35,7 @@ referred to ground and ripple on the 3.3 V rail is rejected at out - vref
 (rows supply_rejection_1khz and supply_rejection_1mhz).
 
 The detector, replica, bias generator and switches form radiometer_core,
-the drawn cell (177.2 um by 362.6 um). Its layout is written by one Magic
+the drawn cell (178.0 um by 362.6 um). Its layout is written by one Magic
 script from the kit's generators, with the two loads interleaved ABBA with
 dummies, the cascodes interleaved, the two collector shorts each split into
 halves and interleaved ABBA, and the 1:8 pair in common centroid between
@@ -551,7 +551,7 @@ rppd resistors (mirror degeneration, the PTAT core, nx and vref) and the
 
 .. figure:: radiometer_core_layout.png
 
-   radiometer_core as drawn, 177.2 um by 362.6 um.
+   radiometer_core as drawn, 178.0 um by 362.6 um.
 
 The core's area budget and the drawn area are compared in the next table.
 
@@ -564,7 +564,7 @@ The core's area budget and the drawn area are compared in the next table.
      - Reason
    * - Core area
      - 0.03 mm2
-     - 0.064 mm2
+     - 0.065 mm2
      - Set by the 4 pF vb bypass (52 um square of cap_cmim), the 1 pF RF
        bypass of vb_rf at its pin and the six trim switches of 40 um a
        side, whose on-resistance each 1.5 kohm trim segment must allow for,

@@ -474,6 +474,20 @@ the base bar at both ends with six Via1 cuts along it, and the emitter runs
 on Metal2 to its pin with no cut. The estimated series resistance is 4.9 ohm
 on the rf path and 1.3 ohm on the emitter, and core_wiring carries it.
 
+6.11 Unequal capacitance on the detector outputs
+------------------------------------------------
+
+With the input row at the bottom, rep_out's trunk ran beside vb_rf's and
+vcas's over their whole height, and the extraction gave rep_out 86.7 fF
+against det_out's 69.9 fF. The loads carry supply ripple to both outputs
+alike, so the difference of 16.8 fF through 100 kohm turned it into a
+difference at 1 MHz, and supply_rejection_1mhz went from -35.4 to -30.2 dB
+at tt. det_out and rep_out now have the outermost trunks, between the vss
+trunk and a vss shield, and in the channels above the input row and the
+bias nMOS row they lie side by side between quiet nets. The extraction
+gives 98.5 fF against 94.8 fF, and the supply bench -33.4 dB at tt and
+-33.5 to -35.0 dB at the other corners (signoff sim at each corner).
+
 7 Model, logic and flow
 =======================
 

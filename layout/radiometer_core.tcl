@@ -290,12 +290,24 @@ proc finish {ports} {
         lappend channels($net) $channel
     }
     set x -2.0
+    set inner {}
     foreach net [lsort [array names channels]] {
-        if {[llength $channels($net)] > 1} {
-            set trunk($net) $x
-            set x [expr {$x - 0.8}]
-        }
+        if {[llength $channels($net)] > 1 && $net ni [concat vss $::SHIELDED]} {lappend inner $net}
     }
+    foreach net [concat $inner vss $::SHIELDED] {
+        set trunk($net) $x
+        set x [expr {$x - 0.8}]
+    }
+
+    # vss shield beyond the outermost trunk, joined at the bay's vss track
+    set low [track -1 vss]
+    set high [tcl::mathfunc::max {*}[lmap net $::SHIELDED {
+        track [tcl::mathfunc::max {*}$channels($net)] $net}]]
+    lappend ::STUBS(-1,vss) $x
+    stack 3 5 $x $low
+    wire metal5 $x $low $x $high
+
+    # Tracks and port labels
     foreach net [array names channels] {
         set ys {}
         foreach channel $channels($net) {
@@ -327,6 +339,12 @@ proc finish {ports} {
 
 set ROW -1
 set BAY 8.0
+
+# The detector's and replica's outputs get the outermost trunks, between
+# the vss trunk and a vss shield, so that both see the same neighbours.
+# Their capacitance to the other trunks turns supply ripple on the loads
+# into a difference.
+set SHIELDED {det_out rep_out}
 
 # ----------------------------------------------------------------------
 # Trim switches
@@ -414,7 +432,7 @@ wires det_cc_b C1 up det_coll C2 dn vss
 wires rep_cc_a C1 up rep_coll C2 dn vss
 wires rep_cc_b C1 up rep_coll C2 dn vss
 wires rep_cin C1 dn vb_rf C2 up vss
-channel {vss det_coll rep_coll det_out rep_out vcas}
+channel {vcas det_coll det_out rep_out rep_coll vss}
 
 # ----------------------------------------------------------------------
 # RF bay
@@ -546,7 +564,7 @@ foreach {name w l drain gate source} {
     set sdown [expr {$source in {na nc nx} ? "dn" : "up"}]
     wires $name D $down $drain G up $gate S $sdown $source B up vss
 }
-channel {vss vdd ca pb vcas st sn vref vb_rf det_out rep_out iamp en en_b pre}
+channel {vdd ca pb vcas st sn vref vb_rf iamp en en_b det_out rep_out pre vss}
 
 # ----------------------------------------------------------------------
 # Row 6: bias PMOS and the precharge PMOS
