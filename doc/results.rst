@@ -1,6 +1,6 @@
 .. Written by tools/results_tables.py from the values of a whole sign-off run. Do not edit.
 
-radiometer_core.toml (verdict PASS, make test in .ci/run on a clean clone of 8f0e451, 2026-12-23):
+radiometer_core.toml (verdict PASS, make test in .ci/run on a clean clone of 9e114fc, 2026-12-24):
 
 .. list-table::
    :header-rows: 1
@@ -19,16 +19,16 @@ radiometer_core.toml (verdict PASS, make test in .ci/run on a clean clone of 8f0
    * - q1_bias_current
      - at least 5 and at most 15
      - uA
-     - 9.876
+     - 9.872
      - 10.62
-     - 7.555
-     - 9.274
+     - 7.552
+     - 9.269
      -
      - core (benches/core.sp)
      - extracted core
      - pass
 
-babyradiometer.toml (verdict PASS, make test in .ci/run on a clean clone of 8f0e451, 2026-12-23):
+babyradiometer.toml (verdict PASS, make test in .ci/run on a clean clone of 9e114fc, 2026-12-24):
 
 .. list-table::
    :header-rows: 1
@@ -47,10 +47,10 @@ babyradiometer.toml (verdict PASS, make test in .ci/run on a clean clone of 8f0e
    * - detector_responsivity
      - at least 100
      - kV/W
-     - 520.7
-     - 310.5
-     - 608.6
-     - 760
+     - 445.9
+     - 268.6
+     - 525.4
+     - 649.1
      -
      - det (benches/det.sp)
      - extracted core with the schematic amplifier
@@ -58,10 +58,10 @@ babyradiometer.toml (verdict PASS, make test in .ci/run on a clean clone of 8f0e
    * - channel_nep
      - at most 5
      - pW/rtHz
-     - 0.7755
-     - 1.505
-     - 0.7244
-     - 0.4415
+     - 0.8891
+     - 1.699
+     - 0.8189
+     - 0.5117
      -
      - nep (benches/nep.sp)
      - extracted core with the schematic amplifier, level shifters and sg13g2_inv_1
@@ -69,10 +69,10 @@ babyradiometer.toml (verdict PASS, make test in .ci/run on a clean clone of 8f0e
    * - input_match
      - at most -8
      - dB
-     - -11.52
-     - -11.05
-     - -10.96
-     - -11.19
+     - -13.15
+     - -12.39
+     - -12.28
+     - -12.24
      -
      - s11 (benches/s11.sp)
      - extracted core with the schematic amplifier
@@ -80,10 +80,10 @@ babyradiometer.toml (verdict PASS, make test in .ci/run on a clean clone of 8f0e
    * - wake_time
      - at most 5
      - us
-     - 3.016
-     - 3.279
-     - 3.247
-     - 2.806
+     - 3.01
+     - 3.276
+     - 3.243
+     - 2.796
      -
      - wake (benches/wake.sp)
      - extracted core with the schematic amplifier, level shifters, sg13g2_buf_1 and sg13g2_inv_1
@@ -94,7 +94,7 @@ babyradiometer.toml (verdict PASS, make test in .ci/run on a clean clone of 8f0e
      -
      - 0.288
      -
-     - 3.258
+     - 3.236
      -
      - pd (benches/pd.sp)
      - extracted core with the schematic amplifier, level shifters, sg13g2_buf_1 and sg13g2_inv_1
@@ -124,7 +124,7 @@ babyradiometer.toml (verdict PASS, make test in .ci/run on a clean clone of 8f0e
    * - detector_responsivity_stretch
      - at least 300 (stretch)
      - kV/W
-     - 520.7
+     - 445.9
      -
      -
      -
@@ -135,7 +135,7 @@ babyradiometer.toml (verdict PASS, make test in .ci/run on a clean clone of 8f0e
    * - channel_responsivity_typical
      - at least 1
      - MV/W
-     - 1.287
+     - 1.134
      -
      -
      -
@@ -146,10 +146,10 @@ babyradiometer.toml (verdict PASS, make test in .ci/run on a clean clone of 8f0e
    * - channel_responsivity
      - at least 1
      - MV/W
-     - 5.094
-     - 3.047
-     - 5.926
-     - 7.414
+     - 4.442
+     - 2.699
+     - 5.241
+     - 6.396
      -
      - chan (benches/chan.sp)
      - extracted core with the schematic amplifier, level shifters and sg13g2_inv_1
@@ -161,7 +161,7 @@ babyradiometer.toml (verdict PASS, make test in .ci/run on a clean clone of 8f0e
      -
      -
      -
-     - 3.77 to 5.877 (10)
+     - 3.849 to 4.649 (10)
      - chan (benches/chan.sp)
      - extracted core with the schematic amplifier, level shifters and sg13g2_inv_1
      - pass
@@ -172,17 +172,17 @@ babyradiometer.toml (verdict PASS, make test in .ci/run on a clean clone of 8f0e
      -
      -
      -
-     - -5030 to 5710 (3sigma of 10)
+     - -3865 to 3321 (3sigma of 10)
      - chan (benches/chan.sp)
      - extracted core with the schematic amplifier, level shifters and sg13g2_inv_1
      - stretch
    * - bias_startup
      - at most 5
      - us
-     - 0.6243
-     - 0.4532
-     - 0.5372
-     - 0.5922
+     - 0.5957
+     - 0.5204
+     - 0.6524
+     - 0.5878
      -
      - startup (benches/startup.sp)
      - extracted core with the schematic amplifier and level shifters
@@ -190,10 +190,10 @@ babyradiometer.toml (verdict PASS, make test in .ci/run on a clean clone of 8f0e
    * - model_agreement
      - at most 0.5
      - dB
-     - 0.1748
-     - 0.1664
-     - 0.2209
-     - 0.1871
+     - 0.001363
+     - 0.05918
+     - 0.005271
+     - 0.08961
      -
      - model (python3 tools/model_bench.py)
      - model (extracted core with the schematic amplifier, level shifters, sg13g2_buf_1 and sg13g2_inv_1)
@@ -201,10 +201,10 @@ babyradiometer.toml (verdict PASS, make test in .ci/run on a clean clone of 8f0e
    * - model_netd
      - reported (stretch)
      - K
-     - 31.15
-     - 60.99
-     - 29.21
-     - 17.86
+     - 36.15
+     - 69.77
+     - 33.48
+     - 20.9
      -
      - model (python3 tools/model_bench.py)
      - model (extracted core with the schematic amplifier, level shifters, sg13g2_buf_1 and sg13g2_inv_1)
@@ -267,10 +267,10 @@ babyradiometer.toml (verdict PASS, make test in .ci/run on a clean clone of 8f0e
    * - hbt_voltage_awake
      - at most 1.5
      - V
-     - 1.126
-     - 1.063
-     - 1.114
-     - 1.193
+     - 1.131
+     - 1.076
+     - 1.116
+     - 1.192
      -
      - wake (benches/wake.sp)
      - extracted core with the schematic amplifier, level shifters, sg13g2_buf_1 and sg13g2_inv_1
@@ -279,9 +279,9 @@ babyradiometer.toml (verdict PASS, make test in .ci/run on a clean clone of 8f0e
      - at most 1.5
      - V
      -
-     - 1.062
+     - 1.076
      -
-     - 1.111
+     - 1.127
      -
      - pd (benches/pd.sp)
      - extracted core with the schematic amplifier, level shifters, sg13g2_buf_1 and sg13g2_inv_1
@@ -289,10 +289,10 @@ babyradiometer.toml (verdict PASS, make test in .ci/run on a clean clone of 8f0e
    * - channel_compression
      - at least -1 and at most 1
      - dB
-     - -0.006274
-     - -0.005257
-     - -0.007849
-     - -0.005489
+     - -0.005753
+     - -0.004904
+     - -0.007164
+     - -0.005456
      -
      - chan (benches/chan.sp)
      - extracted core with the schematic amplifier, level shifters and sg13g2_inv_1
@@ -304,17 +304,17 @@ babyradiometer.toml (verdict PASS, make test in .ci/run on a clean clone of 8f0e
      -
      -
      -
-     - -0.01927 to 0.005566 (10)
+     - -0.01274 to 0.001452 (10)
      - chan (benches/chan.sp)
      - extracted core with the schematic amplifier, level shifters and sg13g2_inv_1
      - pass
    * - detector_settling
      - at most 5
      - us
-     - 3.757
-     - 4.093
-     - 4.12
-     - 3.494
+     - 3.76
+     - 4.098
+     - 4.126
+     - 3.495
      -
      - wake (benches/wake.sp)
      - extracted core with the schematic amplifier, level shifters, sg13g2_buf_1 and sg13g2_inv_1
@@ -344,10 +344,10 @@ babyradiometer.toml (verdict PASS, make test in .ci/run on a clean clone of 8f0e
    * - vref_buffer_phase_margin
      - at least 55
      - deg
-     - 79.91
-     - 84.33
-     - 84.1
-     - 73.74
+     - 79.95
+     - 84.37
+     - 84.14
+     - 73.78
      -
      - amp (benches/amp.sp)
      - extracted core with the schematic amplifier
@@ -366,10 +366,10 @@ babyradiometer.toml (verdict PASS, make test in .ci/run on a clean clone of 8f0e
    * - ready_settled
      - at most 1
      - %
-     - 0.04088
-     - 0.1468
-     - 0.1328
-     - 0.008944
+     - 0.04012
+     - 0.1455
+     - 0.1315
+     - 0.008626
      -
      - wake (benches/wake.sp)
      - extracted core with the schematic amplifier, level shifters, sg13g2_buf_1 and sg13g2_inv_1
@@ -377,10 +377,10 @@ babyradiometer.toml (verdict PASS, make test in .ci/run on a clean clone of 8f0e
    * - supply_rejection_1khz
      - at most -60
      - dB
-     - -79.76
-     - -72.2
-     - -78.28
-     - -82.37
+     - -77.78
+     - -71.4
+     - -76.32
+     - -80.58
      -
      - supply (benches/supply.sp)
      - extracted core with the schematic amplifier, level shifters and sg13g2_inv_1
@@ -388,16 +388,16 @@ babyradiometer.toml (verdict PASS, make test in .ci/run on a clean clone of 8f0e
    * - supply_rejection_1mhz
      - at most -20
      - dB
-     - -35.36
-     - -36.33
-     - -38.7
-     - -36.05
+     - -33.36
+     - -34.96
+     - -33.53
+     - -34.05
      -
      - supply (benches/supply.sp)
      - extracted core with the schematic amplifier, level shifters and sg13g2_inv_1
      - pass
 
-Figures of the wake bench (make test in .ci/run on a clean clone of 8f0e451, 2026-12-23):
+Figures of the wake bench (make test in .ci/run on a clean clone of 9e114fc, 2026-12-24):
 
 .. list-table::
    :header-rows: 1
@@ -413,32 +413,32 @@ Figures of the wake bench (make test in .ci/run on a clean clone of 8f0e451, 202
      - 4.026
      - 4.026
    * - wake.out_at_ready_pct
-     - 0.04088
-     - 0.1468
-     - 0.1328
-     - 0.008944
+     - 0.04012
+     - 0.1455
+     - 0.1315
+     - 0.008626
    * - wake.t_wake_us
-     - 3.016
-     - 3.279
-     - 3.247
-     - 2.806
+     - 3.01
+     - 3.276
+     - 3.243
+     - 2.796
    * - wake.t_settle_us
-     - 3.757
-     - 4.093
-     - 4.12
-     - 3.494
+     - 3.76
+     - 4.098
+     - 4.126
+     - 3.495
    * - wake.out_settled_mv
-     - 148.3
-     - 207.4
-     - 156.1
-     - 100.9
+     - 143.7
+     - 202.5
+     - 151.6
+     - 96.82
    * - wake.vref_excursion_mv
-     - 0.2634
-     - 0.2715
-     - 0.2156
-     - 0.2701
+     - 0.2344
+     - 0.2427
+     - 0.19
+     - 0.241
 
-Figures of the model bench (make test in .ci/run on a clean clone of 8f0e451, 2026-12-23):
+Figures of the model bench (make test in .ci/run on a clean clone of 9e114fc, 2026-12-24):
 
 .. list-table::
    :header-rows: 1
@@ -449,45 +449,45 @@ Figures of the model bench (make test in .ci/run on a clean clone of 8f0e451, 20
      - ss_cold
      - ff_cold
    * - model.model_resp_mvw
-     - 5.202
-     - 3.101
-     - 6.073
-     - 7.588
+     - 4.449
+     - 2.679
+     - 5.236
+     - 6.473
    * - model.chan_resp_mvw
-     - 5.099
-     - 3.043
-     - 5.921
-     - 7.427
+     - 4.448
+     - 2.698
+     - 5.239
+     - 6.407
    * - model.err_signed_db
-     - 0.1748
-     - 0.1664
-     - 0.2209
-     - 0.1871
+     - 0.001363
+     - -0.05918
+     - -0.005271
+     - 0.08961
    * - model.netd_k
-     - 31.15
-     - 60.99
-     - 29.21
-     - 17.86
+     - 36.15
+     - 69.77
+     - 33.48
+     - 20.9
    * - model.netd_equation_k
-     - 33.92
-     - 66.43
-     - 31.81
-     - 19.45
+     - 39.37
+     - 76
+     - 36.46
+     - 22.76
    * - model.scene_estimate_k
-     - 308.9
-     - 307.8
-     - 308.9
-     - 309.3
+     - 308.7
+     - 307.5
+     - 308.8
+     - 309.2
    * - model.bandwidth_ghz
-     - 11.46
-     - 11.4
+     - 11.55
+     - 11.53
+     - 11.51
      - 11.38
-     - 11.36
    * - model.current_resp_a_w
-     - 5.215
-     - 2.844
-     - 4.388
-     - 9.112
+     - 4.46
+     - 2.457
+     - 3.782
+     - 7.773
    * - model.load_kohm
      - 99.94
      - 109.1
@@ -499,25 +499,25 @@ Figures of the model bench (make test in .ci/run on a clean clone of 8f0e451, 20
      - 9.981
      - 9.971
    * - model.noise_nv
-     - 3950
-     - 4585
-     - 4293
-     - 3273
+     - 3949
+     - 4584
+     - 4292
+     - 3272
    * - model.wake_tau_us
-     - 0.3175
-     - 0.3899
-     - 0.3902
-     - 0.2602
+     - 0.3182
+     - 0.3904
+     - 0.3914
+     - 0.2608
    * - model.precharge_offset_mv
-     - -6.799
-     - -8.995
-     - -5.263
-     - -5.848
+     - -6.908
+     - -9.119
+     - -5.365
+     - -5.917
    * - model.release_offset_mv
-     - -6.197
-     - -15.51
-     - -6.818
-     - -4.577
+     - -6.246
+     - -15.53
+     - -7.17
+     - -4.625
    * - model.trim_step_mv
      - 15.55
      - 21.69
@@ -536,10 +536,10 @@ Figures of the model bench (make test in .ci/run on a clean clone of 8f0e451, 20
    * - model.i_pd_na
      - 0.1629
      - 0.288
-     - 0.1177
-     - 0.3868
+     - 0.1176
+     - 0.3867
 
-Figures of the supply bench (make test in .ci/run on a clean clone of 8f0e451, 2026-12-23):
+Figures of the supply bench (make test in .ci/run on a clean clone of 9e114fc, 2026-12-24):
 
 .. list-table::
    :header-rows: 1
@@ -550,32 +550,32 @@ Figures of the supply bench (make test in .ci/run on a clean clone of 8f0e451, 2
      - ss_cold
      - ff_cold
    * - supply.psr_1khz_db
-     - -79.76
-     - -72.2
-     - -78.28
-     - -82.37
+     - -77.78
+     - -71.4
+     - -76.32
+     - -80.58
    * - supply.psr_10khz_db
-     - -78.19
-     - -70.72
-     - -75.23
-     - -80.87
+     - -68.23
+     - -65.13
+     - -64.96
+     - -70.17
    * - supply.psr_100khz_db
-     - -61.3
-     - -55.71
-     - -57.74
-     - -63.83
+     - -48.78
+     - -46.47
+     - -45.47
+     - -50.59
    * - supply.psr_1mhz_db
-     - -35.36
-     - -36.33
-     - -38.7
-     - -36.05
+     - -33.36
+     - -34.96
+     - -33.53
+     - -34.05
    * - supply.psr_worst_db
-     - -35.36
-     - -36.33
-     - -38.7
-     - -36.05
+     - -33.36
+     - -34.87
+     - -33.52
+     - -34.05
 
-Time of each configuration's sign-off run (make test in .ci/run on a clean clone of 8f0e451, 2026-12-23):
+Time of each configuration's sign-off run (make test in .ci/run on a clean clone of 9e114fc, 2026-12-24):
 
 .. list-table::
    :header-rows: 1
@@ -588,19 +588,19 @@ Time of each configuration's sign-off run (make test in .ci/run on a clean clone
      - Faults group (min)
    * - radiometer_core
      - 1
-     - 0.7
-     - 0.7
+     - 0.6
+     - 0.6
      - 0.5
-     - 0.2
+     - 0.1
    * - babyradiometer
      - 8
-     - 32.3
-     - 99.7
-     - 30.6
+     - 29.0
+     - 87.8
+     - 27.4
      - 1.7
    * - all, side by side
      -
-     - 32.3
-     - 100.3
+     - 29.0
+     - 88.4
      -
      -
