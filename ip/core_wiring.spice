@@ -15,7 +15,8 @@
 * R is the kit's sheet resistance times the squares (Metal2 and Metal5
 * 0.088 Ohm/sq, TopMetal1 0.058 Ohm/sq at its 0.31 um skin depth at
 * 94 GHz, 0.018 at DC) plus the cuts (9 Ohm a cut from Via1 to Via4,
-* 2.2 Ohm a TopVia1). Q is 2 pi 94 GHz L / R.
+* 2.2 Ohm a TopVia1). Q is 2 pi 94 GHz L / R. Each segment below gives
+* its layer, l and w in um, L, and R in ohm.
 
 * ----------------------------------------------------------------------
 * rf to Q1's base, through C_in
@@ -27,8 +28,8 @@
 *   strap, Metal2, l 15.8, w 2, to the base_rf tab          9.64 pH  0.70
 *   two Metal2 risers to the base bar, l 3.1, w 0.4         0.76 pH  0.34
 *   six Via1 cuts on the base bar                                    1.50
-* The risers and the bar also carry the choke's current, which is
-* counted here alone.
+* The risers and the base bar also lie in the choke's path, and are
+* counted in this element only.
 Lrf    match_rf   nrf    14.66p
 Rrf    nrf        rf     4.89
 * Q 1.8
@@ -44,8 +45,9 @@ Rbase  nbase      base_rf 0.31
 * ----------------------------------------------------------------------
 * vb_rf pin through the 1 pF bypass to the vss pin
 * ----------------------------------------------------------------------
-* The bypass's plates spread the current between the tabs, 6 um apart
-* on plates 26 um wide, which is left out.
+* Both tabs lie in the choke's loop, so they add at the vb_rf pin. The
+* spread of the current across the plates between the tabs, 6 um apart
+* on plates 26 um wide, is left out.
 *   vb_rf tab, TopMetal1, l 8.3, w 4                        2.52 pH  0.12
 *   vss tab, Metal5, l 8.3, w 4                             3.00 pH  0.18
 Lvb    match_vb   nvb    5.52p
