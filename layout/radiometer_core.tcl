@@ -189,8 +189,7 @@ proc cap {name w l {flip 0} {n 1}} {
         rect metal6 [expr {$xc - 1}] [expr {$y2 - 1.5}] [expr {$xc + 1}] [expr {$y2 + 2.5}]
         rect metal5 [expr {$xc - 0.5}] [expr {$y1 + 0.5}] [expr {$xc + 0.5}] [expr {$y1 - 2}]
     }
-    rect metal5 [expr {$xc - 0.5}] [expr {$top - 0.5}] [expr {$xc + 0.5}] [expr {$top + 0.5}]
-    rect via5 [expr {$xc - 0.31}] [expr {$top - 0.31}] [expr {$xc + 0.31}] [expr {$top + 0.31}]
+    top_via $xc $top
     stack 2 5 $xc $top
     stack 2 5 $xc $bottom
     set ::T($name/C1) [list $xc $top]
@@ -205,7 +204,7 @@ proc rf_cap {name w l} {
     place $name
 }
 
-# Metal5 to TopMetal1, under a TopMetal1 strap or tab
+# One TopVia1 from Metal5 to TopMetal1, under a TopMetal1 strap or tab
 proc top_via {x y} {
     rect metal5 [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}]
     rect via5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
