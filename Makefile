@@ -105,7 +105,7 @@ crossings: cosim layout
 	$(PYTHON) tools/crossings.py | tee runs/crossings.log
 
 # Results tables of the README and datasheet, from the last whole sign-off run
-WAKE_FIGURES  := t_ready_us,out_at_ready_pct,t_wake_us,t_settle_us,out_settled_mv,vref_excursion_mv
+WAKE_FIGURES  := t_ready_us,out_at_ready_pct,out_at_ready_band_pct,t_wake_us,t_settle_us,out_settled_mv,vref_excursion_mv
 MODEL_FIGURES := model_resp_mvw,chan_resp_mvw,err_signed_db,netd_k,netd_equation_k,scene_estimate_k,bandwidth_ghz,current_resp_a_w,load_kohm,gain,noise_nv,wake_tau_us,precharge_offset_mv,release_offset_mv,trim_step_mv,trim_step_out_mv,i_active_ua,i_pd_na
 SUPPLY_FIGURES := psr_1khz_db,psr_10khz_db,psr_100khz_db,psr_1mhz_db,psr_worst_db
 results:

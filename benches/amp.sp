@@ -1,6 +1,6 @@
 * ----------------------------------------------------------------------
 * amp.sp
-* Difference amplifier loop gain, gain, range and noise
+* Difference amplifier loop gain, gain and range
 * ----------------------------------------------------------------------
 
 * ----------------------------------------------------------------------
@@ -28,26 +28,13 @@ Ia_buf    0                   xamp.buffer_sense   dc 0 ac 0
 Ib_buf    xamp.buffer_output  0                   dc 0 ac 0
 Ic_buf    0                   xamp.buffer_output  dc 0 ac 0
 
-* ----------------------------------------------------------------------
-* Noise copy
-* ----------------------------------------------------------------------
-* A second amplifier alone, biased at the core's levels through noiseless
-* parts, so that .noise sees only the amplifier's own sources.
-Vn_p      n_p_source      0        dc 2.3 ac 0
-Rn_p      n_p_source      n_inp    100k noisy=0
-Vn_n      n_n_source      0        dc 2.3
-Rn_n      n_n_source      n_inn    100k noisy=0
-Vn_ref    n_ref_source    0        dc 1.4
-Rn_ref    n_ref_source    n_vref   1k noisy=0
-Vdd_n     vdd_n_source    0        {vdd}
-Rdd_n     vdd_n_source    vdd_n    2
-In_amp    vdd_n           n_iamp   dc 10u
-Vn_en_b   n_en_b          0        0
-Xamp_n    n_inp n_inn n_vref n_iamp n_out n_en_b vdd_n 0 difference_amp
-Cadc_n    n_out           0        2p
+* Common-mode offset of both detector outputs, as Q1's area spread moves
+* the detector current and the trimmed replica follows it
+Icm_det   det_out         0        dc 0
+Icm_rep   rep_out         0        dc 0
 
-* The sparse solver, because KLU breaks .noise in this ngspice
-.options sparse
+* One sigma of npn13G2 area in the kit's mismatch model
+.csparam q1_area_sigma = 0.1
 
 .control
 * ----------------------------------------------------------------------
@@ -78,6 +65,7 @@ let v_rep   = v(rep_out)
 let v_ref   = v(vref)
 let v_out   = v(out)
 let v_rail  = v(vdd_amp)
+let i_q1    = abs(i(Vemitter))
 set r_unit  = $&r_unit
 set r_sense = $&r_sense
 set i_bias  = $&i_bias
@@ -87,6 +75,7 @@ set v_rep   = $&v_rep
 set v_ref   = $&v_ref
 set v_out   = $&v_out
 set v_rail  = $&v_rail
+set i_q1    = $&i_q1
 
 * ----------------------------------------------------------------------
 * Loop gain
@@ -161,15 +150,38 @@ meas dc out_linear    find swing at=i_linear_edge
 set out_linear = $&out_linear
 
 * ----------------------------------------------------------------------
-* Noise of the amplifier alone at 1 kHz
+* Gain at both ends of the input common mode
 * ----------------------------------------------------------------------
-alter Vn_p   dc = $v_rep
-alter Vn_n   dc = $v_det
-alter Vn_ref dc = $v_ref
-alter In_amp dc = $i_bias
-alter Vn_p   acmag=1
-noise v(n_out) Vn_p dec 1 1k 1k
-let inoise_nv = inoise_spectrum * 1e9
+* Three sigma of Q1's area moves its current, and so det_out and the
+* trimmed rep_out, by 30% of the load drop. Both outputs are pulled by
+* the same current, which leaves the difference at the trimmed point.
+alter Isig dc = $i_null
+let i_cm = 3 * q1_area_sigma * $i_q1
+set i_cm = $&i_cm
+
+alter Icm_det dc = $i_cm
+alter Icm_rep dc = $i_cm
+op
+let det_low_value = v(det_out)
+set det_low_value = $&det_low_value
+alter Isig acmag=1u
+ac lin 1 1k 1k
+let g_low = mag(v(out) / (v(rep_out) - v(det_out)))
+set gain_low = $&g_low
+alter Isig acmag=0
+
+alter Icm_det dc = -$i_cm
+alter Icm_rep dc = -$i_cm
+op
+let det_high_value = v(det_out)
+set det_high_value = $&det_high_value
+alter Isig acmag=1u
+ac lin 1 1k 1k
+let g_high = mag(v(out) / (v(rep_out) - v(det_out)))
+set gain_high = $&g_high
+alter Isig acmag=0
+alter Icm_det dc = 0
+alter Icm_rep dc = 0
 
 * ----------------------------------------------------------------------
 * Figures
@@ -187,7 +199,12 @@ let out_v        = $v_out
 let vref_v       = $v_ref
 let det_v        = $v_det
 let out_linear_v = $out_linear
-print pm_deg gbw_mhz gain_cl dc_gain_db inoise_nv f_cross_mhz pm_buf_deg i_amp_ua out_v vref_v det_v r_unit_kohm i_null_ua out_linear_v
+let gain_low_cm  = $gain_low
+let gain_high_cm = $gain_high
+let det_low_v    = $det_low_value
+let det_high_v   = $det_high_value
+print pm_deg gbw_mhz gain_cl dc_gain_db f_cross_mhz pm_buf_deg i_amp_ua out_v vref_v det_v r_unit_kohm i_null_ua out_linear_v
+print gain_low_cm gain_high_cm det_low_v det_high_v
 .endc
 
 .end

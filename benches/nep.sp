@@ -5,7 +5,8 @@
 * KLU gives wrong .noise results in this ngspice, so the sparse solver is
 * used for the whole deck. The save list is cleared before .noise, which
 * runs nothing while it is set. Every device's contribution is printed for
-* the load flicker share that the post script takes from the log.
+* the load flicker share and the amplifier's input noise that the post
+* scripts take from the log.
 
 .options sparse
 
@@ -20,6 +21,11 @@
 
 .control
 .include benches/common/channel_response.ctl
+
+* Closed-loop gain of the amplifier at 1 kHz, from det_out - rep_out to out,
+* which refers the amplifier's devices in the listing to its input
+let amp_gain = $amp_gain
+print amp_gain
 
 * Output noise at 1 kHz, RF off, 50 ohm source
 alter iprobe ac = 0

@@ -32,7 +32,9 @@ current is drawn from the bias generator's vref tap. The first stage of the
 amplifier and of its buffer is a folded cascode into an nMOS mirror that
 drives an nMOS output stage, so the compensation capacitor lies between nodes
 referred to ground and ripple on the 3.3 V rail is rejected at out - vref
-(rows supply_rejection_1khz and supply_rejection_1mhz).
+(rows supply_rejection_1khz and supply_rejection_1mhz). The amplifier's
+folds are resistors, which add no flicker noise, and its input noise is held
+under 100 nV/rtHz at 1 kHz (row amplifier_input_noise).
 
 The detector, replica, bias generator and switches form radiometer_core,
 the drawn cell (178.0 um by 362.6 um). Its layout is written by one Magic
@@ -225,10 +227,12 @@ differential input under its own feedback. On a falling enable it drops
 ready, raises precharge and drops bias_en, one clock apart. An enable that
 falls during the count ends the wake the same way.
 
-ready rises SETTLE_CYCLES (18) clock cycles after the release, about 4.0 us
-after the enable edge. out is then within 1% of its step from power-down at
-every corner (out_at_ready_pct of the wake bench, section 4), so the channel
-can be read as soon as ready is high. trim_in must be stable from two clock
+ready rises SETTLE_CYCLES (24) clock cycles after the release, about 4.6 us
+after the enable edge. out is then within 1% of its step from power-down
+(out_at_ready_pct of the wake bench, section 4) and within the detector's
+band, 1% of the step that one trim code sets (out_at_ready_band_pct), at
+every corner and crossing, so the channel can be read as soon as ready is
+high. trim_in must be stable from two clock
 cycles before enable rises until ready, because the sequencer samples it on
 the third clock edge after enable rises. rst_n asserts at once and is
 released through a two-flop reset synchroniser.
@@ -361,7 +365,9 @@ of each configuration's run.
 ready rises SETTLE_CYCLES clocks after precharge is released (t_ready_us in
 the wake bench's table), and out's distance from its settled value at that
 instant is out_at_ready_pct, within the 1% of the row ready_settled at every
-corner. The detectors settle to 1% of one trim step at t_settle_us. While
+corner. The detectors settle to 1% of one trim step at t_settle_us, and
+out's distance at ready in percent of that step is out_at_ready_band_pct
+(row ready_in_detector_band). While
 the amplifier starts inside the precharge interval, out swings toward the
 upper rail for a few hundred nanoseconds before it settles under feedback.
 
@@ -388,17 +394,30 @@ small-signal transimpedance at every corner and in every sample. The amp
 bench's out_linear_v gives how far above vref the slope gain stays within
 1 dB of ten.
 
-The whole sequenced channel at tt (main) wakes through the sequencer, and a
-0.15 us RF step after ready raises out. Its figure (row
-channel_responsivity_typical) is a lower bound of the settled response of
-chan, because each nanosecond of RF costs about 10 s of CPU time on the
-extracted core and the window is cut short. The shortest benches at four
+The whole sequenced channel at tt (main) wakes through the sequencer, and 12
+us after the start, about 7 us after ready, the 50 ohm source gives a burst
+of exactly 2350 cycles of 94 GHz (25 ns) at -40 dBm, with RF off after it.
+Two sine sources in series cancel exactly after the burst, and a pilot
+source cuts the time step to 0.1 ps at its first cycle. The baseband is
+linear at this level, so the area of out - vref over the burst and the 8 us
+after it, less its value before the burst, divided by the burst's energy
+(100 nW times 25 ns) is the settled channel responsivity (row
+channel_responsivity_typical, tools/burst_area.py). It agrees with chan's
+figure at tt within 1%, and main takes about 6 minutes of CPU time on one
+core. The shortest benches at four
 crossings outside the corner set (``make crossings``, runs/crossings.log)
 are recorded with their figures and row verdicts, including Q1's current,
 which the core's own row judges there.
 
 The NEP is the output noise at 1 kHz over the channel responsivity of the
-same run. The rhigh loads of detector and replica give the share
+same run. The amplifier's devices in the same noise listing, summed and
+referred to its input by its closed-loop gain from det_out - rep_out to out
+in the same run, give the amplifier's input noise at the channel's own bias
+and common mode (amp_inoise_nv, row amplifier_input_noise), and amp_share
+is their share of the output noise power. The amp bench gives the
+closed-loop gain at rest and with det_out and rep_out moved down and up by
+three sigma of Q1's area spread, 30% of Q1's current through the loads
+(rows amplifier_gain_low_input and amplifier_gain_high_input). The rhigh loads of detector and replica give the share
 rl_flicker_share of the output noise power. The output noise of the trimmed
 channel around 1 kHz is drawn in the next figure, from the noise runs of the
 model bench.
@@ -516,14 +535,15 @@ device in the source.
      - vb and vcas clamps on en_b, precharge transmission gate of 2 um by
        0.5 um between det_out and rep_out
    * - difference_amp
-     - nMOS input pairs of 14.3 um by 24 um folded through PMOS cascodes
-       into an nMOS mirror of 4 um by 12 um, nMOS output stage of 24 um by
-       2 um with four PMOS source units, Miller compensation of 0.44 pF
-       with a 208 kohm nulling resistor, signal-tail cascode on the
-       buffered reference, vref buffer folded the same way with three
-       source units and 0.73 pF, feedback divider of ten 4 um wide rhigh
-       units (nine to one), clamps on en_b and en for every bias node and
-       the output
+     - nMOS signal pair of 35.4 um by 18 um and feedback pair of 58 um by
+       29 um (W/L 2), both tails cascoded from one bias, folds of 105 kohm
+       of rppd a side set by a replica fold, PMOS cascodes of 24 um by 8 um
+       in n-wells of their own, nMOS mirror of 4 um by 56 um at 1.5 uA,
+       nMOS drive of 8 um by 8 um with four PMOS source units, Miller
+       compensation of 0.67 pF with a 206 kohm nulling resistor, vref
+       buffer folded through PMOS sources with 1.0 pF, feedback divider of
+       ten 6 um wide rhigh units of about 14 kohm (nine to one), clamps on
+       en_b and en for every bias node and the output
    * - level_shifter
      - lv input inverter on vdd_logic, sg13_hv cross-coupled latch with 6 um
        pull-downs, weak 0.5 um by 10 um default pull-down, reset nMOS of
@@ -639,3 +659,8 @@ are not built yet: the D-band variant (its core, match and channel), the
 four-pixel column (its pixel core, shared bias generator and column), and
 the drawn amplifier and level shifters. Each stands in signoff/pending with
 its reason, and CI prints that list after the runs.
+
+The model's Dicke integrator takes its first sample after each switch while
+the output still carries about 14% of the Dicke step, which gives a
+temperature gain error of about 0.07%. It is below every row's resolution
+and is left as it is.

@@ -328,6 +328,104 @@ An nMOS mirror of 24 um length put its pole near 1 MHz and lost about 15 dB
 of the rejection there, because the fold currents that vdd moves no longer
 cancel. The mirror is 12 um long.
 
+4.16 Input noise of 258 nV/rtHz
+-------------------------------
+
+The folded amplifier gave 258 nV/rtHz at 1 kHz at tt and 304 at ss_hot
+against a budget of 100, read from a copy biased by an ideal 10 uA source.
+Summed in nep's listing at the channel's own bias, the nMOS mirror gave 120
+nV/rtHz a device at tt, the four PMOS fold units 84 each and the four input
+devices 48 each. The pairs ran in strong inversion (W/L 0.6, gm/Id 6), so
+the mirror's gm exceeded theirs. The pairs now run at W/L 2, the mirror is
+56 um long at 1.5 uA, and the figure is taken from nep's listing
+(amplifier_input_noise). The mirror's pole is low again, and the supply row
+at 1 MHz is held as section 4.20 gives.
+
+4.17 Large input pairs slowed the detectors
+-------------------------------------------
+
+With 1640 um2 in each input device the input noise reached 75 to 87
+nV/rtHz, but the gate capacitance on det_out and rep_out (4.4 pF against
+the 100 kohm loads) gave a differential time constant of 0.64 us at
+ss_cold, and detector_settling read 5.7 us. The signal pair is held to 640
+um2. The feedback pair, whose gates sit on the buffer and the divider tap,
+keeps 1680 um2.
+
+4.18 Large fold sources slowed the bias and lost the rejection at 1 MHz
+------------------------------------------------------------------------
+
+PMOS fold units of 768 um2 left bias_p with 21 pF against 18 uS, a time
+constant of 1.2 us. The amplifier was still starved at the release, the
+wake time reached 6.0 us and supply_rejection_1mhz -17 dB. The folds are
+rppd resistors, which carry no flicker noise and load no bias node.
+
+4.19 Resistor folds followed the bias chain, not vdd
+----------------------------------------------------
+
+With the fold nodes set by a cascode gate taken from the output stage's
+top diode, the voltage across the fold resistors moved with vdd, and the
+supply rejection at 1 kHz was -57 dB at ss_cold. The cascode gate now comes
+from a replica of a fold (a resistor four thirds of a fold's and three
+cascode devices on a cascoded unit), so the fold current is a fixed ratio of
+a bias unit, and the top diode has a sink of its own.
+
+4.20 Reference nodes lagged vdd at 1 MHz
+----------------------------------------
+
+The amplifier alone with an ideal bias gave -28 dB at 1 MHz, but the channel
+gave -20 dB, because fold_ref and bias_cascode lag vdd through their
+resistance and the cascodes' gates. Capacitors from both to vdd bring the
+channel to -28 to -38 dB. The one on bias_cascode slows its pull-down at
+wake, and at 18 um square the detectors settled in 4.7 us at ss_cold, so it
+is 14 um square.
+
+4.21 Unequal cascode voltages at 85 C
+-------------------------------------
+
+The supply rejection at 1 kHz read -47 to -66 dB at ss_hot in several
+sizings, and -61 dB at the crossing ss_passives_fast, while the cold
+corners gave -77 dB. It followed the difference between the two cascodes'
+Vds, because the folding nodes move with vdd while stage1 and the mirror
+node hold still, and unequal output conductances turn that into a
+differential current. The drive is now 8 um by 8 um, which lifts stage1 to
+the mirror diode's level, and ss_hot gives -75 dB.
+
+4.22 Mirror node charged too slowly at wake
+-------------------------------------------
+
+With 1.2 uA in each cascode the mirror's 1.1 pF of gate charged for about a
+microsecond at wake, out was 0.6 V from its settled value at the release, and
+detector_settling reached 5.1 us at ss_cold. The fold resistors are sized
+for 1.5 uA in each cascode.
+
+4.23 Gain rose with det_out's level
+-----------------------------------
+
+The signal pair's source sits near det_out, 0.4 to 1.6 V above the feedback
+pair's, and its lower body effect raises its gm in weak inversion. At W/L 4
+the gain ran from 9.93 at ss_hot with det_out 1.49 V to 10.17 at ff_cold
+with det_out 3.06 V. At W/L 2 it runs from 9.92 to 10.07 over the corners
+and Q1's spread, centred by the signal pair's width.
+
+4.24 Signal-tail cascode left saturation at ss_hot
+--------------------------------------------------
+
+The signal tail's cascode took its gate from buffer_output so that the two
+tails' drains matched, which left it 0.04 V below saturation at ss_hot at
+rest and further at lower det_out. Both tails now have a cascode on
+tail_bias, a long diode fed by one PMOS unit.
+
+4.25 Power-down transient stopped at the wake
+---------------------------------------------
+
+With each fold resistor drawn as three series rppd units, the pd bench
+stopped at ss_hot at 102.2 us, in the second wake, where ngspice's step went
+back behind a clock edge that the sequencer's co-simulation had already
+passed ("time reversal in Icarus Shim VPI"). A maximum step of 20 ns moved
+the stop to 64.2 us at ss_hot and gave "timestep too small" on the node
+between two units at ff_cold. Each fold and the replica's resistor are now
+one rppd device, and pd runs through at both of its corners.
+
 5 Whole channel
 ===============
 
@@ -376,6 +474,27 @@ measure found no crossing, and the run gave no figure, so neither the gain
 row nor the model's ratio row could catch the fault. The sweep now runs to
 1.5 times the current that would take out to the rail at the measured
 transimpedance, and the planted fault gives a gain of 4.99, which fails.
+
+5.6 main's burst lost its first nanoseconds
+--------------------------------------------
+
+A burst started 10 us after ready carried no rectified current in its first
+2 ns, because the time step had grown to 2 ns in the baseband run and the
+truncation error did not catch the first cycles. A pilot source puts two
+breakpoints 1 ps apart at the burst's start, which cuts the step to 0.1 ps.
+The first ns now carries about 89% of the settled rectified current, and
+the whole difference lies in the first 0.1 ns, while the match takes up the
+RF. tools/burst_area.py prints the current of the burst's first ns against
+its last 5 ns.
+
+5.7 ready rose before the detectors settled
+-------------------------------------------
+
+ready rose 4.03 us after enable, while out entered the detector's band (1%
+of the one-code step) at 4.09 and 4.12 us at ss_hot and ss_cold. The wake
+bench now prints out's distance from settled at ready in percent of that
+step (row ready_in_detector_band), and SETTLE_CYCLES is 24, so ready rises
+at 4.63 us.
 
 6 Drawn core
 ============

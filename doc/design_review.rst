@@ -404,10 +404,9 @@ The folded amplifier, the sequencer, the model, the layout and the flow were
 read at the signed-off state, with operating points of every amplifier
 device at three corners, held-out decks on the trimmed channel for the
 supply and ground paths, a burst deck for main and a sweep of the drawn
-core's RF return. The next table holds the case that changed the drawn core.
-Cases C1 to C4 (ready against the detector's band, the amplifier's input
-noise, main's window and the signal-tail cascode) stand open in the plan
-and are not in this table yet.
+core's RF return. The next table holds the five cases, with the fix of
+each and the test that covers it. The figures of the fixes are in the
+datasheet's section 4, from the sign-off run that its tables name.
 
 .. list-table::
    :header-rows: 1
@@ -418,6 +417,61 @@ and are not in this table yet.
      - Severity
      - Fix
      - Test
+   * - C1
+     - ss_cold and ss_hot, wake. ready rose at 4.03 us, while out reached
+       the detector's band (1% of the one-code step, about 1.5 mV) only at
+       4.12 and 4.09 us, and sat 2.0 to 2.4 mV away at ready. ready_settled
+       takes its band from the whole 1.5 V wake step and could not see it.
+     - moderate
+     - SETTLE_CYCLES is 24, so ready rises at 4.63 us, about 0.3 us after
+       the latest entry into the band at the corners and the crossings,
+       and 0.37 us inside the 5 us of ready_time.
+     - ready_in_detector_band (out's distance from settled at ready in
+       percent of the one-code step, at most 1%) at every corner, and in
+       the crossings record
+   * - C2
+     - Every corner, noise. The folded amplifier's input noise at 1 kHz was
+       223 to 304 nV/rtHz over the corners and up to 311 at the crossings,
+       read from a copy biased by an ideal source, against a budget of 100.
+       It was 41% of the channel's output noise power.
+     - moderate
+     - Both pairs run at W/L 2 (gm/Id about 10) with 640 um2 for the signal
+       pair, held by det_out's settling, and 1680 um2 for the feedback pair.
+       The folds are rppd resistors set by a replica of the fold, the
+       cascodes are larger, the mirror carries 1.5 uA and the divider units
+       are halved. Sizes and the attempts that failed are in the design
+       notes, section 4.
+     - amplifier_input_noise, the amplifier's devices summed in nep's
+       listing at the channel's own bias and referred to the input by the
+       closed-loop gain of the same run, at every corner and in the
+       crossings record, and channel_nep
+   * - C3
+     - tt, main. main read 1.29 MV/W at the end of a 0.15 us RF step
+       against 5.09 MV/W from chan, because the baseband had not settled,
+       and took 28 minutes. The burst's first 2 ns carried no rectified
+       current, because the time step had grown to 2 ns.
+     - moderate
+     - main gives a 25 ns burst of whole cycles 7 us after ready, with RF
+       off after it. A pilot source puts two breakpoints 1 ps apart at the
+       burst's start, which cuts the step to 0.1 ps. tools/burst_area.py
+       divides the area of out - vref over the burst and 8 us of settling
+       by the burst's energy.
+     - channel_responsivity_typical from main at tt, against chan at tt in
+       the same run, and the post script's rectified current in the
+       burst's first nanosecond
+   * - C4
+     - ss_hot, amplifier at rest. The signal-tail cascode had Vds 0.229 V
+       against a Vdsat of 0.267 V, with its gate on buffer_output, and the
+       gain fell to 9.965 at det_out 1.51 V and 9.943 at 1.40 V. The gain
+       was never run with the input common mode that Q1's spread gives.
+     - moderate
+     - Both tails are cascoded from tail_bias, a diode about 0.25 V above
+       a cascode's Vgs, so their drains sit at the same level. At det_out
+       1.49 V (ss_hot, three sigma of Q1's area) the signal cascode keeps
+       0.14 V above its saturation voltage.
+     - amplifier_gain_low_input and amplifier_gain_high_input, the
+       closed-loop gain with det_out and rep_out moved down and up by three
+       sigma of Q1's area, at every corner and in the crossings record
    * - C5
      - The shunt choke L2 landed at vb_rf on the core's left edge, while
        vb_rf's 4 pF bypass sat at the top right, so its RF current ran
@@ -435,3 +489,15 @@ and are not in this table yet.
        series at the core's pins. The match was fitted again with it.
      - input_match and detector_responsivity at every corner, through
        core_wiring on the extracted core (datasheet, section 4)
+
+Three lesser cases were mended without a row. The comment that each fold
+cascode keeps current while both pairs steer their whole tails to one side
+was false, and the amplifier's source now says that the cascode on that side
+is cut off at that overload. The trim_in window written in the constraints
+and the logic bench's window now agree: the code is loaded on the third
+clock edge after enable rises (the fourth when enable meets the first flop's
+aperture), the logic bench moves trim_in at each period around the rise
+and checks the loaded code against that edge, and trim_in must be stable
+from two clock cycles before enable until ready. The Dicke integrator's first sample after each
+switch was not changed; its 0.07% temperature gain error is recorded in the
+datasheet's open items.

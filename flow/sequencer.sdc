@@ -34,10 +34,15 @@ set_output_delay {*}$outside -min 0.0 $outputs
 # so no path starts at them.
 set_false_path -from [get_ports {enable rst_n}]
 
-# trim_in is timed as a synchronous input, but the sequencer samples it only
-# on leaving power-down, at the third clock edge after enable rises. It must
-# be stable from two clock cycles before enable rises until ready, so no
-# sampling edge sees it change.
+# trim_in window
+# The code is loaded only on leaving power-down, on the third rising clock
+# edge after enable rises, behind the two synchroniser edges, which is 2 to 3
+# clock periods after the rise. An enable that rises inside the first flop's
+# aperture can be caught one edge later, and the code is then loaded on the
+# fourth edge, just over 3 periods after the rise. trim_in must be stable from
+# two clock cycles before enable rises until ready rises, a window that holds
+# the loading edge with margin on both sides. The port is still timed against
+# every clock edge as a synchronous input, which is stricter than needed.
 
 # Derates
 set_timing_derate -early 0.95

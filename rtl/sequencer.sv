@@ -6,7 +6,7 @@
 
 module sequencer #(
     parameter int PRECHARGE_CYCLES = 20,
-    parameter int SETTLE_CYCLES    = 18
+    parameter int SETTLE_CYCLES    = 24
 ) (
     input  logic       clk,
     input  logic       rst_n,

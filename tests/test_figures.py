@@ -156,6 +156,59 @@ def test_command_line_prints_out_at_ready(tmp_path, capsys):
     assert figures.main(["wake", str(tmp_path / "absent.txt"), "--threshold", "0.6", "--expected-sign", "1"]) == 1
 
 
+# ----------------------------------------------------------------------
+# out at the rise of ready against the detector's band
+# ----------------------------------------------------------------------
+# out rises from 0 V to 1.55 V, 0.15 V above vref, from 0.5 us after the edge
+# with a time constant of 0.3 us, and enters the 1.5 mV band at 2.58 us.
+def band_pct(ready_delay):
+    return 100 * 1.55 * math.exp(-(ready_delay - 0.5e-6) / 0.3e-6) / 0.15
+
+
+def test_out_at_ready_band_before_the_band(tmp_path):
+    result = ready_wake(tmp_path, ready_delay=2.45e-6)
+    assert result["t_settle_us"] == pytest.approx(0.5 + 0.3 * math.log(1.55 / 0.0015), rel=0.01)
+    assert result["t_ready_us"] < result["t_settle_us"]
+    assert result["out_at_ready_band_pct"] == pytest.approx(band_pct(2.45e-6), rel=0.01)
+    assert result["out_at_ready_band_pct"] > 1
+
+
+def test_out_at_ready_band_after_the_band(tmp_path):
+    result = ready_wake(tmp_path, ready_delay=2.75e-6)
+    assert result["t_ready_us"] > result["t_settle_us"]
+    assert result["out_at_ready_band_pct"] == pytest.approx(band_pct(2.75e-6), rel=0.01)
+    assert result["out_at_ready_band_pct"] < 1
+
+
+def test_out_at_ready_band_is_taken_from_the_offset(tmp_path):
+    # The offset is a tenth of the step here, so the two figures differ by 1.55 / 0.15.
+    result = ready_wake(tmp_path, ready_delay=1.5e-6)
+    assert result["out_at_ready_band_pct"] == pytest.approx(band_pct(1.5e-6), rel=0.01)
+    assert result["out_at_ready_pct"] == pytest.approx(100 * math.exp(-1.0 / 0.3), rel=0.01)
+
+
+def test_out_at_ready_band_takes_the_rising_edge(tmp_path):
+    result = ready_wake(tmp_path, ready_delay=1.5e-6, ready_drop=6e-6)
+    assert result["out_at_ready_band_pct"] == pytest.approx(band_pct(1.5e-6), rel=0.01)
+
+
+@pytest.mark.parametrize("sign, railed", [(-1.0, False), (1.0, True)])
+def test_out_at_ready_band_of_an_output_not_woken(tmp_path, sign, railed):
+    rows = exponential_wake(0.3e-6, 1e-6, 12e-6, sign=sign, ready_delay=6e-6)
+    for row in rows:
+        row[4] = 3.0 if railed and row[0] > 2e-6 else row[4]
+    table = figures.read_table(write_table(tmp_path / "wake.txt", WAKE_NAMES, rows))
+    result = figures.wake_figures(table, 0.6, 0.01, 10.0, 2.0, 1, 0.3)
+    assert (result["wake_valid"], result["out_at_ready_band_pct"]) == (0, 100.0)
+
+
+def test_command_line_prints_out_at_ready_band(tmp_path, capsys):
+    path = write_table(tmp_path / "wake.txt", WAKE_NAMES, exponential_wake(0.3e-6, 1e-6, 12e-6, ready_delay=2.75e-6))
+    assert figures.main(["wake", path, "--threshold", "0.6", "--expected-sign", "1"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["out_at_ready_band_pct"]) == pytest.approx(band_pct(2.75e-6), rel=0.01)
+
+
 def test_crossing_direction():
     time = [0.0, 1.0, 2.0, 3.0, 4.0]
     values = [1.0, 0.0, 0.0, 1.0, 1.0]
@@ -259,3 +312,76 @@ def test_load_paths_by_width():
 def test_hbt_probes_match_the_netlists():
     import hbt_probes
     assert hbt_probes.main(["--check"]) == 0
+
+
+# ----------------------------------------------------------------------
+# Amplifier noise from the channel's noise listing
+# ----------------------------------------------------------------------
+# Two amplifier devices of 0.3 and 0.4 uV/rtHz at the output, 0.5 uV/rtHz
+# together, behind a gain of 10 and in 1 uV/rtHz of output noise. Their
+# sources, the second flicker line and the devices outside xchan.xamp must
+# not count.
+AMP_LOG = os.path.join(CASES, "amp_noise.log")
+
+
+def amp_log_text():
+    with open(AMP_LOG) as handle:
+        return handle.read()
+
+
+@pytest.mark.parametrize("under", ["xchan.xamp.", "xchan.xamp"])
+def test_amplifier_noise_of_known_densities(under):
+    result = figures.amplifier_noise(amp_log_text(), under, "amp_gain")
+    assert result["inoise_nv"] == pytest.approx(50.0, rel=1e-6)
+    assert result["share"] == pytest.approx(0.25, rel=1e-6)
+    assert result["devices"] == 2
+
+
+def test_amplifier_noise_takes_device_totals_alone():
+    totals = figures.device_totals(amp_log_text(), "n.xchan.")
+    assert totals == pytest.approx({"n.xchan.xamp.xin_p.nsg13_lv_nmos": 3e-7, "n.xchan.xamp.xfb_r.nr1": 4e-7,
+                                    "n.xchan.xampx.xm1.nsg13_lv_pmos": 7e-7, "n.xchan.xcore.xdet.nr1": 9e-7})
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("amp_gain = 1.0000000000e+01\n", "", "no amp_gain"),
+    ("amp_gain = 1.0000000000e+01", "amp_gain = 0", "not a positive gain"),
+    ("amp_gain = 1.0000000000e+01", "amp_gain = -1.0e+01", "not a positive gain"),
+    ("amp_gain = 1.0000000000e+01", "amp_gain = nan", "not a positive gain"),
+    ("amp_gain = 1.0000000000e+01", "amp_gain = ten", "not a number"),
+    ("onoise_spectrum = 1.0000000000e-06\n", "", "onoise_spectrum"),
+    ("nsg13_lv_nmos = 3.0000000000e-07", "nsg13_lv_nmos = 3.0e-07x", "not a number"),
+    ("nsg13_lv_nmos = 3.0000000000e-07", "nsg13_lv_nmos = inf", "noise density"),
+    ("nsg13_lv_nmos = 3.0000000000e-07", "nsg13_lv_nmos = -3.0e-07", "noise density"),
+    ("xfb_r.nr1 = 4.0000000000e-07\n", "xfb_r.nr1 = 4.0000000000e-07\nonoise_n.xchan.xamp.xfb_r.nr1 = 4.0e-07\n",
+     "printed twice"),
+    ("onoise_n.xchan.xamp.xfb_r.nr1 = 4.0000000000e-07\n", "", "no device total"),
+    ("onoise_n.xchan.xamp.xin_p.nsg13_lv_nmos = 3.0000000000e-07\n", "", "printed twice"),
+    ("onoise_n.xchan.xamp.xfb_r.nr1_end 1 parasitic shot noise = ", "onoise_n.xchan.xamp.xfb_r.nr1_end 1 ", "cannot read"),
+])
+def test_amplifier_noise_fails_on_a_garbled_log(old, new, message):
+    text = amp_log_text()
+    assert old in text
+    with pytest.raises(figures.FigureError, match=message):
+        figures.amplifier_noise(text.replace(old, new), "xchan.xamp.", "amp_gain")
+
+
+def test_amplifier_noise_fails_without_devices():
+    with pytest.raises(figures.FigureError, match="no device noise"):
+        figures.amplifier_noise(amp_log_text(), "xchan.xbias.", "amp_gain")
+
+
+def test_command_line_prints_amplifier_noise(tmp_path, capsys):
+    options = ["--under", "xchan.xamp.", "--gain-name", "amp_gain", "--prefix", "amp"]
+    assert figures.main(["amp_noise", AMP_LOG, *options]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert printed.keys() == {"amp_inoise_nv", "amp_share", "amp_devices"}
+    assert float(printed["amp_inoise_nv"]) == pytest.approx(50.0, rel=1e-5)
+    assert float(printed["amp_share"]) == pytest.approx(0.25, rel=1e-5)
+    assert printed["amp_devices"] == "2"
+
+    garbled = tmp_path / "run.log"
+    garbled.write_text(amp_log_text().replace("amp_gain", "gain"))
+    assert figures.main(["amp_noise", str(garbled), *options]) == 1
+    assert "no amp_gain line" in capsys.readouterr().err
+    assert figures.main(["amp_noise", str(tmp_path / "absent.log"), *options]) == 1

@@ -21,6 +21,7 @@ RUNS = (
     (CHANNEL, "det"),
     (CHANNEL, "s11"),
     (CHANNEL, "amp"),
+    (CHANNEL, "nep"),
     (CHANNEL, "supply"),
     (CHANNEL, "wake"),
     (CORE,    "core"),

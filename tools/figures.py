@@ -145,15 +145,19 @@ def wake_figures(table, threshold, tolerance, settle_us, awake_window_us, expect
 
     # Ready against the pin
     # out's distance from settled at the rise of ready is given in percent of
-    # the step that t_wake's band is taken from. An output that has not woken
-    # scores the whole step.
+    # the whole wake step and in percent of out - vref, whose 1% is the band
+    # that t_settle is taken from. An output that has not woken scores 100 on
+    # both, so that it fails either row.
     ready = crossing(time, column(table, "ready"), threshold, rising=True, after=enable_edge)
     figures["t_ready_us"] = (ready - enable_edge) * 1e6
     figures["out_after_ready_us"] = figures["t_wake_us"] - figures["t_ready_us"]
     if valid:
-        figures["out_at_ready_pct"] = abs(value_at(time, out, ready) - out_final) / abs(step) * 100
+        distance = abs(value_at(time, out, ready) - out_final)
+        figures["out_at_ready_pct"] = distance / abs(step) * 100
+        figures["out_at_ready_band_pct"] = distance / abs(offset) * 100
     else:
         figures["out_at_ready_pct"] = 100.0
+        figures["out_at_ready_band_pct"] = 100.0
 
     # Active power
     awake_start, awake_stop = (final - awake_window_us * 1e-6, final)
@@ -187,15 +191,21 @@ def number(text, name):
         raise FigureError(f"{name} is {text!r}, not a number") from None
 
 
-def noise_share(text, device_paths):
-    """Share of the output noise power at the single .noise frequency that the
-    flicker terms of the devices at device_paths give."""
+def output_noise(text):
+    """Total output noise density of the single .noise frequency, V/rtHz."""
     totals = re.findall(r"(?m)^onoise_spectrum\s*=\s*(\S+)\s*$", text)
     if not totals:
         raise FigureError("the log has no onoise_spectrum line")
     total = number(totals[-1], "onoise_spectrum")
     if not total > 0:
         raise FigureError(f"the output noise is {total:g}, not a positive density")
+    return total
+
+
+def noise_share(text, device_paths):
+    """Share of the output noise power at the single .noise frequency that the
+    flicker terms of the devices at device_paths give."""
+    total = output_noise(text)
     prefixes = tuple(f"n.{path}." for path in device_paths)
     power = 0.0
     found = 0
@@ -209,6 +219,64 @@ def noise_share(text, device_paths):
     if not found:
         raise FigureError("no flicker contribution of the chosen devices")
     return {"flicker_share": power / total ** 2, "flicker_nv": math.sqrt(power) * 1e9, "flicker_devices": found}
+
+
+def device_totals(text, prefix):
+    """Output noise density of each device whose name starts with prefix.
+    Every other line of the device names it as the device followed by an
+    underscore and a source, and the PSP models print their flicker line twice."""
+    names = []
+    for line in text.splitlines():
+        if not line.startswith("onoise_" + prefix):
+            continue
+        name, equals, value = line[len("onoise_"):].partition("=")
+        if not equals:
+            raise FigureError(f"cannot read the noise line {line.strip()!r}")
+        names.append((name.strip(), value.strip()))
+
+    plain = {name for name, _ in names if " " not in name}
+
+    def device_of(name, devices):
+        for index, character in enumerate(name):
+            if character == "_" and name[:index] in devices:
+                return name[:index]
+        return None
+
+    totals = {}
+    for name, value in names:
+        if " " in name or device_of(name, plain):
+            continue
+        if name in totals:
+            raise FigureError(f"the device {name} is printed twice")
+        density = number(value, name)
+        if not math.isfinite(density) or density < 0:
+            raise FigureError(f"the noise density of {name} is {value}")
+        totals[name] = density
+
+    # A source line without its device would hide that device's noise.
+    for name, _ in names:
+        if name not in totals and not device_of(name, totals):
+            raise FigureError(f"the noise line {name} has no device total")
+    return totals
+
+
+def amplifier_noise(text, under, gain_name):
+    """Noise of the devices below the instance path under, referred to the
+    amplifier's input through the closed-loop gain printed as gain_name."""
+    total = output_noise(text)
+    gains = re.findall(rf"(?m)^{re.escape(gain_name)}\s*=\s*(\S+)\s*$", text)
+    if not gains:
+        raise FigureError(f"the log has no {gain_name} line")
+    gain = number(gains[-1], gain_name)
+    if not (math.isfinite(gain) and gain > 0):
+        raise FigureError(f"{gain_name} is {gain:g}, not a positive gain")
+
+    prefix = "n." + (under if under.endswith(".") else under + ".")
+    totals = device_totals(text, prefix)
+    if not totals:
+        raise FigureError(f"no device noise below {under}")
+    power = sum(density ** 2 for density in totals.values())
+    return {"inoise_nv": math.sqrt(power) / gain * 1e9, "share": power / total ** 2, "devices": len(totals)}
 
 
 def load_paths(netlists, leaf, width, under):
@@ -252,15 +320,25 @@ def main(arguments=None):
     noise.add_argument("--width", type=netlist.spice_number, required=True, help="width of the loads, such as 2u")
     noise.add_argument("--under", required=True, help="instance path that holds the loads, such as xchan.xcore.")
     noise.add_argument("--prefix", default="rl")
+    amplifier = commands.add_parser("amp_noise")
+    amplifier.add_argument("table", help="the ngspice log with the noise plot printed")
+    amplifier.add_argument("--under", required=True, help="instance path of the amplifier, such as xchan.xamp.")
+    amplifier.add_argument("--gain-name", required=True, help="the printed closed-loop gain, such as amp_gain")
+    amplifier.add_argument("--prefix", default="amp")
     options = parser.parse_args(arguments)
     path = options.table if os.path.isabs(options.table) else os.path.join(os.environ.get("SIGNOFF_DIR", "."), options.table)
     try:
-        if options.bench == "noise":
+        if options.bench in ("noise", "amp_noise"):
             try:
                 with open(path) as handle:
                     text = handle.read()
             except OSError as error:
                 raise FigureError(f"cannot read {path}: {error.strerror}") from None
+        if options.bench == "amp_noise":
+            for name, value in amplifier_noise(text, options.under, options.gain_name).items():
+                print(f"{options.prefix}_{name} = {value:.6g}")
+            return 0
+        if options.bench == "noise":
             folder = os.path.dirname(path)
             paths = load_paths([os.path.join(folder, "run.sp"), os.path.join(folder, "cells.spice")],
                                options.leaf, options.width, options.under)

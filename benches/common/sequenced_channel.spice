@@ -74,6 +74,11 @@ Xchan rf_in bias_en precharge trim0 trim1 trim2 trim3 trim4 trim5
 +     out vref det_out rep_out det_emitter vdd vdd_logic 0 radiometer_channel
 Vemitter det_emitter 0 0
 
-Vrf   rf_source 0 sin(0 {rf_amp} 94G {t_rf})
-Rrf   rf_source rf_in 50
-Cadc  out 0 2p
+* RF held on to the end by default. A deck that ends a burst sets t_rf_stop
+* after its include, a whole number of cycles after t_rf, so that the second
+* source cancels the first exactly from then on.
+.param t_rf_stop = 1
+Vrf      rf_source rf_return sin(0 {rf_amp} 94G {t_rf})
+Vrf_stop rf_return 0         sin(0 {-rf_amp} 94G {t_rf_stop})
+Rrf      rf_source rf_in     50
+Cadc     out       0         2p

@@ -7,7 +7,7 @@
 module sequencer_tb;
 
     localparam int  PRECHARGE_CYCLES      = 20;
-    localparam int  SETTLE_CYCLES         = 18;
+    localparam int  SETTLE_CYCLES         = 24;
     localparam real PERIOD_NS             = 100.0;
     localparam int  TRIM_CODES            = 64;
 
@@ -425,11 +425,15 @@ module sequencer_tb;
     // trim_in around its window
     // ------------------------------------------------------------------
     // trim_in must be stable from WINDOW_LEAD cycles before enable rises until
-    // ready. A move outside the window must leave the code that was stable in
-    // it. A move inside breaks the rule, and then the code taken must still be
-    // one of the two whole codes and held until power-down.
-    localparam int WINDOW_LEAD = 2;
-    localparam int READY_AFTER = PRECHARGE_CYCLES + SETTLE_CYCLES + 3;
+    // ready rises. The code is loaded on the third rising clock edge after
+    // enable rises, behind the two synchroniser edges, which is 2 to 3 periods
+    // after the rise. Here enable rises on a falling edge, so that edge comes
+    // SAMPLE_AFTER periods later. A move outside the window must leave the
+    // code that was stable in it. A move inside breaks the rule, and then the
+    // code present at the loading edge must be taken and held until power-down.
+    localparam int  WINDOW_LEAD  = 2;
+    localparam real SAMPLE_AFTER = 2.5;
+    localparam int  READY_AFTER  = PRECHARGE_CYCLES + SETTLE_CYCLES + 3;
 
     // trim_in moves from held to moved at offset periods from the rising enable
     // (negative before it), or on the rise of ready when at_ready is set.
@@ -443,7 +447,7 @@ module sequencer_tb;
         sleep();
         trim_in = held;
         clocks(WINDOW_LEAD + 4);
-        expected_trim = (at_ready || offset >= READY_AFTER) ? held : moved;
+        expected_trim = (at_ready || offset > SAMPLE_AFTER) ? held : moved;
 
         @(negedge clk);
         if (!at_ready && offset < 0) begin
@@ -460,12 +464,11 @@ module sequencer_tb;
             join_none
         end
 
+        // The code is loaded on the edge that raises bias_en.
         wait (bias_en === 1'b1);
         #1;
-        if (in_window) begin
-            if (trim === held || trim === moved) expected_trim = trim;
-            else fail($sformatf("%s: trim %b is neither %0d nor %0d", when, trim, held, moved));
-        end
+        if (trim !== expected_trim)
+            fail($sformatf("%s: trim %0d when bias_en rose, expected %0d", when, trim, expected_trim));
 
         wait (ready === 1'b1);
         if (at_ready) trim_in = moved;
@@ -477,6 +480,40 @@ module sequencer_tb;
         clocks(SETTLE_CYCLES);
         if (trim !== expected_trim)
             fail($sformatf("%s: trim %0d moved while awake", when, trim));
+    endtask
+
+    // Loading edge against the phase of enable
+    // trim_in is changed 1 ns after the second and after the third rising edge
+    // that follow enable's rise. The code must be the one present at the third
+    // edge, 2 to 3 periods after the rise.
+    task automatic loading_edge(input real phase_ns, input logic [5:0] early, input logic [5:0] present, input logic [5:0] late);
+        real rise, delay;
+
+        sleep();
+        trim_in       = early;
+        expected_trim = present;
+        @(posedge clk);
+        #(phase_ns);
+        enable = 1'b1;
+        rise   = $realtime;
+
+        repeat (2) @(posedge clk);
+        #1;
+        if (bias_en !== 1'b0) fail($sformatf("enable %.0f ns after an edge: bias_en rose before the third edge", phase_ns));
+        trim_in = present;
+        @(posedge clk);
+        delay = ($realtime - rise) / PERIOD_NS;
+        #1;
+        trim_in = late;
+        if (bias_en !== 1'b1) fail($sformatf("enable %.0f ns after an edge: bias_en low after the third edge", phase_ns));
+        if (!(delay > 2.0 && delay <= 3.0))
+            fail($sformatf("enable %.0f ns after an edge: third edge %.2f periods after it", phase_ns, delay));
+
+        wait (ready === 1'b1);
+        clocks(2);
+        $display("enable %.0f ns after an edge: code loaded %.2f periods after it, sampled %0d", phase_ns, delay, trim);
+        if (trim !== present)
+            fail($sformatf("enable %.0f ns after an edge: trim %0d, expected %0d", phase_ns, trim, present));
     endtask
 
     // ------------------------------------------------------------------
@@ -589,8 +626,13 @@ module sequencer_tb;
         trim_moved(-WINDOW_LEAD + 1, 1'b0, 6'd21, 6'd42);
         trim_moved(0,                1'b0, 6'd42, 6'd21);
         trim_moved(1,                1'b0, 6'd21, 6'd42);
-        trim_moved(3,                1'b0, 6'd42, 6'd21);
-        trim_moved(READY_AFTER - 1,  1'b0, 6'd21, 6'd42);
+        trim_moved(2,                1'b0, 6'd42, 6'd21);
+        trim_moved(3,                1'b0, 6'd21, 6'd42);
+        trim_moved(READY_AFTER - 1,  1'b0, 6'd42, 6'd21);
+
+        // Loading edge with enable just after and just before a rising edge
+        loading_edge(1.0,             6'd7, 6'd56, 6'd14);
+        loading_edge(PERIOD_NS - 1.0, 6'd56, 6'd7, 6'd14);
         sleep();
 
         // Trim search through the sequencer, each step a power-down and a wake

@@ -80,12 +80,12 @@ The datasheet (doc/datasheet.rst) gives the same tables with the figures that ar
 
 ## Commands
 
-`make` builds the sequencer's co-simulation module and the core's GDS and runs the quick benches at the typical corner side by side on the machine's cores through `signoff sim`, without mismatch samples, and prints one results table. main (the whole sequenced channel with RF, the longest run of the sign-off), the model bench and the stock flow have targets of their own. `make test` is the continuous-integration command: unit tests of the project's own measurements, a lint and synthesis check of the sequencer, the core's GDS, and the whole `signoff run` of each configuration in signoff/. The configurations run side by side, each with its own share of the cores (the channel's, which holds main, takes every core, and the drawn core's short run one more), and `make test` prints each run's log, each configuration's wall and CPU time, and then the open items of `signoff/pending`. It fails when any run fails. `.ci/run` installs what it needs and calls `make test`. The time of each configuration in the run that the tables name is in the last results table.
+`make` builds the sequencer's co-simulation module and the core's GDS and runs the quick benches at the typical corner side by side on the machine's cores through `signoff sim`, without mismatch samples, and prints one results table. main (the whole sequenced channel with a 94 GHz burst, the longest run of the sign-off), the model bench and the stock flow have targets of their own. `make test` is the continuous-integration command: unit tests of the project's own measurements, a lint and synthesis check of the sequencer, the core's GDS, and the whole `signoff run` of each configuration in signoff/. The configurations run side by side, each with its own share of the cores (the channel's, which holds main, takes every core, and the drawn core's short run one more), and `make test` prints each run's log, each configuration's wall and CPU time, and then the open items of `signoff/pending`. It fails when any run fails. `.ci/run` installs what it needs and calls `make test`. The time of each configuration in the run that the tables name is in the last results table.
 
 | Target | What it does |
 |---|---|
 | `make` | co-simulation module, GDS, then the quick benches at `CORNER` (default tt) in one table |
-| `make main` | the whole sequenced channel with a 94 GHz step at `CORNER` |
+| `make main` | the whole sequenced channel with a 94 GHz burst at `CORNER` |
 | `make model` | the model bench at `CORNER`: block runs, model parameters, the model's frames in Icarus and the channel on transistors |
 | `make flow` | the sequencer through the stock ORFS flow, with its slack and routing figures |
 | `make test` | unit tests, lint, GDS, whole sign-off run of every configuration, open items |
