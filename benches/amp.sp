@@ -138,12 +138,14 @@ alter Isig acmag=0
 * its small-signal value.
 * The sweep runs to 1.5 times the current that would take out to vdd at
 * the small-signal transimpedance, so a low gain still reaches the rail.
+* The slope is taken in magnitude with a floor, because out lies flat on
+* the rail at the end of the sweep, where a zero slope stopped the deck.
 let i_stop = $i_null + 1.5 * ($v_rail - $v_out) / $z_t
 set i_stop = $&i_stop
 dc Isig $i_null $i_stop 5n
 let v_in     = v(rep_out) - v(det_out)
 let g_slope  = deriv(v(out)) / deriv(v_in)
-let g_dev_db = abs(db(g_slope / $gain_cl))
+let g_dev_db = abs(db(abs(g_slope / $gain_cl) + 1e-9))
 let swing    = v(out) - v(vref)
 meas dc i_linear_edge when g_dev_db=1 rise=1
 meas dc out_linear    find swing at=i_linear_edge

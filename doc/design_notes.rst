@@ -496,6 +496,16 @@ bench now prints out's distance from settled at ready in percent of that
 step (row ready_in_detector_band), and SETTLE_CYCLES is 24, so ready rises
 at 4.63 us.
 
+5.8 Divider fault stopped the range sweep at a flat rail
+---------------------------------------------------------
+
+With the resized amplifier and the divider planted at a ratio of four, out
+lay exactly flat on its rail at the end of the amp bench's range sweep at
+ss_cold and one more corner, db of the zero slope stopped the deck, and the
+gain rows had no value there, so the fault could not be caught. The slope
+is now taken in magnitude with a floor, and the planted fault gives a gain
+of 4.98 to 5.03 at every corner, which fails.
+
 6 Drawn core
 ============
 
