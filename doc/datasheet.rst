@@ -368,8 +368,10 @@ instant is out_at_ready_pct, within the 1% of the row ready_settled at every
 corner. The detectors settle to 1% of one trim step at t_settle_us, and
 out's distance at ready in percent of that step is out_at_ready_band_pct
 (row ready_in_detector_band). While
-the amplifier starts inside the precharge interval, out swings toward the
-upper rail for a few hundred nanoseconds before it settles under feedback.
+the amplifier starts inside the precharge interval, out rises to about
+1.2 V, where its folded cascode waits for the cascode bias and the mirror
+node to charge, and it settles under feedback about a microsecond after the
+release.
 
 The wake sequence at tt is drawn in the next figure, from the table that the
 wake bench wrote in the same run. The replica runs one code low, so out

@@ -1,6 +1,6 @@
 .. Written by tools/results_tables.py from the values of a whole sign-off run. Do not edit.
 
-radiometer_core.toml (verdict PASS, make test in .ci/run on a clean clone of 9e114fc, 2026-12-24):
+radiometer_core.toml (verdict PASS, make test in .ci/run on a clean clone of ab7d555, 2026-12-24):
 
 .. list-table::
    :header-rows: 1
@@ -28,7 +28,7 @@ radiometer_core.toml (verdict PASS, make test in .ci/run on a clean clone of 9e1
      - extracted core
      - pass
 
-babyradiometer.toml (verdict PASS, make test in .ci/run on a clean clone of 9e114fc, 2026-12-24):
+babyradiometer.toml (verdict PASS, make test in .ci/run on a clean clone of ab7d555, 2026-12-24):
 
 .. list-table::
    :header-rows: 1
@@ -47,7 +47,7 @@ babyradiometer.toml (verdict PASS, make test in .ci/run on a clean clone of 9e11
    * - detector_responsivity
      - at least 100
      - kV/W
-     - 445.9
+     - 446
      - 268.6
      - 525.4
      - 649.1
@@ -58,10 +58,10 @@ babyradiometer.toml (verdict PASS, make test in .ci/run on a clean clone of 9e11
    * - channel_nep
      - at most 5
      - pW/rtHz
-     - 0.8891
-     - 1.699
-     - 0.8189
-     - 0.5117
+     - 0.6985
+     - 1.319
+     - 0.6958
+     - 0.3923
      -
      - nep (benches/nep.sp)
      - extracted core with the schematic amplifier, level shifters and sg13g2_inv_1
@@ -80,10 +80,10 @@ babyradiometer.toml (verdict PASS, make test in .ci/run on a clean clone of 9e11
    * - wake_time
      - at most 5
      - us
-     - 3.01
-     - 3.276
-     - 3.243
-     - 2.796
+     - 3.253
+     - 3.637
+     - 3.631
+     - 3.007
      -
      - wake (benches/wake.sp)
      - extracted core with the schematic amplifier, level shifters, sg13g2_buf_1 and sg13g2_inv_1
@@ -92,9 +92,9 @@ babyradiometer.toml (verdict PASS, make test in .ci/run on a clean clone of 9e11
      - at most 200
      - nA
      -
-     - 0.288
+     - 0.503
      -
-     - 3.236
+     - 3.664
      -
      - pd (benches/pd.sp)
      - extracted core with the schematic amplifier, level shifters, sg13g2_buf_1 and sg13g2_inv_1
@@ -102,7 +102,7 @@ babyradiometer.toml (verdict PASS, make test in .ci/run on a clean clone of 9e11
    * - active_power
      - at most 1
      - mW
-     - 0.4505
+     - 0.4382
      -
      -
      -
@@ -113,10 +113,10 @@ babyradiometer.toml (verdict PASS, make test in .ci/run on a clean clone of 9e11
    * - amplifier_phase_margin
      - at least 55
      - deg
-     - 91.12
-     - 93.44
-     - 91.1
-     - 88.66
+     - 68.43
+     - 72.25
+     - 70.13
+     - 65.11
      -
      - amp (benches/amp.sp)
      - extracted core with the schematic amplifier
@@ -124,7 +124,7 @@ babyradiometer.toml (verdict PASS, make test in .ci/run on a clean clone of 9e11
    * - detector_responsivity_stretch
      - at least 300 (stretch)
      - kV/W
-     - 445.9
+     - 446
      -
      -
      -
@@ -135,7 +135,7 @@ babyradiometer.toml (verdict PASS, make test in .ci/run on a clean clone of 9e11
    * - channel_responsivity_typical
      - at least 1
      - MV/W
-     - 1.134
+     - 4.472
      -
      -
      -
@@ -146,10 +146,10 @@ babyradiometer.toml (verdict PASS, make test in .ci/run on a clean clone of 9e11
    * - channel_responsivity
      - at least 1
      - MV/W
-     - 4.442
-     - 2.699
-     - 5.241
-     - 6.396
+     - 4.453
+     - 2.69
+     - 5.245
+     - 6.45
      -
      - chan (benches/chan.sp)
      - extracted core with the schematic amplifier, level shifters and sg13g2_inv_1
@@ -161,7 +161,7 @@ babyradiometer.toml (verdict PASS, make test in .ci/run on a clean clone of 9e11
      -
      -
      -
-     - 3.849 to 4.649 (10)
+     - 3.864 to 4.692 (10)
      - chan (benches/chan.sp)
      - extracted core with the schematic amplifier, level shifters and sg13g2_inv_1
      - pass
@@ -179,10 +179,10 @@ babyradiometer.toml (verdict PASS, make test in .ci/run on a clean clone of 9e11
    * - bias_startup
      - at most 5
      - us
-     - 0.5957
-     - 0.5204
-     - 0.6524
-     - 0.5878
+     - 0.5599
+     - 0.5193
+     - 0.6533
+     - 0.577
      -
      - startup (benches/startup.sp)
      - extracted core with the schematic amplifier and level shifters
@@ -190,10 +190,10 @@ babyradiometer.toml (verdict PASS, make test in .ci/run on a clean clone of 9e11
    * - model_agreement
      - at most 0.5
      - dB
-     - 0.001363
-     - 0.05918
-     - 0.005271
-     - 0.08961
+     - 0.001199
+     - 0.05912
+     - 0.005176
+     - 0.08976
      -
      - model (python3 tools/model_bench.py)
      - model (extracted core with the schematic amplifier, level shifters, sg13g2_buf_1 and sg13g2_inv_1)
@@ -201,10 +201,10 @@ babyradiometer.toml (verdict PASS, make test in .ci/run on a clean clone of 9e11
    * - model_netd
      - reported (stretch)
      - K
-     - 36.15
-     - 69.77
-     - 33.48
-     - 20.9
+     - 28.4
+     - 54.19
+     - 28.44
+     - 16.02
      -
      - model (python3 tools/model_bench.py)
      - model (extracted core with the schematic amplifier, level shifters, sg13g2_buf_1 and sg13g2_inv_1)
@@ -234,7 +234,7 @@ babyradiometer.toml (verdict PASS, make test in .ci/run on a clean clone of 9e11
    * - sequencer_setup_slack
      - at least 0
      - ns
-     - 77.56
+     - 77.61
      -
      -
      -
@@ -245,7 +245,7 @@ babyradiometer.toml (verdict PASS, make test in .ci/run on a clean clone of 9e11
    * - sequencer_hold_slack
      - at least 0
      - ns
-     - 0.0999
+     - 0.107
      -
      -
      -
@@ -267,10 +267,10 @@ babyradiometer.toml (verdict PASS, make test in .ci/run on a clean clone of 9e11
    * - hbt_voltage_awake
      - at most 1.5
      - V
-     - 1.131
-     - 1.076
-     - 1.116
-     - 1.192
+     - 1.129
+     - 1.074
+     - 1.114
+     - 1.19
      -
      - wake (benches/wake.sp)
      - extracted core with the schematic amplifier, level shifters, sg13g2_buf_1 and sg13g2_inv_1
@@ -279,9 +279,9 @@ babyradiometer.toml (verdict PASS, make test in .ci/run on a clean clone of 9e11
      - at most 1.5
      - V
      -
-     - 1.076
+     - 1.074
      -
-     - 1.127
+     - 1.125
      -
      - pd (benches/pd.sp)
      - extracted core with the schematic amplifier, level shifters, sg13g2_buf_1 and sg13g2_inv_1
@@ -289,10 +289,10 @@ babyradiometer.toml (verdict PASS, make test in .ci/run on a clean clone of 9e11
    * - channel_compression
      - at least -1 and at most 1
      - dB
-     - -0.005753
-     - -0.004904
-     - -0.007164
-     - -0.005456
+     - -0.003554
+     - -0.004515
+     - -0.003916
+     - 0.003768
      -
      - chan (benches/chan.sp)
      - extracted core with the schematic amplifier, level shifters and sg13g2_inv_1
@@ -304,17 +304,17 @@ babyradiometer.toml (verdict PASS, make test in .ci/run on a clean clone of 9e11
      -
      -
      -
-     - -0.01274 to 0.001452 (10)
+     - -0.01259 to 0.004017 (10)
      - chan (benches/chan.sp)
      - extracted core with the schematic amplifier, level shifters and sg13g2_inv_1
      - pass
    * - detector_settling
      - at most 5
      - us
-     - 3.76
-     - 4.098
-     - 4.126
-     - 3.495
+     - 4.358
+     - 4.1
+     - 4.059
+     - 4.205
      -
      - wake (benches/wake.sp)
      - extracted core with the schematic amplifier, level shifters, sg13g2_buf_1 and sg13g2_inv_1
@@ -322,21 +322,54 @@ babyradiometer.toml (verdict PASS, make test in .ci/run on a clean clone of 9e11
    * - amplifier_gain
      - at least 9.9 and at most 10.1
      -
-     - 9.982
-     - 9.993
-     - 9.981
-     - 9.971
+     - 10.01
+     - 9.959
+     - 9.99
+     - 10.05
      -
      - amp (benches/amp.sp)
      - extracted core with the schematic amplifier
      - pass
+   * - amplifier_gain_low_input
+     - at least 9.9 and at most 10.1
+     -
+     - 9.984
+     - 9.916
+     - 9.956
+     - 10.04
+     -
+     - amp (benches/amp.sp)
+     - extracted core with the schematic amplifier
+     - pass
+   * - amplifier_gain_high_input
+     - at least 9.9 and at most 10.1
+     -
+     - 10.02
+     - 9.987
+     - 10.02
+     - 10.07
+     -
+     - amp (benches/amp.sp)
+     - extracted core with the schematic amplifier
+     - pass
+   * - amplifier_input_noise
+     - at most 100
+     - nV/rtHz
+     - 83.32
+     - 95.67
+     - 80.56
+     - 73.55
+     -
+     - nep (benches/nep.sp)
+     - extracted core with the schematic amplifier, level shifters and sg13g2_inv_1
+     - pass
    * - model_output_ratio
      - at least 9.9 and at most 10.1
      -
-     - 9.982
-     - 9.993
-     - 9.981
-     - 9.971
+     - 10.01
+     - 9.959
+     - 9.99
+     - 10.05
      -
      - model_ratio (python3 tools/model_bench.py ratio)
      - extracted core with the schematic amplifier
@@ -344,10 +377,10 @@ babyradiometer.toml (verdict PASS, make test in .ci/run on a clean clone of 9e11
    * - vref_buffer_phase_margin
      - at least 55
      - deg
-     - 79.95
-     - 84.37
-     - 84.14
-     - 73.78
+     - 78.39
+     - 83.04
+     - 82.98
+     - 72.17
      -
      - amp (benches/amp.sp)
      - extracted core with the schematic amplifier
@@ -355,10 +388,10 @@ babyradiometer.toml (verdict PASS, make test in .ci/run on a clean clone of 9e11
    * - ready_time
      - at most 5
      - us
-     - 4.026
-     - 4.026
-     - 4.026
-     - 4.026
+     - 4.626
+     - 4.626
+     - 4.626
+     - 4.626
      -
      - wake (benches/wake.sp)
      - extracted core with the schematic amplifier, level shifters, sg13g2_buf_1 and sg13g2_inv_1
@@ -366,10 +399,21 @@ babyradiometer.toml (verdict PASS, make test in .ci/run on a clean clone of 9e11
    * - ready_settled
      - at most 1
      - %
-     - 0.04012
-     - 0.1455
-     - 0.1315
-     - 0.008626
+     - 0.05615
+     - 0.05219
+     - 0.07393
+     - 0.01349
+     -
+     - wake (benches/wake.sp)
+     - extracted core with the schematic amplifier, level shifters, sg13g2_buf_1 and sg13g2_inv_1
+     - pass
+   * - ready_in_detector_band
+     - at most 1
+     - %
+     - 0.5771
+     - 0.4169
+     - 0.7072
+     - 0.1882
      -
      - wake (benches/wake.sp)
      - extracted core with the schematic amplifier, level shifters, sg13g2_buf_1 and sg13g2_inv_1
@@ -377,10 +421,10 @@ babyradiometer.toml (verdict PASS, make test in .ci/run on a clean clone of 9e11
    * - supply_rejection_1khz
      - at most -60
      - dB
-     - -77.78
-     - -71.4
-     - -76.32
-     - -80.58
+     - -87.76
+     - -75.07
+     - -88.7
+     - -91.49
      -
      - supply (benches/supply.sp)
      - extracted core with the schematic amplifier, level shifters and sg13g2_inv_1
@@ -388,16 +432,16 @@ babyradiometer.toml (verdict PASS, make test in .ci/run on a clean clone of 9e11
    * - supply_rejection_1mhz
      - at most -20
      - dB
-     - -33.36
-     - -34.96
-     - -33.53
-     - -34.05
+     - -32.3
+     - -38.67
+     - -31.23
+     - -28.4
      -
      - supply (benches/supply.sp)
      - extracted core with the schematic amplifier, level shifters and sg13g2_inv_1
      - pass
 
-Figures of the wake bench (make test in .ci/run on a clean clone of 9e114fc, 2026-12-24):
+Figures of the wake bench (make test in .ci/run on a clean clone of ab7d555, 2026-12-24):
 
 .. list-table::
    :header-rows: 1
@@ -408,37 +452,42 @@ Figures of the wake bench (make test in .ci/run on a clean clone of 9e114fc, 202
      - ss_cold
      - ff_cold
    * - wake.t_ready_us
-     - 4.026
-     - 4.026
-     - 4.026
-     - 4.026
+     - 4.626
+     - 4.626
+     - 4.626
+     - 4.626
    * - wake.out_at_ready_pct
-     - 0.04012
-     - 0.1455
-     - 0.1315
-     - 0.008626
+     - 0.05615
+     - 0.05219
+     - 0.07393
+     - 0.01349
+   * - wake.out_at_ready_band_pct
+     - 0.5771
+     - 0.4169
+     - 0.7072
+     - 0.1882
    * - wake.t_wake_us
-     - 3.01
-     - 3.276
-     - 3.243
-     - 2.796
+     - 3.253
+     - 3.637
+     - 3.631
+     - 3.007
    * - wake.t_settle_us
-     - 3.76
-     - 4.098
-     - 4.126
-     - 3.495
+     - 4.358
+     - 4.1
+     - 4.059
+     - 4.205
    * - wake.out_settled_mv
-     - 143.7
-     - 202.5
-     - 151.6
-     - 96.82
+     - 150.4
+     - 210.3
+     - 156.6
+     - 103.2
    * - wake.vref_excursion_mv
-     - 0.2344
-     - 0.2427
-     - 0.19
-     - 0.241
+     - 0.1479
+     - 0.1392
+     - 0.1448
+     - 0.1805
 
-Figures of the model bench (make test in .ci/run on a clean clone of 9e114fc, 2026-12-24):
+Figures of the model bench (make test in .ci/run on a clean clone of ab7d555, 2026-12-24):
 
 .. list-table::
    :header-rows: 1
@@ -449,35 +498,35 @@ Figures of the model bench (make test in .ci/run on a clean clone of 9e114fc, 20
      - ss_cold
      - ff_cold
    * - model.model_resp_mvw
-     - 4.449
-     - 2.679
-     - 5.236
-     - 6.473
+     - 4.46
+     - 2.67
+     - 5.24
+     - 6.528
    * - model.chan_resp_mvw
-     - 4.448
-     - 2.698
-     - 5.239
-     - 6.407
+     - 4.459
+     - 2.689
+     - 5.243
+     - 6.46
    * - model.err_signed_db
-     - 0.001363
-     - -0.05918
-     - -0.005271
-     - 0.08961
+     - 0.001199
+     - -0.05912
+     - -0.005176
+     - 0.08976
    * - model.netd_k
-     - 36.15
-     - 69.77
-     - 33.48
-     - 20.9
+     - 28.4
+     - 54.19
+     - 28.44
+     - 16.02
    * - model.netd_equation_k
-     - 39.37
-     - 76
-     - 36.46
-     - 22.76
+     - 30.93
+     - 59.02
+     - 30.98
+     - 17.45
    * - model.scene_estimate_k
-     - 308.7
-     - 307.5
-     - 308.8
-     - 309.2
+     - 309
+     - 308
+     - 308.9
+     - 309.4
    * - model.bandwidth_ghz
      - 11.55
      - 11.53
@@ -486,7 +535,7 @@ Figures of the model bench (make test in .ci/run on a clean clone of 9e114fc, 20
    * - model.current_resp_a_w
      - 4.46
      - 2.457
-     - 3.782
+     - 3.783
      - 7.773
    * - model.load_kohm
      - 99.94
@@ -494,30 +543,30 @@ Figures of the model bench (make test in .ci/run on a clean clone of 9e114fc, 20
      - 138.7
      - 83.52
    * - model.gain
-     - 9.982
-     - 9.993
-     - 9.981
-     - 9.971
+     - 10.01
+     - 9.959
+     - 9.99
+     - 10.05
    * - model.noise_nv
-     - 3949
-     - 4584
-     - 4292
-     - 3272
+     - 3110
+     - 3548
+     - 3650
+     - 2530
    * - model.wake_tau_us
-     - 0.3182
-     - 0.3904
-     - 0.3914
-     - 0.2608
+     - 0.2748
+     - 0.364
+     - 0.3516
+     - 0.2219
    * - model.precharge_offset_mv
-     - -6.908
-     - -9.119
-     - -5.365
-     - -5.917
+     - -0.5243
+     - -0.6723
+     - -0.4462
+     - -0.4244
    * - model.release_offset_mv
-     - -6.246
-     - -15.53
-     - -7.17
-     - -4.625
+     - -66.42
+     - -166.5
+     - -263.5
+     - -1.769
    * - model.trim_step_mv
      - 15.55
      - 21.69
@@ -529,17 +578,17 @@ Figures of the model bench (make test in .ci/run on a clean clone of 9e114fc, 20
      - 16.18
      - 10.71
    * - model.i_active_ua
-     - 136.5
-     - 145.4
-     - 104.1
-     - 130
+     - 132.8
+     - 143
+     - 101.6
+     - 125.6
    * - model.i_pd_na
-     - 0.1629
-     - 0.288
-     - 0.1176
-     - 0.3867
+     - 0.3851
+     - 0.503
+     - 0.1548
+     - 0.6553
 
-Figures of the supply bench (make test in .ci/run on a clean clone of 9e114fc, 2026-12-24):
+Figures of the supply bench (make test in .ci/run on a clean clone of ab7d555, 2026-12-24):
 
 .. list-table::
    :header-rows: 1
@@ -550,32 +599,32 @@ Figures of the supply bench (make test in .ci/run on a clean clone of 9e114fc, 2
      - ss_cold
      - ff_cold
    * - supply.psr_1khz_db
-     - -77.78
-     - -71.4
-     - -76.32
-     - -80.58
+     - -87.76
+     - -75.07
+     - -88.7
+     - -91.49
    * - supply.psr_10khz_db
-     - -68.23
-     - -65.13
-     - -64.96
-     - -70.17
+     - -73.42
+     - -70.9
+     - -71.05
+     - -72.49
    * - supply.psr_100khz_db
-     - -48.78
-     - -46.47
-     - -45.47
-     - -50.59
+     - -49.79
+     - -50.31
+     - -47.5
+     - -49.3
    * - supply.psr_1mhz_db
-     - -33.36
-     - -34.96
-     - -33.53
-     - -34.05
+     - -32.3
+     - -38.67
+     - -31.23
+     - -28.4
    * - supply.psr_worst_db
-     - -33.36
-     - -34.87
-     - -33.52
-     - -34.05
+     - -30.29
+     - -34.02
+     - -30
+     - -27.54
 
-Time of each configuration's sign-off run (make test in .ci/run on a clean clone of 9e114fc, 2026-12-24):
+Time of each configuration's sign-off run (make test in .ci/run on a clean clone of ab7d555, 2026-12-24):
 
 .. list-table::
    :header-rows: 1
@@ -588,19 +637,19 @@ Time of each configuration's sign-off run (make test in .ci/run on a clean clone
      - Faults group (min)
    * - radiometer_core
      - 1
+     - 0.7
+     - 0.7
      - 0.6
-     - 0.6
-     - 0.5
-     - 0.1
+     - 0.2
    * - babyradiometer
      - 8
-     - 29.0
-     - 87.8
-     - 27.4
-     - 1.7
+     - 13.5
+     - 78.7
+     - 11.5
+     - 2.0
    * - all, side by side
      -
-     - 29.0
-     - 88.4
+     - 13.5
+     - 79.4
      -
      -

@@ -24,56 +24,60 @@ The tables below are written by tools/results_tables.py (`make results`) from th
 The channel's configuration lists the amplifier and level shifters as schematics, so signoff's own table in the CI log prints "met on the schematic" for every row of babyradiometer.toml, also for rows whose runs held the extracted core. The core's own configuration (radiometer_core.toml) has a layout alone and prints "met". Both are true of the same runs: in the channel's rows the core is extracted and the amplifier and shifters are schematics, as the Source column says.
 
 <!-- results: written by tools/results_tables.py -->
-radiometer_core.toml (verdict PASS, make test in .ci/run on a clean clone of 9e114fc, 2026-12-24):
+radiometer_core.toml (verdict PASS, make test in .ci/run on a clean clone of ab7d555, 2026-12-24):
 
 | Row | Limit | Unit | tt | ss_hot | ss_cold | ff_cold | Mismatch samples | Bench | Source | Status |
 |---|---|---|---|---|---|---|---|---|---|---|
 | q1_bias_current | at least 5 and at most 15 | uA | 9.872 | 10.62 | 7.552 | 9.269 |  | core (benches/core.sp) | extracted core | pass |
 
-babyradiometer.toml (verdict PASS, make test in .ci/run on a clean clone of 9e114fc, 2026-12-24):
+babyradiometer.toml (verdict PASS, make test in .ci/run on a clean clone of ab7d555, 2026-12-24):
 
 | Row | Limit | Unit | tt | ss_hot | ss_cold | ff_cold | Mismatch samples | Bench | Source | Status |
 |---|---|---|---|---|---|---|---|---|---|---|
-| detector_responsivity | at least 100 | kV/W | 445.9 | 268.6 | 525.4 | 649.1 |  | det (benches/det.sp) | extracted core with the schematic amplifier | pass |
-| channel_nep | at most 5 | pW/rtHz | 0.8891 | 1.699 | 0.8189 | 0.5117 |  | nep (benches/nep.sp) | extracted core with the schematic amplifier, level shifters and sg13g2_inv_1 | pass |
+| detector_responsivity | at least 100 | kV/W | 446 | 268.6 | 525.4 | 649.1 |  | det (benches/det.sp) | extracted core with the schematic amplifier | pass |
+| channel_nep | at most 5 | pW/rtHz | 0.6985 | 1.319 | 0.6958 | 0.3923 |  | nep (benches/nep.sp) | extracted core with the schematic amplifier, level shifters and sg13g2_inv_1 | pass |
 | input_match | at most -8 | dB | -13.15 | -12.39 | -12.28 | -12.24 |  | s11 (benches/s11.sp) | extracted core with the schematic amplifier | pass |
-| wake_time | at most 5 | us | 3.01 | 3.276 | 3.243 | 2.796 |  | wake (benches/wake.sp) | extracted core with the schematic amplifier, level shifters, sg13g2_buf_1 and sg13g2_inv_1 | pass |
-| powerdown_current | at most 200 | nA |  | 0.288 |  | 3.236 |  | pd (benches/pd.sp) | extracted core with the schematic amplifier, level shifters, sg13g2_buf_1 and sg13g2_inv_1 | pass |
-| active_power | at most 1 | mW | 0.4505 |  |  |  |  | wake (benches/wake.sp) | extracted core with the schematic amplifier, level shifters, sg13g2_buf_1 and sg13g2_inv_1 | pass |
-| amplifier_phase_margin | at least 55 | deg | 91.12 | 93.44 | 91.1 | 88.66 |  | amp (benches/amp.sp) | extracted core with the schematic amplifier | pass |
-| detector_responsivity_stretch | at least 300 (stretch) | kV/W | 445.9 |  |  |  |  | det (benches/det.sp) | extracted core with the schematic amplifier | stretch |
-| channel_responsivity_typical | at least 1 | MV/W | 1.134 |  |  |  |  | main (benches/main.sp) | extracted core with the schematic amplifier, level shifters, sg13g2_buf_1 and sg13g2_inv_1 | pass |
-| channel_responsivity | at least 1 | MV/W | 4.442 | 2.699 | 5.241 | 6.396 |  | chan (benches/chan.sp) | extracted core with the schematic amplifier, level shifters and sg13g2_inv_1 | pass |
-| channel_responsivity_mismatch | at least 1 | MV/W |  |  |  |  | 3.849 to 4.649 (10) | chan (benches/chan.sp) | extracted core with the schematic amplifier, level shifters and sg13g2_inv_1 | pass |
+| wake_time | at most 5 | us | 3.253 | 3.637 | 3.631 | 3.007 |  | wake (benches/wake.sp) | extracted core with the schematic amplifier, level shifters, sg13g2_buf_1 and sg13g2_inv_1 | pass |
+| powerdown_current | at most 200 | nA |  | 0.503 |  | 3.664 |  | pd (benches/pd.sp) | extracted core with the schematic amplifier, level shifters, sg13g2_buf_1 and sg13g2_inv_1 | pass |
+| active_power | at most 1 | mW | 0.4382 |  |  |  |  | wake (benches/wake.sp) | extracted core with the schematic amplifier, level shifters, sg13g2_buf_1 and sg13g2_inv_1 | pass |
+| amplifier_phase_margin | at least 55 | deg | 68.43 | 72.25 | 70.13 | 65.11 |  | amp (benches/amp.sp) | extracted core with the schematic amplifier | pass |
+| detector_responsivity_stretch | at least 300 (stretch) | kV/W | 446 |  |  |  |  | det (benches/det.sp) | extracted core with the schematic amplifier | stretch |
+| channel_responsivity_typical | at least 1 | MV/W | 4.472 |  |  |  |  | main (benches/main.sp) | extracted core with the schematic amplifier, level shifters, sg13g2_buf_1 and sg13g2_inv_1 | pass |
+| channel_responsivity | at least 1 | MV/W | 4.453 | 2.69 | 5.245 | 6.45 |  | chan (benches/chan.sp) | extracted core with the schematic amplifier, level shifters and sg13g2_inv_1 | pass |
+| channel_responsivity_mismatch | at least 1 | MV/W |  |  |  |  | 3.864 to 4.692 (10) | chan (benches/chan.sp) | extracted core with the schematic amplifier, level shifters and sg13g2_inv_1 | pass |
 | channel_offset | reported (stretch) | mV |  |  |  |  | -3865 to 3321 (3sigma of 10) | chan (benches/chan.sp) | extracted core with the schematic amplifier, level shifters and sg13g2_inv_1 | stretch |
-| bias_startup | at most 5 | us | 0.5957 | 0.5204 | 0.6524 | 0.5878 |  | startup (benches/startup.sp) | extracted core with the schematic amplifier and level shifters | pass |
-| model_agreement | at most 0.5 | dB | 0.001363 | 0.05918 | 0.005271 | 0.08961 |  | model (python3 tools/model_bench.py) | model (extracted core with the schematic amplifier, level shifters, sg13g2_buf_1 and sg13g2_inv_1) | pass |
-| model_netd | reported (stretch) | K | 36.15 | 69.77 | 33.48 | 20.9 |  | model (python3 tools/model_bench.py) | model (extracted core with the schematic amplifier, level shifters, sg13g2_buf_1 and sg13g2_inv_1) | stretch |
+| bias_startup | at most 5 | us | 0.5599 | 0.5193 | 0.6533 | 0.577 |  | startup (benches/startup.sp) | extracted core with the schematic amplifier and level shifters | pass |
+| model_agreement | at most 0.5 | dB | 0.001199 | 0.05912 | 0.005176 | 0.08976 |  | model (python3 tools/model_bench.py) | model (extracted core with the schematic amplifier, level shifters, sg13g2_buf_1 and sg13g2_inv_1) | pass |
+| model_netd | reported (stretch) | K | 28.4 | 54.19 | 28.44 | 16.02 |  | model (python3 tools/model_bench.py) | model (extracted core with the schematic amplifier, level shifters, sg13g2_buf_1 and sg13g2_inv_1) | stretch |
 | sequencer_bench | at most 0 |  | 0 |  |  |  |  | logic (make -s logic-bench) | model | pass |
 | sequencer_reset | at most 0 |  | 0 |  |  |  |  | logic (make -s logic-bench) | model | pass |
-| sequencer_setup_slack | at least 0 | ns | 77.56 |  |  |  |  | flow (flow/run.sh) | routed layout of the stock flow | pass |
-| sequencer_hold_slack | at least 0 | ns | 0.0999 |  |  |  |  | flow (flow/run.sh) | routed layout of the stock flow | pass |
+| sequencer_setup_slack | at least 0 | ns | 77.61 |  |  |  |  | flow (flow/run.sh) | routed layout of the stock flow | pass |
+| sequencer_hold_slack | at least 0 | ns | 0.107 |  |  |  |  | flow (flow/run.sh) | routed layout of the stock flow | pass |
 | sequencer_route | at most 0 |  | 0 |  |  |  |  | flow (flow/run.sh) | routed layout of the stock flow | pass |
-| hbt_voltage_awake | at most 1.5 | V | 1.131 | 1.076 | 1.116 | 1.192 |  | wake (benches/wake.sp) | extracted core with the schematic amplifier, level shifters, sg13g2_buf_1 and sg13g2_inv_1 | pass |
-| hbt_voltage_powerdown | at most 1.5 | V |  | 1.076 |  | 1.127 |  | pd (benches/pd.sp) | extracted core with the schematic amplifier, level shifters, sg13g2_buf_1 and sg13g2_inv_1 | pass |
-| channel_compression | at least -1 and at most 1 | dB | -0.005753 | -0.004904 | -0.007164 | -0.005456 |  | chan (benches/chan.sp) | extracted core with the schematic amplifier, level shifters and sg13g2_inv_1 | pass |
-| channel_compression_mismatch | at least -1 and at most 1 | dB |  |  |  |  | -0.01274 to 0.001452 (10) | chan (benches/chan.sp) | extracted core with the schematic amplifier, level shifters and sg13g2_inv_1 | pass |
-| detector_settling | at most 5 | us | 3.76 | 4.098 | 4.126 | 3.495 |  | wake (benches/wake.sp) | extracted core with the schematic amplifier, level shifters, sg13g2_buf_1 and sg13g2_inv_1 | pass |
-| amplifier_gain | at least 9.9 and at most 10.1 |  | 9.982 | 9.993 | 9.981 | 9.971 |  | amp (benches/amp.sp) | extracted core with the schematic amplifier | pass |
-| model_output_ratio | at least 9.9 and at most 10.1 |  | 9.982 | 9.993 | 9.981 | 9.971 |  | model_ratio (python3 tools/model_bench.py ratio) | extracted core with the schematic amplifier | pass |
-| vref_buffer_phase_margin | at least 55 | deg | 79.95 | 84.37 | 84.14 | 73.78 |  | amp (benches/amp.sp) | extracted core with the schematic amplifier | pass |
-| ready_time | at most 5 | us | 4.026 | 4.026 | 4.026 | 4.026 |  | wake (benches/wake.sp) | extracted core with the schematic amplifier, level shifters, sg13g2_buf_1 and sg13g2_inv_1 | pass |
-| ready_settled | at most 1 | % | 0.04012 | 0.1455 | 0.1315 | 0.008626 |  | wake (benches/wake.sp) | extracted core with the schematic amplifier, level shifters, sg13g2_buf_1 and sg13g2_inv_1 | pass |
-| supply_rejection_1khz | at most -60 | dB | -77.78 | -71.4 | -76.32 | -80.58 |  | supply (benches/supply.sp) | extracted core with the schematic amplifier, level shifters and sg13g2_inv_1 | pass |
-| supply_rejection_1mhz | at most -20 | dB | -33.36 | -34.96 | -33.53 | -34.05 |  | supply (benches/supply.sp) | extracted core with the schematic amplifier, level shifters and sg13g2_inv_1 | pass |
+| hbt_voltage_awake | at most 1.5 | V | 1.129 | 1.074 | 1.114 | 1.19 |  | wake (benches/wake.sp) | extracted core with the schematic amplifier, level shifters, sg13g2_buf_1 and sg13g2_inv_1 | pass |
+| hbt_voltage_powerdown | at most 1.5 | V |  | 1.074 |  | 1.125 |  | pd (benches/pd.sp) | extracted core with the schematic amplifier, level shifters, sg13g2_buf_1 and sg13g2_inv_1 | pass |
+| channel_compression | at least -1 and at most 1 | dB | -0.003554 | -0.004515 | -0.003916 | 0.003768 |  | chan (benches/chan.sp) | extracted core with the schematic amplifier, level shifters and sg13g2_inv_1 | pass |
+| channel_compression_mismatch | at least -1 and at most 1 | dB |  |  |  |  | -0.01259 to 0.004017 (10) | chan (benches/chan.sp) | extracted core with the schematic amplifier, level shifters and sg13g2_inv_1 | pass |
+| detector_settling | at most 5 | us | 4.358 | 4.1 | 4.059 | 4.205 |  | wake (benches/wake.sp) | extracted core with the schematic amplifier, level shifters, sg13g2_buf_1 and sg13g2_inv_1 | pass |
+| amplifier_gain | at least 9.9 and at most 10.1 |  | 10.01 | 9.959 | 9.99 | 10.05 |  | amp (benches/amp.sp) | extracted core with the schematic amplifier | pass |
+| amplifier_gain_low_input | at least 9.9 and at most 10.1 |  | 9.984 | 9.916 | 9.956 | 10.04 |  | amp (benches/amp.sp) | extracted core with the schematic amplifier | pass |
+| amplifier_gain_high_input | at least 9.9 and at most 10.1 |  | 10.02 | 9.987 | 10.02 | 10.07 |  | amp (benches/amp.sp) | extracted core with the schematic amplifier | pass |
+| amplifier_input_noise | at most 100 | nV/rtHz | 83.32 | 95.67 | 80.56 | 73.55 |  | nep (benches/nep.sp) | extracted core with the schematic amplifier, level shifters and sg13g2_inv_1 | pass |
+| model_output_ratio | at least 9.9 and at most 10.1 |  | 10.01 | 9.959 | 9.99 | 10.05 |  | model_ratio (python3 tools/model_bench.py ratio) | extracted core with the schematic amplifier | pass |
+| vref_buffer_phase_margin | at least 55 | deg | 78.39 | 83.04 | 82.98 | 72.17 |  | amp (benches/amp.sp) | extracted core with the schematic amplifier | pass |
+| ready_time | at most 5 | us | 4.626 | 4.626 | 4.626 | 4.626 |  | wake (benches/wake.sp) | extracted core with the schematic amplifier, level shifters, sg13g2_buf_1 and sg13g2_inv_1 | pass |
+| ready_settled | at most 1 | % | 0.05615 | 0.05219 | 0.07393 | 0.01349 |  | wake (benches/wake.sp) | extracted core with the schematic amplifier, level shifters, sg13g2_buf_1 and sg13g2_inv_1 | pass |
+| ready_in_detector_band | at most 1 | % | 0.5771 | 0.4169 | 0.7072 | 0.1882 |  | wake (benches/wake.sp) | extracted core with the schematic amplifier, level shifters, sg13g2_buf_1 and sg13g2_inv_1 | pass |
+| supply_rejection_1khz | at most -60 | dB | -87.76 | -75.07 | -88.7 | -91.49 |  | supply (benches/supply.sp) | extracted core with the schematic amplifier, level shifters and sg13g2_inv_1 | pass |
+| supply_rejection_1mhz | at most -20 | dB | -32.3 | -38.67 | -31.23 | -28.4 |  | supply (benches/supply.sp) | extracted core with the schematic amplifier, level shifters and sg13g2_inv_1 | pass |
 
-Time of each configuration's sign-off run (make test in .ci/run on a clean clone of 9e114fc, 2026-12-24):
+Time of each configuration's sign-off run (make test in .ci/run on a clean clone of ab7d555, 2026-12-24):
 
 | Configuration | Cores | Wall (min) | CPU (min) | Spec group (min) | Faults group (min) |
 |---|---|---|---|---|---|
-| radiometer_core | 1 | 0.6 | 0.6 | 0.5 | 0.1 |
-| babyradiometer | 8 | 29.0 | 87.8 | 27.4 | 1.7 |
-| all, side by side |  | 29.0 | 88.4 |  |  |
+| radiometer_core | 1 | 0.7 | 0.7 | 0.6 | 0.2 |
+| babyradiometer | 8 | 13.5 | 78.7 | 11.5 | 2.0 |
+| all, side by side |  | 13.5 | 79.4 |  |  |
 <!-- end of results -->
 
 The datasheet (doc/datasheet.rst) gives the same tables with the figures that are not rows. The open items are listed in signoff/pending, which CI prints after the runs.
