@@ -13,6 +13,7 @@ TOOLS = os.path.join(os.path.dirname(__file__), "..", "tools")
 sys.path.insert(0, TOOLS)
 import burst_area  # noqa: E402
 import figures  # noqa: E402
+from test_figures import write_table  # noqa: E402
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 NAMES = ["time", "out", "vref", "ready", "rf", "i_emitter"]
@@ -21,14 +22,6 @@ NAMES = ["time", "out", "vref", "ready", "rf", "i_emitter"]
 START, LENGTH, FREQUENCY = 4e-6, 20e-9, 2e9
 POWER, TRANSIMPEDANCE, TAU = 100e-9, 1.0e6, 0.5e-6
 RECTIFIED, REST_OUT, REST_EMITTER = 450e-9, 0.15, 10e-6
-
-
-def write_table(path, names, rows):
-    with open(path, "w") as handle:
-        handle.write(" ".join(names) + "\n")
-        for row in rows:
-            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
-    return str(path)
 
 
 def rectified(moment, rise):

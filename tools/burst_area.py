@@ -5,11 +5,10 @@
 """Settled responsivity of the main bench from the area of out's excursion after an RF burst."""
 
 import argparse
-import os
 import sys
 
 import netlist
-from figures import FigureError, column, crossing, read_table, value_at, window_average
+from figures import FigureError, column, crossing, read_table, table_path, value_at, window_average
 
 
 def area(time, values, start, stop):
@@ -113,7 +112,7 @@ def main(arguments=None):
     parser.add_argument("--rest", type=spice_value, default=100e-9, help="rest window before the burst")
     parser.add_argument("--stop", type=spice_value, help="end of the area, the table's end unless given")
     options = parser.parse_args(arguments)
-    path = options.table if os.path.isabs(options.table) else os.path.join(os.environ.get("SIGNOFF_DIR", "."), options.table)
+    path = table_path(options.table)
     try:
         figures = burst_figures(read_table(path), options.start, options.length, options.power,
                                 options.first, options.last, options.rest, options.stop)

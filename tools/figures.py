@@ -292,6 +292,11 @@ def load_paths(netlists, leaf, width, under):
     return paths
 
 
+def table_path(name):
+    """A post script's table, in the run folder that signoff names unless absolute."""
+    return name if os.path.isabs(name) else os.path.join(os.environ.get("SIGNOFF_DIR", "."), name)
+
+
 def parse_window(text):
     try:
         name, start, stop = text.split(":")
@@ -326,7 +331,7 @@ def main(arguments=None):
     amplifier.add_argument("--gain-name", required=True, help="the printed closed-loop gain, such as amp_gain")
     amplifier.add_argument("--prefix", default="amp")
     options = parser.parse_args(arguments)
-    path = options.table if os.path.isabs(options.table) else os.path.join(os.environ.get("SIGNOFF_DIR", "."), options.table)
+    path = table_path(options.table)
     try:
         if options.bench in ("noise", "amp_noise"):
             try:
