@@ -15,7 +15,7 @@ COSIM_TOP  := benches/cosim/sequencer_cosim.sv
 LOGIC_TB   := benches/logic/sequencer_tb.sv
 MODEL      := model/radiometer_model.sv
 
-.PHONY: all cosim logic-bench lint unit benches main model model_ratio flow test signoff mismatch30 crossings plots layout layout-plot results clean
+.PHONY: all cosim logic-bench lint unit benches main model model_ratio flow test signoff mismatch30 crossings dband-main plots layout layout-plot results clean
 
 all: benches
 
@@ -61,10 +61,13 @@ flow:
 	signoff sim $(CONFIG) flow --out $(BUILD)/flow-bench
 	@echo; cat $(BUILD)/flow-bench/spec/table.md
 
-# The configurations run side by side. The channel's run holds main and
-# takes every core, because signoff shares them among its faults after the
-# spec group. The drawn core's run takes one more for its first half minute.
-CONFIG_JOBS := signoff/radiometer_core.toml:1 $(CONFIG):$(JOBS)
+# The configurations run side by side. The W-band and D-band channels take
+# half the cores each, and the drawn cores one more each for their first
+# minute. Sharing the cores by count keeps a bench's time limit from being
+# spent waiting for a core.
+DBAND       := signoff/dband.toml
+HALF_JOBS   := $(shell echo $$(( $(JOBS) / 2 > 1 ? $(JOBS) / 2 : 1 )))
+CONFIG_JOBS := signoff/radiometer_core.toml:1 signoff/dband_core.toml:1 $(CONFIG):$(HALF_JOBS) $(DBAND):$(HALF_JOBS)
 SIGNOFF_LOGS := $(BUILD)/signoff-logs
 
 signoff: cosim layout
@@ -104,6 +107,17 @@ crossings: cosim layout
 	@mkdir -p runs
 	$(PYTHON) tools/crossings.py | tee runs/crossings.log
 
+# Sequenced D-band channel under a 140 GHz burst at typical. The log is
+# recorded whether the run passes or fails.
+dband-main: cosim layout
+	@mkdir -p runs
+	@status=0; start=$$(date +%s); \
+	signoff sim $(DBAND) main --corner tt --out $(BUILD)/dband-main > $(BUILD)/dband-main.log 2>&1 || status=$$?; \
+	{ echo "Written by make dband-main on $$(date +%F): the sequenced D-band channel under a 25 ns burst of 140 GHz at -40 dBm, at tt."; \
+	  echo "Exit status $$status after $$(( $$(date +%s) - start )) s of wall time on one core."; \
+	  echo; cat $(BUILD)/dband-main.log; } > runs/dband_main.log; \
+	cat runs/dband_main.log; exit $$status
+
 # Results tables of the README and datasheet, from the last whole sign-off run
 WAKE_FIGURES  := t_ready_us,out_at_ready_pct,out_at_ready_band_pct,t_wake_us,t_settle_us,out_settled_mv,vref_excursion_mv
 MODEL_FIGURES := model_resp_mvw,chan_resp_mvw,err_signed_db,netd_k,netd_equation_k,scene_estimate_k,bandwidth_ghz,current_resp_a_w,load_kohm,gain,noise_nv,wake_tau_us,precharge_offset_mv,release_offset_mv,trim_step_mv,trim_step_out_mv,i_active_ua,i_pd_na
@@ -113,33 +127,47 @@ results:
 	$(PYTHON) tools/results_tables.py --label "$(LABEL)" \
 		--run signoff/radiometer_core.toml=$(BUILD)/signoff/radiometer_core \
 		--run $(CONFIG)=$(BUILD)/signoff/babyradiometer \
+		--run signoff/dband_core.toml=$(BUILD)/signoff/dband_core \
+		--run $(DBAND)=$(BUILD)/signoff/dband \
 		--figures "$(CONFIG)=wake:$(WAKE_FIGURES)" \
 		--figures "$(CONFIG)=model:$(MODEL_FIGURES)" \
 		--figures "$(CONFIG)=supply:$(SUPPLY_FIGURES)" \
+		--figures "$(DBAND)=wake:$(WAKE_FIGURES)" \
+		--figures "$(DBAND)=model:$(MODEL_FIGURES)" \
 		--source "model=model" --source "logic=model" --source "flow=routed layout of the stock flow" \
-		--time $(SIGNOFF_LOGS)/radiometer_core.time --time $(SIGNOFF_LOGS)/babyradiometer.time
+		--time $(SIGNOFF_LOGS)/radiometer_core.time --time $(SIGNOFF_LOGS)/babyradiometer.time \
+		--time $(SIGNOFF_LOGS)/dband_core.time --time $(SIGNOFF_LOGS)/dband.time
 
 # Datasheet plots from the last whole sign-off run; needs matplotlib
 plots:
 	@test -n "$(LABEL)" || { echo "make plots needs LABEL, the run that the plots name"; exit 1; }
-	$(PYTHON) tools/plot_datasheet.py --run $(BUILD)/signoff/babyradiometer --label "$(LABEL)"
+	$(PYTHON) tools/plot_datasheet.py --run $(BUILD)/signoff/babyradiometer --dband-run $(BUILD)/signoff/dband \
+		--label "$(LABEL)"
 
 # ----------------------------------------------------------------------
-# Layout of the core
+# Layout of the cores
 # ----------------------------------------------------------------------
+LAYOUT_CELLS := radiometer_core dband_core
+MAGIC        := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
 # Magic exits 0 after a script error, so the size line it prints last is
 # the sign of a complete GDS and LEF.
 layout:
 	@mkdir -p $(BUILD)/gds
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
-		layout/radiometer_core.tcl < /dev/null > $(BUILD)/gds/radiometer_core.magic.log 2>&1
-	@grep 'radiometer_core: ' $(BUILD)/gds/radiometer_core.magic.log \
-		|| { tail -20 $(BUILD)/gds/radiometer_core.magic.log; exit 1; }
-	$(or $(PYTHON_EXE),python3) tools/resistor_layers.py $(BUILD)/gds/radiometer_core.gds
+	@for cell in $(LAYOUT_CELLS); do \
+		log=$(BUILD)/gds/$$cell.magic.log; \
+		echo "$(MAGIC) layout/$$cell.tcl < /dev/null > $$log 2>&1"; \
+		$(MAGIC) layout/$$cell.tcl < /dev/null > $$log 2>&1; \
+		grep "^$$cell: " $$log || { tail -20 $$log; exit 1; }; \
+		$(or $(PYTHON_EXE),python3) tools/resistor_layers.py $(BUILD)/gds/$$cell.gds || exit 1; \
+	done
 
-# Datasheet picture, doc/radiometer_core_layout.png
+# Datasheet pictures, doc/CELL_layout.png
 layout-plot: layout
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r tools/plot_layout.py
+	@for cell in $(LAYOUT_CELLS); do \
+		KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -rd cell=$$cell \
+			-r tools/plot_layout.py || exit 1; \
+	done
 
 clean:
 	rm -rf $(BUILD)

@@ -32,7 +32,7 @@ Vdd_logic_src vdd_logic_source 0 {vdd_logic}
 
 * The post command's burst start and length must follow t_rf and rf_cycles.
 * It checks them against the RF source in the table.
-.param t_rf_stop = {t_rf + rf_cycles / 94G}
+.param t_rf_stop = {t_rf + rf_cycles / f_rf}
 
 * Step cut at the burst
 * The baseband run grows the step to 2 ns, which carried a burst over its
@@ -43,16 +43,5 @@ Vpilot pilot 0 pwl(0 0 {t_rf} 0 {t_rf + 1p} 1)
 .csparam t_stop = {t_stop}
 
 .control
-save v(out) v(vref) v(ready) v(rf_source) i(vemitter)
-tran 2n $&t_stop
-
-let out       = v(out)
-let vref      = v(vref)
-let ready     = v(ready)
-let rf        = v(rf_source)
-let i_emitter = i(vemitter)
-set wr_singlescale
-set wr_vecnames
-option numdgt = 9
-wrdata main.txt out vref ready rf i_emitter
+.include benches/common/burst_record.ctl
 .endc

@@ -23,14 +23,5 @@ Vdd_logic_src vdd_logic_source 0 pwl(0 0 35u 0 40u {vdd_logic} 110u {vdd_logic} 
 .param t_enable_again = 100u
 
 .control
-save v(vdd) i(vdd_src)
-.include benches/common/hbt_saves.ctl
-tran 5n 140u
-write pd.raw
-
-let i_vdd = i(vdd_src)
-set wr_singlescale
-set wr_vecnames
-option numdgt = 9
-wrdata pd.txt i_vdd
+.include benches/common/powerdown_record.ctl
 .endc

@@ -37,8 +37,9 @@ folds are resistors, which add no flicker noise, and its input noise is held
 under 100 nV/rtHz at 1 kHz (row amplifier_input_noise).
 
 The detector, replica, bias generator and switches form radiometer_core,
-the drawn cell (178.0 um by 362.6 um). Its layout is written by one Magic
-script from the kit's generators, with the two loads interleaved ABBA with
+the drawn cell (178.0 um by 362.6 um). Its layout is written by a short Magic
+script from the kit's generators, through the placement procedures that it
+shares with the D-band core (layout/core_placement.tcl), with the two loads interleaved ABBA with
 dummies, the cascodes interleaved, the two collector shorts each split into
 halves and interleaved ABBA, and the 1:8 pair in common centroid between
 dummy npn13G2. The two Q1 sit side by side, mirrored, between dummy
@@ -55,6 +56,10 @@ The channel powers down between frames. A SystemVerilog sequencer on the
 10 MHz), releases it and asserts ready. Level shifters with a power-down
 default bring its outputs to the 3.3 V domain. The sequencer goes through the
 kit's stock OpenROAD flow for sg13g2_stdcell (flow/).
+
+A D-band variant (section 6) detects at 140 GHz with the same blocks around
+a drawn core of its own, whose DC block and collector short are sized for
+140 GHz, behind a lumped 140 GHz match.
 
 A real-number SystemVerilog model of the channel (model/radiometer_model.sv)
 lets a system designer simulate whole frames. It takes RF power in watts and
@@ -516,9 +521,13 @@ device in the source.
      - Main devices and values
    * - detector
      - Q1 npn13G2 (Nx 1) at 10 uA, cascode sg13_hv_nmos 10 um by 0.5 um in
-       two fingers, C_c 600 fF in two halves, C_in 170 fF, load of 2 um wide rhigh: a fixed
-       50.1 kohm part and six binary trim segments of 1.53 kohm per step,
-       each shorted by an sg13_hv_pmos of 40 um by 0.45 um in four fingers
+       two fingers, C_c 600 fF in two halves, C_in 170 fF, and detector_load:
+       2 um wide rhigh in a fixed 50.1 kohm part and six binary trim
+       segments of 1.53 kohm per step, each shorted by an sg13_hv_pmos of
+       40 um by 0.45 um in four fingers
+   * - detector_load
+     - the detector's and replica's load string and trim switches, shared
+       with the D-band detector
    * - input_match
      - shunt L0 32.9 pH with a 7.87 um square cap_cmim at rf_in, series L1
        307.6 pH, shunt L2 496.8 pH to vb_rf, every inductor with the series
@@ -553,6 +562,10 @@ device in the source.
    * - logic_sense
      - pull-up of 0.5 um by 20 um on en_b, sense nMOS of 2 um by 0.45 um on
        vdd_logic, clear nMOS on en_b
+   * - channel_controls
+     - the eight level shifters, the precharge inverter and the logic sense
+       of a channel, with their estimated wire loads, shared with the
+       D-band channel
    * - sequencer
      - two-flop synchroniser, six-state machine, five-bit precharge count,
        registered outputs, 85 cells of sg13g2_stdcell after the stock flow
@@ -652,14 +665,120 @@ core_wiring. 100 pH in series with each half lowered the detector at tt
 from 445.5 to 425.3 kV/W in one det run at tt on the extracted core,
 outside the sign-off.
 
-6 Open items
+6 D-band variant
+================
+
+The D-band channel (dband_channel) detects at 140 GHz, in the atmospheric
+window there, with a band of 130 to 150 GHz. It is the W-band channel with
+its detector and replica retuned: Q1 near 10 uA, the cascode and the
+100 kOhm load are kept, and only the DC block, the collector short and the
+lumped match change. The bias generator, switches, amplifier, level
+shifters, logic sense and sequencer are those of the W-band channel, and its
+pins are those of section 2 with rf_in at 140 GHz. The detector, replica,
+bias generator and switches form dband_core, a drawn cell of its own.
+
+6.1 Blocks
+----------
+
+The blocks that differ from the W-band channel's are listed in the next
+table. A hand model of Q1's input at 140 GHz set the first sizes, and the
+match was then fitted on the extracted core at the four corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Main devices and values
+   * - dband_detector
+     - the W-band detector's Q1, cascode and load (detector_load), C_in
+       150 fF (10 um square), collector short 300 fF in two halves of
+       9.97 um by 10 um
+   * - dband_match
+     - shunt L0 46.0 pH with a 4.2 um square cap_cmim at rf_in, series L1
+       157.1 pH, shunt L2 177.1 pH to vb_rf, every inductor with the series
+       resistance of Q 15 at 140 GHz (lumped, outside the drawn core)
+   * - dband_wiring
+     - the RF paths of the drawn dband_core, in series at its pins
+   * - dband_core
+     - dband_detector and its replica, the W-band bias generator, switches
+       and bypasses, drawn by the same layout procedures as radiometer_core
+       (176.7 um by 362.6 um)
+   * - dband_channel
+     - dband_match, dband_wiring, dband_core, difference_amp and
+       channel_controls (level shifters and logic sense)
+
+Q1's input at 140 GHz is about 89 - j295 ohm, and with all the available
+power in it Q1 would give 6.6 A/W against 14.7 A/W at 94 GHz. Behind the
+match of Q 15 and the extracted 7 fF at base_rf and 5 fF at rf, the hand
+model gives 2.8 A/W at typical, and the drawn core reads 2.7 A/W (det).
+
+The drawn core is shown in the next figure. Its rows are those of
+radiometer_core (section 5), from one shared placement script
+(layout/core_placement.tcl) with the smaller C_in and collector-short halves
+in the input row. Every RF path has the drawn length of the W-band core's,
+so dband_wiring holds the inductances of core_wiring, with TopMetal1's
+resistance and the Q taken at 140 GHz: rf to Q1's base through C_in
+14.7 pH and 4.9 ohm (Q 2.6), base_rf 2.5 pH and 0.31 ohm (Q 7.0), vb_rf
+through the 1 pF to vss 5.5 pH and 0.33 ohm (Q 14.8), and Q1's emitter
+8.5 pH and 1.3 ohm (Q 5.8).
+
+.. figure:: dband_core_layout.png
+
+   dband_core as drawn, 176.7 um by 362.6 um.
+
+6.2 Characteristics
+-------------------
+
+The D-band's rows are the project's own, in signoff/dband.toml, set to beat
+the reference document's measured D-band detector (132 kV/W and
+4.2 pW/rtHz) at every corner on the extracted dband_core. Wake time,
+power-down current, active power, phase margin and the HBT voltages hold the
+W-band channel's limits on dband_channel. Their results are in the
+dband.toml table of section 4, and the drawn core's own row (Q1's current)
+in the dband_core.toml table.
+
+Every D-band RF bench averages 50 cycles of 140 GHz after the settling time,
+with the time step scaled from the W-band's to keep the same points a cycle.
+The channel's responsivity is the change of Q1's current from a 50-cycle
+transient on the whole channel after the trim search, times the channel's
+transimpedance at 1 kHz (chan), at every corner and in ten mismatch samples
+at typical. The model bench (``tools/model_bench.py dband``) feeds the same
+model with D-band block runs, its band points at 130, 135, 140, 145 and
+150 GHz and its centre at 140 GHz. Its noise, operating-point and power-down
+runs are the W-band's decks with the D-band channel included in place of the
+W-band's. The planted fault of the configuration leaves the match's shunt
+choke at its W-band value, and dband_input_match catches it at every
+corner.
+
+The detector's responsivity over the band and the input reflection are drawn
+in the next two figures, from the band runs of the D-band model bench and the
+s11 bench of the same run.
+
+.. figure:: dband_responsivity_band.png
+
+   D-band detector responsivity from 130 to 150 GHz at -40 dBm.
+
+.. figure:: dband_s11_band.png
+
+   D-band S11 from 130 to 150 GHz.
+
+The sequenced D-band channel is read as main is read, from a burst of
+exactly 3500 cycles of 140 GHz (25 ns) at -40 dBm, 12 us after the start,
+by the area of out - vref over the burst's energy (``make dband-main``).
+No row reads it, so it is not part of the sign-off run, and each run is
+recorded in runs/dband_main.log with its figure and time, a failure too.
+The run recorded there read 2.690 MV/W at tt, 1% under chan's 2.719 MV/W
+at tt, in 536 s of wall time on one core, and the rectified current of the
+burst's first nanosecond was 86% of that of its last five.
+
+7 Open items
 ============
 
 Every row of the specification and every row of the project's own is met in
-the run of section 4. The open items are the later blocks of the plan that
-are not built yet: the D-band variant (its core, match and channel), the
-four-pixel column (its pixel core, shared bias generator and column), and
-the drawn amplifier and level shifters. Each stands in signoff/pending with
+the run of section 4, the D-band's too. The open items are the later blocks
+of the plan that are not built yet: the four-pixel column (its pixel core,
+shared bias generator and column), and the drawn amplifier and level
+shifters. Each stands in signoff/pending with
 its reason, and CI prints that list after the runs.
 
 The model's Dicke integrator takes its first sample after each switch while

@@ -617,6 +617,17 @@ bias nMOS row they lie side by side between quiet nets. The extraction
 gives 98.5 fF against 94.8 fF, and the supply bench -33.4 dB at tt and
 -33.5 to -35.0 dB at the other corners (signoff sim at each corner).
 
+6.12 A layout fault stopped applying when the script was split
+---------------------------------------------------------------
+
+The placement procedures and rows moved from the radiometer_core script into
+layout/core_placement.tcl, which both cores source, and the planted
+collector-short fault no longer matched its file. patch refused its hunk and
+the sign-off counted the fault as failed. The patch was written again against
+the shared script, where the detector's collector-short stubs are drawn, so
+it removes them from both cores, and the sign-off of radiometer_core catches
+it in LVS again.
+
 7 Model, logic and flow
 =======================
 
@@ -714,3 +725,66 @@ planted fault reran that bench at four corners for 13 minutes after the spec
 group. The row now has a bench of its own (model_ratio), the amplifier's
 block run and the model's responsivity in Icarus, of about 20 s a corner,
 and the fault is aimed at it.
+
+8 D-band variant
+================
+
+8.1 Hand model at 140 GHz
+-------------------------
+
+The D-band core keeps Q1, the cascode and the 100 kOhm load, so its DC
+block, collector short and match were first sized from a hand model of Q1's
+input at 140 GHz. Q1's small-signal values were read from an operating
+point of the extracted W-band core at tt (Ic 9.86 uA, gm 0.371 mS, Cbe
+2.70 fF, Cbc 0.37 fF, Cbep 0.86 fF, with the kit's rbx 25.9 ohm, rbi
+82.1 ohm and re 28.5 ohm for one emitter). The model puts rbx in series
+with Cbep to ground, then rbi into Cbe and re, and takes the rectified
+current as Ic |vbe|^2 / (4 (nf Vt)^2) of the voltage across Cbe.
+
+The results of that model are listed in the next table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - 94 GHz
+     - 140 GHz
+   * - Q1's input impedance
+     - 89.0 - j437 ohm
+     - 88.9 - j295 ohm
+   * - Current responsivity with all available power in Q1's input
+     - 14.7 A/W
+     - 6.63 A/W
+   * - Current responsivity behind the match of Q 15, with 7 fF at base_rf,
+       5 fF at rf and the RF path estimates of the drawn core
+     - 4.2 A/W (W-band match)
+     - 2.81 A/W (best match with S11 under -10.5 dB from 130 to 150 GHz)
+
+Against det on the extracted W-band core at tt (4.46 A/W), the model reads
+6% low at 94 GHz. At 140 GHz its best match was L0 44.7 pH with 26 fF at
+the pad, L1 142.8 pH and L2 161 pH, for 281 kV/W at tt, and the DC block
+moved the figure by about 1% from 100 fF to 700 fF. C_in is 150 fF and the
+collector short 300 fF in two halves (3.8 ohm at 140 GHz, under 0.2% of
+the base drive at the collector).
+
+8.2 Hand-model match missed S11 at ff_cold
+------------------------------------------
+
+On the extracted dband_core the hand model's match gave 270.4, 158.7, 314.2
+and 399.0 kV/W at tt, ss_hot, ss_cold and ff_cold, but S11 reached -6.14 dB
+at ff_cold and -7.95 dB at tt, because the hand model held every capacitor
+at its typical value and its band edges had only 0.5 dB to spare. The
+match was fitted again on the extracted core at the four corners, for the
+highest ss_hot responsivity with the worst S11 held under -9 dB: L0
+46.0 pH, C0 4.2 um square, L1 157.1 pH and L2 177.1 pH.
+
+8.3 ss_hot responsivity under the first cut's aim
+-------------------------------------------------
+
+The first cut aimed at 160 kV/W at ss_hot after extraction. In a coordinate
+search of the match's four values on the extracted core, outside the
+sign-off, with Q1's ac emitter current at 140 GHz calibrated against det at
+each corner, every match that kept the worst S11 of the four corners under
+-9 dB gave 156 to 158 kV/W at ss_hot, because the 14.3% band at ff_cold
+bounds the loaded Q of the base node. The fitted match reads 158.2 kV/W there (det, 50 cycles), 1% under
+the aim and 20% over the row of 132 kV/W, and it is kept.

@@ -374,7 +374,10 @@ table were found, and the plan was changed as the fix says.
      - serious
      - The D-band's main function is its channel bench at every corner. The
        sequenced step is a make target whose result is recorded.
-     - Not built yet. The D-band variant stands in signoff/pending.
+     - Rows dband_channel_responsivity and dband_channel_responsivity_mismatch
+       of dband.toml. ``make dband-main`` reads the sequenced D-band channel
+       from a 25 ns burst of 140 GHz, as main is read (case C3), and records
+       its result in runs/dband_main.log.
    * - P3
      - Four pixels in one RF run cost about 3.7 times the channel a step,
        and crosstalk cannot be read while every pixel is driven.
@@ -388,7 +391,8 @@ table were found, and the plan was changed as the fix says.
        under 1 MV/W.
      - serious
      - The first cut aims at 160 kV/W at ss_hot after extraction.
-     - Not built yet. The D-band variant stands in signoff/pending.
+     - Rows dband_detector_responsivity and dband_channel_responsivity at
+       ss_hot on the extracted dband_core (case D2).
    * - P5
      - The column's supply rejection, against the amplifier as it was
        (case B1).
@@ -501,3 +505,42 @@ and checks the loaded code against that edge, and trim_in must be stable
 from two clock cycles before enable until ready. The Dicke integrator's first sample after each
 switch was not changed; its 0.07% temperature gain error is recorded in the
 datasheet's open items.
+
+8 Review of the D-band variant as built
+=======================================
+
+The D-band channel was built as the plan's section 8 says and run at the
+four corners on its extracted core. The cases of the next table were found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 27 32
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test
+   * - D1
+     - The match sized by the hand model at typical capacitance gave a
+       worst S11 of -6.14 dB at ff_cold and -7.95 dB at tt on the extracted
+       dband_core, because the band edges had 0.5 dB to spare before the
+       corners' capacitor spread.
+     - serious
+     - The match was fitted again on the extracted core at the four
+       corners, for the highest ss_hot responsivity with the worst S11
+       under -9 dB.
+     - dband_input_match at every corner, and the planted fault
+       dband_choke_wband_value, which leaves the shunt choke at its W-band
+       value
+   * - D2
+     - The detector reads 158.2 kV/W at ss_hot (the dband.toml table of
+       the datasheet's section 4), 1% under the first cut's aim of
+       160 kV/W. The 14.3% band at ff_cold bounds the base node's
+       loaded Q, and no match of the refit that held S11 under -9 dB gave
+       more than 158 kV/W there.
+     - minor
+     - Kept. The row of 132 kV/W holds with 20% to spare, and the channel
+       reads 1.55 MV/W at ss_hot against its row of 1 MV/W.
+     - dband_detector_responsivity and dband_channel_responsivity at every
+       corner

@@ -286,6 +286,45 @@ def test_a_missing_parameter_stops_the_frame_bench(tmp_path):
 
 
 # ----------------------------------------------------------------------
+# Variants
+# ----------------------------------------------------------------------
+def test_swap_includes_points_only_the_named_include_at_its_replacement():
+    deck = ("title\n.include benches/common/direct_channel.spice\n"
+            "* .include benches/common/direct_channel.spice in a comment\n"
+            ".include benches/common/direct_channel.spice.old\n.param f_rf = 94g\n")
+    swapped = model_bench.swap_includes(deck, {"benches/common/direct_channel.spice": "benches/common/dband_direct_channel.spice"})
+    lines = swapped.splitlines()
+    assert lines[1] == ".include benches/common/dband_direct_channel.spice"
+    assert lines[2:] == deck.splitlines()[2:]
+
+
+def test_swap_includes_leaves_a_deck_without_the_include_as_it_is():
+    deck = "title\n.include benches/common/awake_core.spice\n"
+    assert model_bench.swap_includes(deck, {"benches/common/direct_channel.spice": "x.spice"}) == deck
+
+
+@pytest.mark.parametrize("name", ["wband", "dband"])
+def test_each_variant_names_existing_decks_and_a_band_around_its_centre(name):
+    variant = model_bench.VARIANTS[name]
+    for key in ("detector", "amplifier", "noise", "operating", "wake", "powerdown", "channel"):
+        assert os.path.isfile(os.path.join(ROOT, variant[key])), variant[key]
+    for old, new in variant["includes"].items():
+        assert os.path.isfile(os.path.join(ROOT, old)) and os.path.isfile(os.path.join(ROOT, new))
+    band = variant["band_ghz"]
+    assert band == sorted(band) and band[0] < variant["centre"] < band[-1] and variant["centre"] in band
+
+
+def test_dband_band_is_not_the_wband_band():
+    assert model_bench.VARIANTS["dband"]["band_ghz"] == [130, 135, 140, 145, 150]
+    assert model_bench.VARIANTS["dband"]["centre"] == 140
+
+
+def test_the_dband_detector_deck_runs_at_the_dband_centre():
+    text = model_bench.read_text(os.path.join(ROOT, model_bench.VARIANTS["dband"]["detector"]))
+    assert model_bench.parameter(text, "f_rf") == pytest.approx(140e9)
+
+
+# ----------------------------------------------------------------------
 # Ratio bench
 # ----------------------------------------------------------------------
 @pytest.mark.parametrize("gain", [10.0, 4.0])
@@ -302,3 +341,5 @@ def test_ratio_bench_fails_without_its_environment_or_on_a_wrong_argument(monkey
     assert "SIGNOFF_DIR" in capsys.readouterr().err
     assert model_bench.main(["ratios"]) == 1
     assert "ratios" in capsys.readouterr().err
+    assert model_bench.main(["dband"]) == 1
+    assert "SIGNOFF_DIR" in capsys.readouterr().err

@@ -4,7 +4,8 @@
 # ----------------------------------------------------------------------
 """Command bench of the channel model, run by signoff once for each corner.
 With the argument 'ratio' it runs the amplifier alone and the model's
-responsivity, for the output ratio."""
+responsivity, for the output ratio. With 'dband' it feeds the model with the
+D-band channel's block runs."""
 
 import math
 import os
@@ -15,20 +16,41 @@ import sys
 import figures
 import netlist
 
-# Block runs
-DETECTOR_DECK   = "benches/det.sp"
-AMPLIFIER_DECK  = "benches/amp.sp"
-NOISE_DECK      = "benches/model/noise.sp"
-OPERATING_DECK  = "benches/model/operating_points.sp"
-WAKE_DECK       = "benches/wake.sp"
-POWERDOWN_DECK  = "benches/model/powerdown.sp"
-CHANNEL_DECK    = "benches/chan.sp"
-MODEL_SOURCES   = ["model/radiometer_model.sv", "model/dicke_integrator.sv", "benches/model/model_frame.sv"]
+MODEL_SOURCES = ["model/radiometer_model.sv", "model/dicke_integrator.sv", "benches/model/model_frame.sv"]
 
-# Each band point, and the channel on transistors, averages 50 cycles of RF
-# after the settling time of the det and chan benches.
-BAND_GHZ        = [88, 91, 94, 97, 100]
-CENTRE_GHZ      = 94
+# Block runs of each channel. Each band point, and the channel on
+# transistors, averages 50 cycles of RF after the settling time of the det
+# and chan benches. The D-band runs the model decks of the W-band with the
+# D-band channel's include in place of the W-band's.
+VARIANTS = {
+    "wband": {
+        "detector":  "benches/det.sp",
+        "amplifier": "benches/amp.sp",
+        "noise":     "benches/model/noise.sp",
+        "operating": "benches/model/operating_points.sp",
+        "wake":      "benches/wake.sp",
+        "powerdown": "benches/model/powerdown.sp",
+        "channel":   "benches/chan.sp",
+        "band_ghz":  [88, 91, 94, 97, 100],
+        "centre":    94,
+        "includes":  {},
+    },
+    "dband": {
+        "detector":  "benches/dband/det.sp",
+        "amplifier": "benches/dband/amp.sp",
+        "noise":     "benches/model/noise.sp",
+        "operating": "benches/model/operating_points.sp",
+        "wake":      "benches/dband/wake.sp",
+        "powerdown": "benches/model/powerdown.sp",
+        "channel":   "benches/dband/chan.sp",
+        "band_ghz":  [130, 135, 140, 145, 150],
+        "centre":    140,
+        "includes":  {
+            "benches/common/direct_channel.spice":    "benches/common/dband_direct_channel.spice",
+            "benches/common/sequenced_channel.spice": "benches/common/dband_sequenced_channel.spice",
+        },
+    },
+}
 BAND_CYCLES     = 50
 NOISE_FREQUENCY = 1.0e3
 
@@ -295,12 +317,19 @@ def run_model(folder, root, parameters, corner, overrides=None):
 # ----------------------------------------------------------------------
 # Bench
 # ----------------------------------------------------------------------
-def block_runner(root, folder, header, netlist, corner):
+def swap_includes(text, includes):
+    """The deck with each '.include PATH' of a key of includes pointing at its value."""
+    for old, new in includes.items():
+        text = re.sub(rf"(?im)^(\s*\.include\s+){re.escape(old)}\s*$", lambda match: match.group(1) + new, text)
+    return text
+
+
+def block_runner(root, folder, header, netlist, corner, includes=None):
     """A function that runs one block deck, with .param changes, in a folder of its own."""
     cells = subcircuit_names(read_text(netlist))
 
     def simulate(name, deck_path, changes=None):
-        text = read_text(os.path.join(root, deck_path))
+        text = swap_includes(read_text(os.path.join(root, deck_path)), includes or {})
         for key, value in (changes or {}).items():
             text = set_parameter(text, key, value)
         deck = compose(text, f"* {name}: block run of the channel model at {corner}", root, header, netlist, cells)
@@ -309,35 +338,37 @@ def block_runner(root, folder, header, netlist, corner):
     return simulate
 
 
-def bench(root, folder, header, netlist, corner, supply, supply_logic):
-    simulate = block_runner(root, folder, header, netlist, corner)
+def bench(root, folder, header, netlist, corner, supply, supply_logic, variant):
+    decks = VARIANTS[variant]
+    simulate = block_runner(root, folder, header, netlist, corner, decks["includes"])
 
     # Amplifier alone
-    _, log = simulate("amplifier", AMPLIFIER_DECK)
+    _, log = simulate("amplifier", decks["amplifier"])
     gain = printed(log, "gain_cl")
 
     # Operating points at codes 31 and 32 and in precharge
-    _, log = simulate("operating_points", OPERATING_DECK)
+    _, log = simulate("operating_points", decks["operating"])
     points = operating_points(log, gain)
 
     # Detector with its match and load, across the band
     band = []
-    for frequency in BAND_GHZ:
-        _, log = simulate(f"band_{frequency}g", DETECTOR_DECK, {"f_rf": f"{frequency}g", "n_cycles": BAND_CYCLES})
+    centre = decks["centre"]
+    for frequency in decks["band_ghz"]:
+        _, log = simulate(f"band_{frequency}g", decks["detector"], {"f_rf": f"{frequency}g", "n_cycles": BAND_CYCLES})
         band.append((frequency * 1e9, printed(log, "resp_kvw")))
-        if frequency == CENTRE_GHZ:
+        if frequency == centre:
             detector_kvw = band[-1][1]
             load = printed(log, "r_load_kohm") * 1e3
-    if CENTRE_GHZ not in BAND_GHZ:
-        raise ModelError(f"the band does not hold {CENTRE_GHZ} GHz")
+    if centre not in decks["band_ghz"]:
+        raise ModelError(f"the band does not hold {centre} GHz")
     current_responsivity = detector_kvw * 1e3 / load
-    band_hz = bandwidth(band, CENTRE_GHZ * 1e9)
+    band_hz = bandwidth(band, centre * 1e9)
     with open(os.path.join(folder, "band.csv"), "w") as handle:
         handle.write("frequency_ghz,resp_kvw\n")
         handle.writelines(f"{frequency / 1e9:g},{response:.6g}\n" for frequency, response in band)
 
     # Output noise of the trimmed channel
-    run, _ = simulate("noise", NOISE_DECK)
+    run, _ = simulate("noise", decks["noise"])
     try:
         spectrum = figures.read_table(os.path.join(run, "noise.txt"), "frequency")
         noise_density = value_at_log(spectrum["frequency"], figures.column(spectrum, "onoise_spectrum"),
@@ -346,7 +377,7 @@ def bench(root, folder, header, netlist, corner, supply, supply_logic):
         raise ModelError(f"noise: {error}") from None
 
     # Wake on the pin
-    run, _ = simulate("wake", WAKE_DECK)
+    run, _ = simulate("wake", decks["wake"])
     try:
         table = figures.read_table(os.path.join(run, "wake.txt"))
         time = figures.column(table, "time")
@@ -359,8 +390,8 @@ def bench(root, folder, header, netlist, corner, supply, supply_logic):
         raise ModelError(f"wake: {error}") from None
 
     # Power-down current between frames
-    run, _ = simulate("powerdown", POWERDOWN_DECK)
-    window_start = parameter(read_text(os.path.join(root, POWERDOWN_DECK)), "t_disable") + POWERDOWN_DELAY
+    run, _ = simulate("powerdown", decks["powerdown"])
+    window_start = parameter(read_text(os.path.join(root, decks["powerdown"])), "t_disable") + POWERDOWN_DELAY
     try:
         table = figures.read_table(os.path.join(run, "pd.txt"))
         powerdown_figures, _ = figures.pd_figures(table, [("after_wake", window_start, window_start + POWERDOWN_WINDOW)])
@@ -369,7 +400,7 @@ def bench(root, folder, header, netlist, corner, supply, supply_logic):
     powerdown_current = powerdown_figures["i_pd_na"] * 1e-9
 
     # Whole channel on transistors
-    _, log = simulate("channel", CHANNEL_DECK, {"rf_cycles": BAND_CYCLES})
+    _, log = simulate("channel", decks["channel"], {"rf_cycles": BAND_CYCLES})
     channel_mvw = printed(log, "resp_mvw")
 
     # Model
@@ -423,7 +454,7 @@ def ratio_bench(root, folder, header, netlist, corner, supply):
     """The model's responsivity at its pins over the detector's, with the gain
     of the amplifier's block run and nominal values for the rest."""
     simulate = block_runner(root, folder, header, netlist, corner)
-    _, log = simulate("amplifier", AMPLIFIER_DECK)
+    _, log = simulate("amplifier", VARIANTS["wband"]["amplifier"])
     gain = printed(log, "gain_cl")
     parameters = dict(NOMINAL, GAIN=gain, OUT_HIGH=supply)
     log = run_model(os.path.join(folder, "model"), root, parameters, corner, {"FRAMES": 0})
@@ -440,8 +471,8 @@ def environment(name):
 def main(arguments=None):
     arguments = sys.argv[1:] if arguments is None else arguments
     try:
-        if arguments not in ([], ["ratio"]):
-            raise ModelError(f"the bench takes no arguments or 'ratio', not {' '.join(arguments)}")
+        if arguments not in ([], ["ratio"], ["dband"]):
+            raise ModelError(f"the bench takes no arguments, 'ratio' or 'dband', not {' '.join(arguments)}")
         root = os.getcwd()
         folder = environment("SIGNOFF_DIR")
         supply = float(environment("SIGNOFF_VDD"))
@@ -449,7 +480,8 @@ def main(arguments=None):
         if arguments == ["ratio"]:
             results = ratio_bench(root, folder, header, netlist, corner, supply)
         else:
-            results = bench(root, folder, header, netlist, corner, supply, float(environment("SIGNOFF_VDD_LOGIC")))
+            variant = "dband" if arguments == ["dband"] else "wband"
+            results = bench(root, folder, header, netlist, corner, supply, float(environment("SIGNOFF_VDD_LOGIC")), variant)
     except (ModelError, figures.FigureError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -56,7 +56,7 @@ def save(figure, path, title):
 # ----------------------------------------------------------------------
 # Plots
 # ----------------------------------------------------------------------
-def band(run, label, output):
+def band(run, label, output, limit=100, core="core"):
     figure, axes = pyplot.subplots(figsize=SIZE)
     for corner in CORNERS:
         path = os.path.join(corner_folder(run, "model", corner), "band.csv")
@@ -67,16 +67,16 @@ def band(run, label, output):
         except (OSError, KeyError, ValueError) as error:
             raise PlotError(f"{path}: {error}") from None
         axes.plot(*zip(*points), marker="o", label=corner)
-    axes.axhline(100, color="grey", linestyle="--", linewidth=1, label="limit")
+    axes.axhline(limit, color="grey", linestyle="--", linewidth=1, label="limit")
     axes.set_xlabel("frequency (GHz)")
     axes.set_ylabel("detector responsivity (kV/W)")
     axes.set_ylim(bottom=0)
     axes.grid(alpha=0.3)
     axes.legend(fontsize=8)
-    save(figure, output, f"Detector responsivity, extracted core, -40 dBm (model bench, {label})")
+    save(figure, output, f"Detector responsivity, extracted {core}, -40 dBm (model bench, {label})")
 
 
-def s11(run, label, output):
+def s11(run, label, output, core="core"):
     figure, axes = pyplot.subplots(figsize=SIZE)
     for corner in CORNERS:
         try:
@@ -89,7 +89,7 @@ def s11(run, label, output):
     axes.set_ylabel("S11 (dB)")
     axes.grid(alpha=0.3)
     axes.legend(fontsize=8)
-    save(figure, output, f"Input reflection, extracted core (s11 bench, {label})")
+    save(figure, output, f"Input reflection, extracted {core} (s11 bench, {label})")
 
 
 def noise(run, label, output):
@@ -155,25 +155,32 @@ def agreement(run, label, output):
     save(figure, output, f"Model against transistors at 94 GHz (model bench, {label})")
 
 
+# Each plot reads the W-band channel's run or the D-band channel's.
 PLOTS = {
-    "band":      (band,      "doc/responsivity_band.png"),
-    "s11":       (s11,       "doc/s11_band.png"),
-    "noise":     (noise,     "doc/output_noise.png"),
-    "wake":      (wake,      "doc/wake_tt.png"),
-    "agreement": (agreement, "doc/model_agreement.png"),
+    "band":       (band,      "doc/responsivity_band.png",       "run",       {}),
+    "s11":        (s11,       "doc/s11_band.png",                "run",       {}),
+    "noise":      (noise,     "doc/output_noise.png",            "run",       {}),
+    "wake":       (wake,      "doc/wake_tt.png",                 "run",       {}),
+    "agreement":  (agreement, "doc/model_agreement.png",         "run",       {}),
+    "dband_band": (band,      "doc/dband_responsivity_band.png", "dband_run", {"limit": 132, "core": "D-band core"}),
+    "dband_s11":  (s11,       "doc/dband_s11_band.png",          "dband_run", {"core": "D-band core"}),
 }
 
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--run", required=True, help="folder of a whole sign-off run")
+    parser.add_argument("--run", help="folder of the W-band channel's whole sign-off run")
+    parser.add_argument("--dband-run", help="folder of the D-band channel's whole sign-off run")
     parser.add_argument("--label", required=True, help="the run, as the plots name it")
     parser.add_argument("--only", choices=sorted(PLOTS), action="append")
     options = parser.parse_args(arguments)
     try:
         for name in options.only or PLOTS:
-            function, output = PLOTS[name]
-            function(options.run, options.label, output)
+            function, output, which, settings = PLOTS[name]
+            run = getattr(options, which)
+            if not run:
+                raise PlotError(f"the {name} plot needs --{which.replace('_', '-')}")
+            function(run, options.label, output, **settings)
     except PlotError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -1,18 +1,20 @@
 # ----------------------------------------------------------------------
 # plot_layout.py
-# Datasheet picture of the drawn core
+# Datasheet picture of a drawn core
 # ----------------------------------------------------------------------
-"""Draws doc/radiometer_core_layout.png from build/gds/radiometer_core.gds
-(make layout first). Run with klayout -zz -r, KLAYOUT_PATH pointing at the
-kit's klayout folder for its layer colours."""
+"""Draws doc/CELL_layout.png from build/gds/CELL.gds (make layout first).
+Run with klayout -zz -rd cell=CELL -r, KLAYOUT_PATH pointing at the kit's
+klayout folder for its layer colours. CELL defaults to radiometer_core."""
 
 import os
 import sys
 
 import pya
 
-GDS = "build/gds/radiometer_core.gds"
-OUTPUT = "doc/radiometer_core_layout.png"
+# klayout -rd sets cell as a global of the script
+CELL = globals().get("cell", "radiometer_core")
+GDS = f"build/gds/{CELL}.gds"
+OUTPUT = f"doc/{CELL}_layout.png"
 PROPERTIES = "tech/sg13g2.lyp"
 WIDTH_PX = 900
 

@@ -201,7 +201,8 @@ def limit_text(row):
     return f"{text} (stretch)" if row.get("stretch") else text
 
 
-CELL_WORDS = {"radiometer_core": "core", "difference_amp": "amplifier", "level_shifter": "level shifters"}
+CELL_WORDS = {"radiometer_core": "core", "dband_core": "D-band core", "difference_amp": "amplifier",
+              "level_shifter": "level shifters"}
 
 
 def words_of(cells):
@@ -339,7 +340,7 @@ def main(arguments=None):
             if config not in runs or not names:
                 raise ResultsError(f"figures are CONFIG=BENCH:NAME,NAME of a given run, not {request!r}")
             lines = figure_rows(bench, read_figures(runs[config], bench, names.split(",")))
-            rst_parts.append(f"Figures of the {bench} bench ({options.label}):\n\n"
+            rst_parts.append(f"Figures of the {bench} bench of {os.path.basename(config)} ({options.label}):\n\n"
                              f"{restructured(lines, ['Figure', *CORNERS])}")
         if options.time:
             by_name = {os.path.basename(config).removesuffix(".toml"): folder for config, folder in runs.items()}

@@ -6,11 +6,13 @@
 * The RF timing is held in variables, because each op of the trim search
 * opens a plot of its own.
 let rf_start_value = 100p
-let rf_stop_value  = 100p + 400p + $&rf_cycles / 94g
-let average_value  = rf_stop_value - $&rf_cycles / 94g
+let rf_stop_value  = 100p + 400p + $&rf_cycles / $&f_rf
+let average_value  = rf_stop_value - $&rf_cycles / $&f_rf
+let step_value     = 0.25p * 94g / $&f_rf
 set rf_start     = $&rf_start_value
 set rf_stop      = $&rf_stop_value
 set average_from = $&average_value
+set rf_step      = $&step_value
 
 save v(out) v(vref) v(det_out) v(rep_out) v(vdd_logic_source) i(vemitter)
 
@@ -32,10 +34,11 @@ set balance_minus = vref
 .include benches/common/trim_search.ctl
 
 * ----------------------------------------------------------------------
-* Current change at 94 GHz
+* Current change under RF
 * ----------------------------------------------------------------------
-* About 40 points a cycle. Q1's current is read at the det_emitter port.
-tran 0.25p $rf_stop 0 0.25p
+* About 40 points a cycle (0.25 ps at 94 GHz). Q1's current is read at the
+* det_emitter port.
+tran $rf_step $rf_stop 0 $rf_step
 let ic_q1 = i(vemitter)
 meas tran ic_off avg ic_q1 from=10p to=$rf_start
 meas tran ic_on avg ic_q1 from=$average_from to=$rf_stop

@@ -6,37 +6,10 @@
 * from det_out as Q1 does, so v(out) in an .ac run is the transimpedance.
 
 .include ip/radiometer_channel.spice
+.include benches/common/channel_sources.spice
 
-* 1 TOhm from every node to ground. A mismatch sample's trim search found
-* the feedback divider's rhigh nodes singular at one code and lost its
-* operating point without it.
-.options rshunt=1e12
-
-* ----------------------------------------------------------------------
-* Supplies and logic levels
-* ----------------------------------------------------------------------
-Vdd_src       vdd_source       0 {vdd}
-Vdd_logic_src vdd_logic_source 0 {vdd_logic}
-Rvdd          vdd_source       vdd       2
-Rvdd_logic    vdd_logic_source vdd_logic 2
-
-Vbias_en   bias_en_source   0 {vdd_logic}
-Vprecharge precharge_source 0 0
-Rbias_en   bias_en_source   bias_en   1k
-Rprecharge precharge_source precharge 1k
-
-Vcode0  code0 0 {vdd_logic * (floor(trim_code / 1)  - 2 * floor(trim_code / 2))}
-Vcode1  code1 0 {vdd_logic * (floor(trim_code / 2)  - 2 * floor(trim_code / 4))}
-Vcode2  code2 0 {vdd_logic * (floor(trim_code / 4)  - 2 * floor(trim_code / 8))}
-Vcode3  code3 0 {vdd_logic * (floor(trim_code / 8)  - 2 * floor(trim_code / 16))}
-Vcode4  code4 0 {vdd_logic * (floor(trim_code / 16) - 2 * floor(trim_code / 32))}
-Vcode5  code5 0 {vdd_logic * (floor(trim_code / 32) - 2 * floor(trim_code / 64))}
-Rcode0  code0 trim0 1k
-Rcode1  code1 trim1 1k
-Rcode2  code2 trim2 1k
-Rcode3  code3 trim3 1k
-Rcode4  code4 trim4 1k
-Rcode5  code5 trim5 1k
+.param   f_rf = 94g
+.csparam f_rf = {f_rf}
 
 * ----------------------------------------------------------------------
 * Channel, RF source, probe and ADC load
@@ -45,7 +18,7 @@ Xchan  rf_in bias_en precharge trim0 trim1 trim2 trim3 trim4 trim5
 +      out vref det_out rep_out det_emitter vdd vdd_logic 0 radiometer_channel
 Vemitter det_emitter 0 0
 
-Vrf    rf_source 0 dc 0 ac 0 sin(0 {rf_amp} 94G {t_rf})
+Vrf    rf_source 0 dc 0 ac 0 sin(0 {rf_amp} {f_rf} {t_rf})
 Rrf    rf_source rf_in 50
 Iprobe det_out 0 dc 0 ac 1
 Cadc   out 0 2p

@@ -2,6 +2,8 @@
 
 babyradiometer is one pixel of a passive millimetre-wave imager on IHP SG13G2: a duty-cycled 94 GHz direct-detection front end. An npn13G2 square-law detector at about 10 uA, buffered by an sg13_hv cascode that holds its collector near 0.9 V, turns the available RF power into a change of its mean collector current across a 100 kOhm rhigh load. An identical undriven replica gives the DC reference, and its six-bit trimmed load removes the detector-to-replica offset. A two-stage differential-difference amplifier gains the difference by ten. A PTAT bias generator, sg13_hv power-down and precharge switches, level shifters from the 1.2 V logic and a SystemVerilog sequencer wake the channel from power-down within 5 us.
 
+A D-band variant (dband_channel) detects at 140 GHz, from 130 to 150 GHz, with the same blocks around a drawn core of its own (dband_core), whose DC block and collector short are sized for 140 GHz, behind a lumped 140 GHz match (dband_match).
+
 ```
                          radiometer_channel
  rf_in --[input_match]--+-------------------------------------------+
@@ -17,11 +19,11 @@ babyradiometer is one pixel of a passive millimetre-wave imager on IHP SG13G2: a
 
 ## Results
 
-The detector, replica, bias generator and switches are drawn (radiometer_core, layout/radiometer_core.tcl), and every bench that holds the core simulates its Magic extraction with capacitance, so the rows that the specification holds on the extracted core are judged there. Magic extracts no inductance, so the core's RF paths (rf to Q1's base through C_in, base_rf, vb_rf through its RF bypass to vss, and Q1's emitter) are estimated from their drawn geometry in ip/core_wiring.spice, which every bench puts in series at the core's pins beside the match. The amplifier and the level shifters are schematics with junction areas and estimated wire loads. The model's figures come from the real-number model in Icarus, whose parameters the model bench takes from block runs on the extracted core at the same corner, and the sequencer's slack and routing come from its routed layout in the stock flow. The corners are tt (3.3 V, 27 C), ss_hot (ss, 3.0 V, 85 C, wcs passives and HBT), ss_cold (ss, 3.0 V, -20 C, wcs) and ff_cold (ff, 3.6 V, -20 C, bcs).
+The detector, replica, bias generator and switches are drawn (radiometer_core, layout/radiometer_core.tcl, and the D-band's dband_core, layout/dband_core.tcl, both from the placement procedures of layout/core_placement.tcl), and every bench that holds the core simulates its Magic extraction with capacitance, so the rows that the specification holds on the extracted core are judged there. Magic extracts no inductance, so the core's RF paths (rf to Q1's base through C_in, base_rf, vb_rf through its RF bypass to vss, and Q1's emitter) are estimated from their drawn geometry in ip/core_wiring.spice (ip/dband_wiring.spice for the D-band core), which every bench puts in series at the core's pins beside the match. The amplifier and the level shifters are schematics with junction areas and estimated wire loads. The model's figures come from the real-number model in Icarus, whose parameters the model bench takes from block runs on the extracted core at the same corner, and the sequencer's slack and routing come from its routed layout in the stock flow. The corners are tt (3.3 V, 27 C), ss_hot (ss, 3.0 V, 85 C, wcs passives and HBT), ss_cold (ss, 3.0 V, -20 C, wcs) and ff_cold (ff, 3.6 V, -20 C, bcs).
 
 The tables below are written by tools/results_tables.py (`make results`) from the values of the whole sign-off run that each table names (spec/values.csv and report.json of each configuration, and the wall and CPU time of each configuration's run). The Bench column names the deck or command of each row. The Source column gives the view of every block that the row's runs held, as the cells.spice files of the run folders name them. The datasheet's curves are drawn from the same run by tools/plot_datasheet.py (`make plots`).
 
-The channel's configuration lists the amplifier and level shifters as schematics, so signoff's own table in the CI log prints "met on the schematic" for every row of babyradiometer.toml, also for rows whose runs held the extracted core. The core's own configuration (radiometer_core.toml) has a layout alone and prints "met". Both are true of the same runs: in the channel's rows the core is extracted and the amplifier and shifters are schematics, as the Source column says.
+The channels' configurations list the amplifier and level shifters as schematics, so signoff's own table in the CI log prints "met on the schematic" for every row of babyradiometer.toml and dband.toml, also for rows whose runs held the extracted core. The cores' own configurations (radiometer_core.toml, dband_core.toml) have a layout alone and print "met". The D-band's rows (dband.toml) are the project's own, set to beat the reference document's measured D-band detector (132 kV/W and 4.2 pW/rtHz). Both are true of the same runs: in the channel's rows the core is extracted and the amplifier and shifters are schematics, as the Source column says.
 
 <!-- results: written by tools/results_tables.py -->
 radiometer_core.toml (verdict PASS, make test in .ci/run on a clean clone of ab7d555, 2026-12-24):
@@ -84,17 +86,18 @@ The datasheet (doc/datasheet.rst) gives the same tables with the figures that ar
 
 ## Commands
 
-`make` builds the sequencer's co-simulation module and the core's GDS and runs the quick benches at the typical corner side by side on the machine's cores through `signoff sim`, without mismatch samples, and prints one results table. main (the whole sequenced channel with a 94 GHz burst, the longest run of the sign-off), the model bench and the stock flow have targets of their own. `make test` is the continuous-integration command: unit tests of the project's own measurements, a lint and synthesis check of the sequencer, the core's GDS, and the whole `signoff run` of each configuration in signoff/. The configurations run side by side, each with its own share of the cores (the channel's, which holds main, takes every core, and the drawn core's short run one more), and `make test` prints each run's log, each configuration's wall and CPU time, and then the open items of `signoff/pending`. It fails when any run fails. `.ci/run` installs what it needs and calls `make test`. The time of each configuration in the run that the tables name is in the last results table.
+`make` builds the sequencer's co-simulation module and the cores' GDS and runs the quick benches at the typical corner side by side on the machine's cores through `signoff sim`, without mismatch samples, and prints one results table. main (the whole sequenced channel with a 94 GHz burst, the longest run of the sign-off), the model bench and the stock flow have targets of their own. `make test` is the continuous-integration command: unit tests of the project's own measurements, a lint and synthesis check of the sequencer, the core's GDS, and the whole `signoff run` of each configuration in signoff/. The configurations run side by side, each with its own share of the cores (the W-band and D-band channels half each, and the drawn cores' short runs one more each), and `make test` prints each run's log, each configuration's wall and CPU time, and then the open items of `signoff/pending`. It fails when any run fails. `.ci/run` installs what it needs and calls `make test`. The time of each configuration in the run that the tables name is in the last results table.
 
 | Target | What it does |
 |---|---|
 | `make` | co-simulation module, GDS, then the quick benches at `CORNER` (default tt) in one table |
 | `make main` | the whole sequenced channel with a 94 GHz burst at `CORNER` |
+| `make dband-main` | the whole sequenced D-band channel with a 140 GHz burst at tt, recorded in runs/dband_main.log, a failure too |
 | `make model` | the model bench at `CORNER`: block runs, model parameters, the model's frames in Icarus and the channel on transistors |
 | `make flow` | the sequencer through the stock ORFS flow, with its slack and routing figures |
 | `make test` | unit tests, lint, GDS, whole sign-off run of every configuration, open items |
-| `make layout` | GDS and LEF of the core in build/gds, from the Magic script and the resistor-layer step |
-| `make layout-plot` | the datasheet's picture of the drawn core |
+| `make layout` | GDS and LEF of both cores in build/gds, from their Magic scripts and the resistor-layer step |
+| `make layout-plot` | the datasheet's pictures of the drawn cores |
 | `make logic-bench` | self-checking sequencer testbench around the model in Icarus |
 | `make mismatch30` | 30 mismatch samples of chan at tt, recorded in runs/ |
 | `make crossings` | each block's shortest bench at the corner crossings, recorded in runs/ |
@@ -113,8 +116,10 @@ Each block is delivered in the views listed in the next table. The GDS, the LEF 
 |---|---|
 | radiometer_core | schematic (ip/radiometer_core.spice), layout (build/gds/radiometer_core.gds from `make layout`), abstract (build/gds/radiometer_core.lef from the same script, pins on their own nets' metal and all other metal as obstruction, checked by the core's sign-off), extracted netlist with capacitance (netlists/radiometer_core.spice of each signoff run folder), RF path wiring (ip/core_wiring.spice) |
 | input_match | schematic of lumped inductors of stated Q (ip/input_match.spice), not drawn |
+| dband_core | schematic (ip/dband_core.spice), layout and abstract (build/gds/dband_core.gds and .lef from `make layout`, checked by its own sign-off), extracted netlist with capacitance, RF path wiring (ip/dband_wiring.spice) |
+| dband_match | schematic of lumped inductors of stated Q at 140 GHz (ip/dband_match.spice), not drawn |
 | difference_amp, level_shifter, logic_sense | schematic with junction areas and estimated wire loads |
-| radiometer_channel | schematic top level (ip/radiometer_channel.spice) |
+| radiometer_channel, dband_channel | schematic top levels (ip/radiometer_channel.spice, ip/dband_channel.spice) |
 | sequencer | RTL (rtl/sequencer.sv), routed layout of the stock flow (`make flow`) |
 | radiometer_model | real-number model (model/radiometer_model.sv) |
 
@@ -123,12 +128,12 @@ Each block is delivered in the views listed in the next table. The GDS, the LEF 
 | Folder | Contents |
 |---|---|
 | ip/ | one hand-written SPICE subcircuit per block |
-| layout/ | Magic script of the drawn core, which writes its GDS and LEF |
+| layout/ | Magic scripts of the drawn cores and their shared placement procedures, which write their GDS and LEF |
 | rtl/ | sequencer |
 | model/ | real-number model of the channel |
 | flow/ | stock ORFS flow script, design configuration, SDC and hooks of the sequencer |
-| benches/ | ngspice decks, shared bench parts, co-simulation wrapper, logic testbench, the model's frame bench and noise deck |
-| signoff/ | configurations of the channel and the drawn core, locked limits, open items |
+| benches/ | ngspice decks, the D-band's decks (benches/dband/), shared bench parts, co-simulation wrapper, logic testbench, the model's frame bench and noise deck |
+| signoff/ | configurations of both channels and both drawn cores, locked limits, open items |
 | tools/ | bench figures, model bench, flow figures, HBT probes and voltages, resistor-layer step, layout picture, datasheet plots, results tables, crossings runner |
 | tests/ | unit tests, test cases and planted faults |
 | doc/ | datasheet, design review, design notes |
