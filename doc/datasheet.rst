@@ -737,8 +737,9 @@ W-band channel's limits on dband_channel. Their results are in the
 dband.toml table of section 4, and the drawn core's own row (Q1's current)
 in the dband_core.toml table.
 
-Every D-band RF bench averages 50 cycles of 140 GHz after the settling time,
-with the time step scaled from the W-band's to keep the same points a cycle.
+The D-band's det and chan benches, and the model bench's band runs, average
+50 cycles of 140 GHz after the settling time, with the time step scaled from
+the W-band's to keep the same points a cycle.
 The channel's responsivity is the change of Q1's current from a 50-cycle
 transient on the whole channel after the trim search, times the channel's
 transimpedance at 1 kHz (chan), at every corner and in ten mismatch samples
@@ -761,6 +762,12 @@ s11 bench of the same run.
 .. figure:: dband_s11_band.png
 
    D-band S11 from 130 to 150 GHz.
+
+The detector's response falls with frequency above 135 GHz, as Q1's current
+responsivity does, and at ss_hot it lies under the 132 kV/W of the row above
+about 147 GHz (121 kV/W at 150 GHz in the band runs of the same run). The
+rows judge 140 GHz only, and the model takes the whole band's response into
+its noise bandwidth.
 
 The sequenced D-band channel is read as main is read, from a burst of
 exactly 3500 cycles of 140 GHz (25 ns) at -40 dBm, 12 us after the start,

@@ -544,3 +544,13 @@ four corners on its extracted core. The cases of the next table were found.
        reads 1.55 MV/W at ss_hot against its row of 1 MV/W.
      - dband_detector_responsivity and dband_channel_responsivity at every
        corner
+   * - D3
+     - The detector's response falls with frequency above 135 GHz, and at
+       ss_hot it lies under 132 kV/W above about 147 GHz (121 kV/W at
+       150 GHz in the D-band model bench's band runs of the run that the
+       datasheet's results tables name).
+     - minor
+     - Kept. The D-band rows are set at 140 GHz, and the band's whole
+       response enters the model's noise bandwidth.
+     - The band plot of the datasheet's section 6, drawn with the row's
+       limit marked at 140 GHz only

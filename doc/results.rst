@@ -1,6 +1,6 @@
 .. Written by tools/results_tables.py from the values of a whole sign-off run. Do not edit.
 
-radiometer_core.toml (verdict PASS, make test in .ci/run on a clean clone of ab7d555, 2026-12-24):
+radiometer_core.toml (verdict PASS, make test in .ci/run on a clean clone of 28a0247, 2026-12-24):
 
 .. list-table::
    :header-rows: 1
@@ -28,7 +28,7 @@ radiometer_core.toml (verdict PASS, make test in .ci/run on a clean clone of ab7
      - extracted core
      - pass
 
-babyradiometer.toml (verdict PASS, make test in .ci/run on a clean clone of ab7d555, 2026-12-24):
+babyradiometer.toml (verdict PASS, make test in .ci/run on a clean clone of 28a0247, 2026-12-24):
 
 .. list-table::
    :header-rows: 1
@@ -201,10 +201,10 @@ babyradiometer.toml (verdict PASS, make test in .ci/run on a clean clone of ab7d
    * - model_netd
      - reported (stretch)
      - K
-     - 28.4
-     - 54.19
-     - 28.44
-     - 16.02
+     - 28.38
+     - 54.21
+     - 28.45
+     - 16.01
      -
      - model (python3 tools/model_bench.py)
      - model (extracted core with the schematic amplifier, level shifters, sg13g2_buf_1 and sg13g2_inv_1)
@@ -441,7 +441,184 @@ babyradiometer.toml (verdict PASS, make test in .ci/run on a clean clone of ab7d
      - extracted core with the schematic amplifier, level shifters and sg13g2_inv_1
      - pass
 
-Figures of the wake bench (make test in .ci/run on a clean clone of ab7d555, 2026-12-24):
+dband_core.toml (verdict PASS, make test in .ci/run on a clean clone of 28a0247, 2026-12-24):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Unit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - Mismatch samples
+     - Bench
+     - Source
+     - Status
+   * - q1_bias_current
+     - at least 5 and at most 15
+     - uA
+     - 9.872
+     - 10.62
+     - 7.552
+     - 9.269
+     -
+     - core (benches/dband/core.sp)
+     - extracted D-band core
+     - pass
+
+dband.toml (verdict PASS, make test in .ci/run on a clean clone of 28a0247, 2026-12-24):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Unit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - Mismatch samples
+     - Bench
+     - Source
+     - Status
+   * - dband_detector_responsivity
+     - at least 132
+     - kV/W
+     - 271.4
+     - 158.2
+     - 310.1
+     - 416.7
+     -
+     - det (benches/dband/det.sp)
+     - extracted D-band core with the schematic amplifier
+     - pass
+   * - dband_channel_responsivity
+     - at least 1
+     - MV/W
+     - 2.719
+     - 1.547
+     - 3.027
+     - 4.198
+     -
+     - chan (benches/dband/chan.sp)
+     - extracted D-band core with the schematic amplifier, level shifters and sg13g2_inv_1
+     - pass
+   * - dband_channel_responsivity_mismatch
+     - at least 1
+     - MV/W
+     -
+     -
+     -
+     -
+     - 2.354 to 3.159 (10)
+     - chan (benches/dband/chan.sp)
+     - extracted D-band core with the schematic amplifier, level shifters and sg13g2_inv_1
+     - pass
+   * - dband_channel_nep
+     - at most 4.2
+     - pW/rtHz
+     - 1.143
+     - 2.291
+     - 1.204
+     - 0.602
+     -
+     - nep (benches/dband/nep.sp)
+     - extracted D-band core with the schematic amplifier, level shifters and sg13g2_inv_1
+     - pass
+   * - dband_input_match
+     - at most -8
+     - dB
+     - -10.38
+     - -11.75
+     - -11.31
+     - -9.277
+     -
+     - s11 (benches/dband/s11.sp)
+     - extracted D-band core with the schematic amplifier
+     - pass
+   * - dband_model_agreement
+     - at most 0.5
+     - dB
+     - 0.007612
+     - 0.1559
+     - 0.2002
+     - 0.01656
+     -
+     - model (python3 tools/model_bench.py dband)
+     - model (extracted D-band core with the schematic amplifier, level shifters, sg13g2_buf_1 and sg13g2_inv_1)
+     - pass
+   * - dband_wake_time
+     - at most 5
+     - us
+     - 3.252
+     - 3.636
+     - 3.63
+     - 3.006
+     -
+     - wake (benches/dband/wake.sp)
+     - extracted D-band core with the schematic amplifier, level shifters, sg13g2_buf_1 and sg13g2_inv_1
+     - pass
+   * - dband_powerdown_current
+     - at most 200
+     - nA
+     -
+     - 0.503
+     -
+     - 3.664
+     -
+     - pd (benches/dband/pd.sp)
+     - extracted D-band core with the schematic amplifier, level shifters, sg13g2_buf_1 and sg13g2_inv_1
+     - pass
+   * - dband_active_power
+     - at most 1
+     - mW
+     - 0.4382
+     -
+     -
+     -
+     -
+     - wake (benches/dband/wake.sp)
+     - extracted D-band core with the schematic amplifier, level shifters, sg13g2_buf_1 and sg13g2_inv_1
+     - pass
+   * - dband_amplifier_phase_margin
+     - at least 55
+     - deg
+     - 68.43
+     - 72.25
+     - 70.13
+     - 65.11
+     -
+     - amp (benches/dband/amp.sp)
+     - extracted D-band core with the schematic amplifier
+     - pass
+   * - dband_hbt_voltage_awake
+     - at most 1.5
+     - V
+     - 1.147
+     - 1.093
+     - 1.13
+     - 1.206
+     -
+     - wake (benches/dband/wake.sp)
+     - extracted D-band core with the schematic amplifier, level shifters, sg13g2_buf_1 and sg13g2_inv_1
+     - pass
+   * - dband_hbt_voltage_powerdown
+     - at most 1.5
+     - V
+     -
+     - 1.093
+     -
+     - 1.144
+     -
+     - pd (benches/dband/pd.sp)
+     - extracted D-band core with the schematic amplifier, level shifters, sg13g2_buf_1 and sg13g2_inv_1
+     - pass
+
+Figures of the wake bench of babyradiometer.toml (make test in .ci/run on a clean clone of 28a0247, 2026-12-24):
 
 .. list-table::
    :header-rows: 1
@@ -487,7 +664,7 @@ Figures of the wake bench (make test in .ci/run on a clean clone of ab7d555, 202
      - 0.1448
      - 0.1805
 
-Figures of the model bench (make test in .ci/run on a clean clone of ab7d555, 2026-12-24):
+Figures of the model bench of babyradiometer.toml (make test in .ci/run on a clean clone of 28a0247, 2026-12-24):
 
 .. list-table::
    :header-rows: 1
@@ -513,15 +690,15 @@ Figures of the model bench (make test in .ci/run on a clean clone of ab7d555, 20
      - -0.005176
      - 0.08976
    * - model.netd_k
-     - 28.4
-     - 54.19
-     - 28.44
-     - 16.02
+     - 28.38
+     - 54.21
+     - 28.45
+     - 16.01
    * - model.netd_equation_k
-     - 30.93
-     - 59.02
+     - 30.91
+     - 59.04
      - 30.98
-     - 17.45
+     - 17.44
    * - model.scene_estimate_k
      - 309
      - 308
@@ -529,7 +706,7 @@ Figures of the model bench (make test in .ci/run on a clean clone of ab7d555, 20
      - 309.4
    * - model.bandwidth_ghz
      - 11.55
-     - 11.53
+     - 11.52
      - 11.51
      - 11.38
    * - model.current_resp_a_w
@@ -588,7 +765,7 @@ Figures of the model bench (make test in .ci/run on a clean clone of ab7d555, 20
      - 0.1548
      - 0.6553
 
-Figures of the supply bench (make test in .ci/run on a clean clone of ab7d555, 2026-12-24):
+Figures of the supply bench of babyradiometer.toml (make test in .ci/run on a clean clone of 28a0247, 2026-12-24):
 
 .. list-table::
    :header-rows: 1
@@ -624,7 +801,154 @@ Figures of the supply bench (make test in .ci/run on a clean clone of ab7d555, 2
      - -30
      - -27.54
 
-Time of each configuration's sign-off run (make test in .ci/run on a clean clone of ab7d555, 2026-12-24):
+Figures of the wake bench of dband.toml (make test in .ci/run on a clean clone of 28a0247, 2026-12-24):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - wake.t_ready_us
+     - 4.626
+     - 4.626
+     - 4.626
+     - 4.626
+   * - wake.out_at_ready_pct
+     - 0.05617
+     - 0.05248
+     - 0.07444
+     - 0.0134
+   * - wake.out_at_ready_band_pct
+     - 0.5772
+     - 0.4191
+     - 0.7119
+     - 0.1869
+   * - wake.t_wake_us
+     - 3.252
+     - 3.636
+     - 3.63
+     - 3.006
+   * - wake.t_settle_us
+     - 4.359
+     - 4.098
+     - 4.057
+     - 4.205
+   * - wake.out_settled_mv
+     - 150.5
+     - 210.4
+     - 156.7
+     - 103.2
+   * - wake.vref_excursion_mv
+     - 0.1479
+     - 0.1392
+     - 0.1449
+     - 0.181
+
+Figures of the model bench of dband.toml (make test in .ci/run on a clean clone of 28a0247, 2026-12-24):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - model.model_resp_mvw
+     - 2.716
+     - 1.575
+     - 3.098
+     - 4.19
+   * - model.chan_resp_mvw
+     - 2.719
+     - 1.547
+     - 3.027
+     - 4.198
+   * - model.err_signed_db
+     - -0.007612
+     - 0.1559
+     - 0.2002
+     - -0.01656
+   * - model.netd_k
+     - 28.13
+     - 54.81
+     - 28.62
+     - 15.17
+   * - model.netd_equation_k
+     - 30.64
+     - 59.7
+     - 31.17
+     - 16.52
+   * - model.scene_estimate_k
+     - 309
+     - 308
+     - 308.9
+     - 309.4
+   * - model.bandwidth_ghz
+     - 19.12
+     - 19.3
+     - 19.34
+     - 18.7
+   * - model.current_resp_a_w
+     - 2.716
+     - 1.45
+     - 2.236
+     - 4.989
+   * - model.load_kohm
+     - 99.94
+     - 109.1
+     - 138.7
+     - 83.52
+   * - model.gain
+     - 10.01
+     - 9.959
+     - 9.99
+     - 10.05
+   * - model.noise_nv
+     - 3107
+     - 3545
+     - 3646
+     - 2527
+   * - model.wake_tau_us
+     - 0.2742
+     - 0.3639
+     - 0.351
+     - 0.2216
+   * - model.precharge_offset_mv
+     - -0.5233
+     - -0.6694
+     - -0.445
+     - -0.4242
+   * - model.release_offset_mv
+     - -66.6
+     - -166.6
+     - -263.7
+     - -1.915
+   * - model.trim_step_mv
+     - 15.55
+     - 21.69
+     - 16.18
+     - 10.72
+   * - model.trim_step_out_mv
+     - 15.55
+     - 21.68
+     - 16.18
+     - 10.71
+   * - model.i_active_ua
+     - 132.8
+     - 143
+     - 101.6
+     - 125.6
+   * - model.i_pd_na
+     - 0.3851
+     - 0.503
+     - 0.1549
+     - 0.6554
+
+Time of each configuration's sign-off run (make test in .ci/run on a clean clone of 28a0247, 2026-12-24):
 
 .. list-table::
    :header-rows: 1
@@ -637,19 +961,31 @@ Time of each configuration's sign-off run (make test in .ci/run on a clean clone
      - Faults group (min)
    * - radiometer_core
      - 1
+     - 1.0
+     - 0.8
      - 0.7
-     - 0.7
-     - 0.6
-     - 0.2
+     - 0.3
    * - babyradiometer
-     - 8
-     - 13.5
-     - 78.7
-     - 11.5
-     - 2.0
+     - 4
+     - 23.4
+     - 84.2
+     - 20.3
+     - 3.1
+   * - dband_core
+     - 1
+     - 1.0
+     - 0.8
+     - 0.7
+     - 0.2
+   * - dband
+     - 4
+     - 14.1
+     - 49.8
+     - 14.0
+     - 0.1
    * - all, side by side
      -
-     - 13.5
-     - 79.4
+     - 23.4
+     - 135.7
      -
      -

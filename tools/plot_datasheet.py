@@ -56,7 +56,7 @@ def save(figure, path, title):
 # ----------------------------------------------------------------------
 # Plots
 # ----------------------------------------------------------------------
-def band(run, label, output, limit=100, core="core"):
+def band(run, label, output, limit=100, centre=94, core="core"):
     figure, axes = pyplot.subplots(figsize=SIZE)
     for corner in CORNERS:
         path = os.path.join(corner_folder(run, "model", corner), "band.csv")
@@ -67,12 +67,13 @@ def band(run, label, output, limit=100, core="core"):
         except (OSError, KeyError, ValueError) as error:
             raise PlotError(f"{path}: {error}") from None
         axes.plot(*zip(*points), marker="o", label=corner)
-    axes.axhline(limit, color="grey", linestyle="--", linewidth=1, label="limit")
+    axes.axhline(limit, color="grey", linestyle="--", linewidth=1, label=f"row limit, at {centre} GHz only")
+    axes.axvline(centre, color="grey", linestyle=":", linewidth=1)
     axes.set_xlabel("frequency (GHz)")
     axes.set_ylabel("detector responsivity (kV/W)")
     axes.set_ylim(bottom=0)
     axes.grid(alpha=0.3)
-    axes.legend(fontsize=8)
+    axes.legend(fontsize=8, ncol=3, loc="lower center")
     save(figure, output, f"Detector responsivity, extracted {core}, -40 dBm (model bench, {label})")
 
 
@@ -162,7 +163,7 @@ PLOTS = {
     "noise":      (noise,     "doc/output_noise.png",            "run",       {}),
     "wake":       (wake,      "doc/wake_tt.png",                 "run",       {}),
     "agreement":  (agreement, "doc/model_agreement.png",         "run",       {}),
-    "dband_band": (band,      "doc/dband_responsivity_band.png", "dband_run", {"limit": 132, "core": "D-band core"}),
+    "dband_band": (band,      "doc/dband_responsivity_band.png", "dband_run", {"limit": 132, "centre": 140, "core": "D-band core"}),
     "dband_s11":  (s11,       "doc/dband_s11_band.png",          "dband_run", {"core": "D-band core"}),
 }
 

@@ -26,13 +26,13 @@ The tables below are written by tools/results_tables.py (`make results`) from th
 The channels' configurations list the amplifier and level shifters as schematics, so signoff's own table in the CI log prints "met on the schematic" for every row of babyradiometer.toml and dband.toml, also for rows whose runs held the extracted core. The cores' own configurations (radiometer_core.toml, dband_core.toml) have a layout alone and print "met". The D-band's rows (dband.toml) are the project's own, set to beat the reference document's measured D-band detector (132 kV/W and 4.2 pW/rtHz). Both are true of the same runs: in the channel's rows the core is extracted and the amplifier and shifters are schematics, as the Source column says.
 
 <!-- results: written by tools/results_tables.py -->
-radiometer_core.toml (verdict PASS, make test in .ci/run on a clean clone of ab7d555, 2026-12-24):
+radiometer_core.toml (verdict PASS, make test in .ci/run on a clean clone of 28a0247, 2026-12-24):
 
 | Row | Limit | Unit | tt | ss_hot | ss_cold | ff_cold | Mismatch samples | Bench | Source | Status |
 |---|---|---|---|---|---|---|---|---|---|---|
 | q1_bias_current | at least 5 and at most 15 | uA | 9.872 | 10.62 | 7.552 | 9.269 |  | core (benches/core.sp) | extracted core | pass |
 
-babyradiometer.toml (verdict PASS, make test in .ci/run on a clean clone of ab7d555, 2026-12-24):
+babyradiometer.toml (verdict PASS, make test in .ci/run on a clean clone of 28a0247, 2026-12-24):
 
 | Row | Limit | Unit | tt | ss_hot | ss_cold | ff_cold | Mismatch samples | Bench | Source | Status |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -50,7 +50,7 @@ babyradiometer.toml (verdict PASS, make test in .ci/run on a clean clone of ab7d
 | channel_offset | reported (stretch) | mV |  |  |  |  | -3865 to 3321 (3sigma of 10) | chan (benches/chan.sp) | extracted core with the schematic amplifier, level shifters and sg13g2_inv_1 | stretch |
 | bias_startup | at most 5 | us | 0.5599 | 0.5193 | 0.6533 | 0.577 |  | startup (benches/startup.sp) | extracted core with the schematic amplifier and level shifters | pass |
 | model_agreement | at most 0.5 | dB | 0.001199 | 0.05912 | 0.005176 | 0.08976 |  | model (python3 tools/model_bench.py) | model (extracted core with the schematic amplifier, level shifters, sg13g2_buf_1 and sg13g2_inv_1) | pass |
-| model_netd | reported (stretch) | K | 28.4 | 54.19 | 28.44 | 16.02 |  | model (python3 tools/model_bench.py) | model (extracted core with the schematic amplifier, level shifters, sg13g2_buf_1 and sg13g2_inv_1) | stretch |
+| model_netd | reported (stretch) | K | 28.38 | 54.21 | 28.45 | 16.01 |  | model (python3 tools/model_bench.py) | model (extracted core with the schematic amplifier, level shifters, sg13g2_buf_1 and sg13g2_inv_1) | stretch |
 | sequencer_bench | at most 0 |  | 0 |  |  |  |  | logic (make -s logic-bench) | model | pass |
 | sequencer_reset | at most 0 |  | 0 |  |  |  |  | logic (make -s logic-bench) | model | pass |
 | sequencer_setup_slack | at least 0 | ns | 77.61 |  |  |  |  | flow (flow/run.sh) | routed layout of the stock flow | pass |
@@ -73,13 +73,38 @@ babyradiometer.toml (verdict PASS, make test in .ci/run on a clean clone of ab7d
 | supply_rejection_1khz | at most -60 | dB | -87.76 | -75.07 | -88.7 | -91.49 |  | supply (benches/supply.sp) | extracted core with the schematic amplifier, level shifters and sg13g2_inv_1 | pass |
 | supply_rejection_1mhz | at most -20 | dB | -32.3 | -38.67 | -31.23 | -28.4 |  | supply (benches/supply.sp) | extracted core with the schematic amplifier, level shifters and sg13g2_inv_1 | pass |
 
-Time of each configuration's sign-off run (make test in .ci/run on a clean clone of ab7d555, 2026-12-24):
+dband_core.toml (verdict PASS, make test in .ci/run on a clean clone of 28a0247, 2026-12-24):
+
+| Row | Limit | Unit | tt | ss_hot | ss_cold | ff_cold | Mismatch samples | Bench | Source | Status |
+|---|---|---|---|---|---|---|---|---|---|---|
+| q1_bias_current | at least 5 and at most 15 | uA | 9.872 | 10.62 | 7.552 | 9.269 |  | core (benches/dband/core.sp) | extracted D-band core | pass |
+
+dband.toml (verdict PASS, make test in .ci/run on a clean clone of 28a0247, 2026-12-24):
+
+| Row | Limit | Unit | tt | ss_hot | ss_cold | ff_cold | Mismatch samples | Bench | Source | Status |
+|---|---|---|---|---|---|---|---|---|---|---|
+| dband_detector_responsivity | at least 132 | kV/W | 271.4 | 158.2 | 310.1 | 416.7 |  | det (benches/dband/det.sp) | extracted D-band core with the schematic amplifier | pass |
+| dband_channel_responsivity | at least 1 | MV/W | 2.719 | 1.547 | 3.027 | 4.198 |  | chan (benches/dband/chan.sp) | extracted D-band core with the schematic amplifier, level shifters and sg13g2_inv_1 | pass |
+| dband_channel_responsivity_mismatch | at least 1 | MV/W |  |  |  |  | 2.354 to 3.159 (10) | chan (benches/dband/chan.sp) | extracted D-band core with the schematic amplifier, level shifters and sg13g2_inv_1 | pass |
+| dband_channel_nep | at most 4.2 | pW/rtHz | 1.143 | 2.291 | 1.204 | 0.602 |  | nep (benches/dband/nep.sp) | extracted D-band core with the schematic amplifier, level shifters and sg13g2_inv_1 | pass |
+| dband_input_match | at most -8 | dB | -10.38 | -11.75 | -11.31 | -9.277 |  | s11 (benches/dband/s11.sp) | extracted D-band core with the schematic amplifier | pass |
+| dband_model_agreement | at most 0.5 | dB | 0.007612 | 0.1559 | 0.2002 | 0.01656 |  | model (python3 tools/model_bench.py dband) | model (extracted D-band core with the schematic amplifier, level shifters, sg13g2_buf_1 and sg13g2_inv_1) | pass |
+| dband_wake_time | at most 5 | us | 3.252 | 3.636 | 3.63 | 3.006 |  | wake (benches/dband/wake.sp) | extracted D-band core with the schematic amplifier, level shifters, sg13g2_buf_1 and sg13g2_inv_1 | pass |
+| dband_powerdown_current | at most 200 | nA |  | 0.503 |  | 3.664 |  | pd (benches/dband/pd.sp) | extracted D-band core with the schematic amplifier, level shifters, sg13g2_buf_1 and sg13g2_inv_1 | pass |
+| dband_active_power | at most 1 | mW | 0.4382 |  |  |  |  | wake (benches/dband/wake.sp) | extracted D-band core with the schematic amplifier, level shifters, sg13g2_buf_1 and sg13g2_inv_1 | pass |
+| dband_amplifier_phase_margin | at least 55 | deg | 68.43 | 72.25 | 70.13 | 65.11 |  | amp (benches/dband/amp.sp) | extracted D-band core with the schematic amplifier | pass |
+| dband_hbt_voltage_awake | at most 1.5 | V | 1.147 | 1.093 | 1.13 | 1.206 |  | wake (benches/dband/wake.sp) | extracted D-band core with the schematic amplifier, level shifters, sg13g2_buf_1 and sg13g2_inv_1 | pass |
+| dband_hbt_voltage_powerdown | at most 1.5 | V |  | 1.093 |  | 1.144 |  | pd (benches/dband/pd.sp) | extracted D-band core with the schematic amplifier, level shifters, sg13g2_buf_1 and sg13g2_inv_1 | pass |
+
+Time of each configuration's sign-off run (make test in .ci/run on a clean clone of 28a0247, 2026-12-24):
 
 | Configuration | Cores | Wall (min) | CPU (min) | Spec group (min) | Faults group (min) |
 |---|---|---|---|---|---|
-| radiometer_core | 1 | 0.7 | 0.7 | 0.6 | 0.2 |
-| babyradiometer | 8 | 13.5 | 78.7 | 11.5 | 2.0 |
-| all, side by side |  | 13.5 | 79.4 |  |  |
+| radiometer_core | 1 | 1.0 | 0.8 | 0.7 | 0.3 |
+| babyradiometer | 4 | 23.4 | 84.2 | 20.3 | 3.1 |
+| dband_core | 1 | 1.0 | 0.8 | 0.7 | 0.2 |
+| dband | 4 | 14.1 | 49.8 | 14.0 | 0.1 |
+| all, side by side |  | 23.4 | 135.7 |  |  |
 <!-- end of results -->
 
 The datasheet (doc/datasheet.rst) gives the same tables with the figures that are not rows. The open items are listed in signoff/pending, which CI prints after the runs.
