@@ -385,3 +385,8 @@ def test_command_line_prints_amplifier_noise(tmp_path, capsys):
     assert figures.main(["amp_noise", str(garbled), *options]) == 1
     assert "no amp_gain line" in capsys.readouterr().err
     assert figures.main(["amp_noise", str(tmp_path / "absent.log"), *options]) == 1
+
+
+def test_print_figures_writes_each_value_as_signoff_reads_it(capsys):
+    figures.print_figures({"resp_mvw": 2.71850132, "offset_mv": -4.7})
+    assert capsys.readouterr().out == "resp_mvw = 2.7185\noffset_mv = -4.7\n"

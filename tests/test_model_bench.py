@@ -314,6 +314,28 @@ def test_each_variant_names_existing_decks_and_a_band_around_its_centre(name):
     assert band == sorted(band) and band[0] < variant["centre"] < band[-1] and variant["centre"] in band
 
 
+def test_check_foreign_fails_on_an_instance_or_definition_of_the_other_channel():
+    names = model_bench.VARIANTS["dband"]["foreign"]
+    for deck in ("t\nXchan a b\n+ c radiometer_channel\n", "t\n.subckt radiometer_core a b\n.ends\n"):
+        with pytest.raises(ModelError, match="radiometer_"):
+            model_bench.check_foreign(deck, names)
+
+
+def test_check_foreign_passes_comments_includes_and_longer_names():
+    names = model_bench.VARIANTS["dband"]["foreign"]
+    deck = ("t\n* radiometer_channel in a comment\n.include /runs/radiometer_core/netlist.spice\n"
+            "Xchan a b dband_channel\nR1 radiometer_core_pin 0 1k\n")
+    model_bench.check_foreign(deck, names)
+
+
+@pytest.mark.parametrize("variant, other", [("wband", "dband"), ("dband", "wband")])
+def test_each_variant_refuses_the_other_channel_and_not_its_own(variant, other):
+    own = {"wband": "radiometer_channel", "dband": "dband_channel"}
+    model_bench.check_foreign(f"t\nX1 a {own[variant]}\n", model_bench.VARIANTS[variant]["foreign"])
+    with pytest.raises(ModelError):
+        model_bench.check_foreign(f"t\nX1 a {own[other]}\n", model_bench.VARIANTS[variant]["foreign"])
+
+
 def test_dband_band_is_not_the_wband_band():
     assert model_bench.VARIANTS["dband"]["band_ghz"] == [130, 135, 140, 145, 150]
     assert model_bench.VARIANTS["dband"]["centre"] == 140

@@ -8,7 +8,7 @@ import argparse
 import sys
 
 import netlist
-from figures import FigureError, column, crossing, read_table, table_path, value_at, window_average
+from figures import FigureError, column, crossing, print_figures, read_table, table_path, value_at, window_average
 
 
 def area(time, values, start, stop):
@@ -119,8 +119,7 @@ def main(arguments=None):
     except FigureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
     return 0
 
 

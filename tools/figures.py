@@ -292,6 +292,12 @@ def load_paths(netlists, leaf, width, under):
     return paths
 
 
+def print_figures(values):
+    """Prints each figure as 'name = value', the form that signoff reads."""
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+
+
 def table_path(name):
     """A post script's table, in the run folder that signoff names unless absolute."""
     return name if os.path.isabs(name) else os.path.join(os.environ.get("SIGNOFF_DIR", "."), name)
@@ -361,8 +367,7 @@ def main(arguments=None):
     except FigureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
     return 0
 
 

@@ -34,6 +34,7 @@ VARIANTS = {
         "band_ghz":  [88, 91, 94, 97, 100],
         "centre":    94,
         "includes":  {},
+        "foreign":   ["dband_channel", "dband_core", "dband_match", "dband_wiring"],
     },
     "dband": {
         "detector":  "benches/dband/det.sp",
@@ -49,6 +50,7 @@ VARIANTS = {
             "benches/common/direct_channel.spice":    "benches/common/dband_direct_channel.spice",
             "benches/common/sequenced_channel.spice": "benches/common/dband_sequenced_channel.spice",
         },
+        "foreign":   ["radiometer_channel", "radiometer_core", "input_match", "core_wiring"],
     },
 }
 BAND_CYCLES     = 50
@@ -324,7 +326,18 @@ def swap_includes(text, includes):
     return text
 
 
-def block_runner(root, folder, header, netlist, corner, includes=None):
+def check_foreign(deck, names):
+    """Fails when a composed deck names a subcircuit of the other channel, which
+    an include that was not swapped would bring in as a schematic."""
+    for line in deck.splitlines():
+        if line.lstrip().startswith("*") or re.match(r"(?i)\s*\.include\s", line):
+            continue
+        for name in names:
+            if re.search(rf"(?i)(?<![\w.]){re.escape(name)}(?![\w.])", line):
+                raise ModelError(f"the deck names {name}, a subcircuit of the other channel")
+
+
+def block_runner(root, folder, header, netlist, corner, includes=None, foreign=()):
     """A function that runs one block deck, with .param changes, in a folder of its own."""
     cells = subcircuit_names(read_text(netlist))
 
@@ -333,6 +346,7 @@ def block_runner(root, folder, header, netlist, corner, includes=None):
         for key, value in (changes or {}).items():
             text = set_parameter(text, key, value)
         deck = compose(text, f"* {name}: block run of the channel model at {corner}", root, header, netlist, cells)
+        check_foreign(deck, foreign)
         return os.path.join(folder, name), run_ngspice(os.path.join(folder, name), deck)
 
     return simulate
@@ -340,7 +354,7 @@ def block_runner(root, folder, header, netlist, corner, includes=None):
 
 def bench(root, folder, header, netlist, corner, supply, supply_logic, variant):
     decks = VARIANTS[variant]
-    simulate = block_runner(root, folder, header, netlist, corner, decks["includes"])
+    simulate = block_runner(root, folder, header, netlist, corner, decks["includes"], decks["foreign"])
 
     # Amplifier alone
     _, log = simulate("amplifier", decks["amplifier"])
@@ -485,8 +499,7 @@ def main(arguments=None):
     except (ModelError, figures.FigureError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    for name, value in results.items():
-        print(f"{name} = {value:.6g}")
+    figures.print_figures(results)
     return 0
 
 
