@@ -20,9 +20,11 @@ collector shorts the fundamental. The available RF power therefore appears
 as a change of Q1's mean collector current, and as a voltage across the load.
 
 An identical replica detector without RF drive sets the DC reference. Its
-load carries a six-bit binary trim string (step under 1.6%, about -49% to
-+47% of the load), which removes the offset that the kit's npn13G2 area
-mismatch (14% in current, one sigma) leaves between the two detectors. The
+load carries a six-bit binary trim string (step under 1.6% at typical and
+about 1.9% at ss_hot, about -49% to +47% of the load). The trim covers about
+3 sigma of the offset that the kit's npn13G2 area mismatch (14% in current,
+one sigma) leaves between the two detectors, and a part beyond its range
+ends at the end code with its offset left at out (section 4). The
 same trim also cancels the common noise of the base bias at the output. A
 two-stage differential-difference amplifier takes the replica output against
 the detector output at high impedance and gains the difference by ten, so
@@ -46,7 +48,8 @@ dummy npn13G2. The two Q1 sit side by side, mirrored, between dummy
 npn13G2. Q1 is one single-emitter device a side, because splitting it in two
 for a common centroid would double its input capacitance and retune the
 match, while the gradient over the 6 um between them is far below the kit's
-random 10% area spread of every npn13G2, which the replica trim removes.
+random 10% area spread of every npn13G2, which the replica trim takes out
+within its range.
 The lumped match stays outside the cell and lands on RF pins along its
 bottom edge, where vb_rf has an RF bypass of its own. The amplifier and
 level shifters are schematics.
@@ -233,11 +236,11 @@ ready, raises precharge and drops bias_en, one clock apart. An enable that
 falls during the count ends the wake the same way.
 
 ready rises SETTLE_CYCLES (24) clock cycles after the release, about 4.6 us
-after the enable edge. out is then within 1% of its step from power-down
-(out_at_ready_pct of the wake bench, section 4) and within the detector's
-band, 1% of the step that one trim code sets (out_at_ready_band_pct), at
-every corner and crossing, so the channel can be read as soon as ready is
-high. trim_in must be stable from two clock
+after the enable edge. In the wake bench, which runs with RF off (section 4),
+out is then within 1% of its step from power-down (out_at_ready_pct) and
+within the detector's band, 1% of the step that one trim code sets
+(out_at_ready_band_pct), at every corner and crossing, so the channel can be
+read as soon as ready is high. trim_in must be stable from two clock
 cycles before enable rises until ready, because the sequencer samples it on
 the third clock edge after enable rises. rst_n asserts at once and is
 released through a two-flop reset synchroniser.
@@ -363,7 +366,9 @@ every block that the row's runs held, as the cells.spice file of each run
 folder names it. signoff's own table prints "met on the schematic" for the
 channel's rows because the amplifier and level shifters are schematics,
 also where the core is extracted. The last table gives the wall and CPU time
-of each configuration's run.
+of each configuration's run. The power-down rows (powerdown_current and
+hbt_voltage_powerdown, and the D-band's) are taken at 85 C at both corners,
+so their ff_cold figures are those of ff, 3.6 V and 85 C with bcs passives.
 
 .. include:: results.rst
 
@@ -378,9 +383,13 @@ the amplifier starts inside the precharge interval, out rises to about
 node to charge, and it settles under feedback about a microsecond after the
 release.
 
-The wake sequence at tt is drawn in the next figure, from the table that the
-wake bench wrote in the same run. The replica runs one code low, so out
-settles above vref by out_settled_mv.
+The wake bench runs with RF off and the replica one code low, so out
+settles above vref by out_settled_mv, and the wake figures and rows
+(wake_time, detector_settling, ready_settled and ready_in_detector_band,
+and the D-band's dband_wake_time) hold under that condition. A larger
+settled output, as -40 dBm at rf_in gives, takes longer to settle, so out is
+read at ready. The wake sequence at tt is drawn in the next figure, from the
+table that the wake bench wrote in the same run.
 
 .. figure:: wake_tt.png
 
@@ -391,9 +400,23 @@ code, ahead of the gain, so a part that would rail still gives its value
 (row channel_offset, a 3 sigma band over ten samples). The 30-sample record
 (``make mismatch30``, runs/chan_mismatch30.log) gives the untrimmed offsets,
 the trim codes and the residuals after the search at the output of every
-sample. A residual can exceed half of the nominal step, because the step in
-volts grows with the replica's current, and each residual stays within half
-of its own part's step.
+sample. The six-bit trim covers about 3 sigma of the untrimmed offset. The
+record of 2026-12-24 finds codes 18 to 63, with one sigma of 10.8 codes, and
+residuals of -66.86 to +202.43 mV at out. A residual can exceed half of the
+nominal step, because the step in volts grows with the replica's current. A
+part whose offset lies beyond the range ends at the end code with its offset
+left at out (202 mV in that record), and it still responds, with out resting
+above vref. The range is one-sided in current, because the replica's load
+must be R_L times I_det / I_rep. Its +47% makes up a replica current only
+32% below the detector's, while its -49% makes up one 96% above it, so the
+weak side ends first.
+
+The trim step is 1.58% of the load at tt and 1.87% at ss_hot in the run of
+this section (the model bench's trim_step_mv over q1_bias_current through
+load_kohm). At ss_hot the trim switches' on-resistance exceeds the 160 ohm
+that each segment allows for, so the carry from code 31 to 32, which turns
+five switches on and one off, is wider than the other steps. The search still
+finds the nearest code, and no row depends on the step.
 
 At -38 dBm, 2 dB above the row's input, the output change stays within the
 1 dB of the rows channel_compression and channel_compression_mismatch of the
@@ -734,8 +757,9 @@ the reference document's measured D-band detector (132 kV/W and
 4.2 pW/rtHz) at every corner on the extracted dband_core. Wake time,
 power-down current, active power, phase margin and the HBT voltages hold the
 W-band channel's limits on dband_channel. Their results are in the
-dband.toml table of section 4, and the drawn core's own row (Q1's current)
-in the dband_core.toml table.
+dband.toml table of section 4, with the wake rows taken with RF off and the
+power-down rows at 85 C as section 4 says, and the drawn core's own row
+(Q1's current) in the dband_core.toml table.
 
 The D-band's det and chan benches, and the model bench's band runs, average
 50 cycles of 140 GHz after the settling time, with the time step scaled from

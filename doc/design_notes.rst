@@ -147,7 +147,8 @@ The extracted core carried each 200 um trim switch as twenty one-finger
 devices, 240 PMOS in all, and det at tt took about twice as long as on the
 schematic. The switches are now 40 um in four fingers (106 to 224 ohm on
 over the corners), and each segment carries an allowance of 160 ohm, which
-keeps the step at a carry within 0.2 LSB. det at tt runs in 97 s again.
+keeps the step at a carry within 0.2 LSB at typical. det at tt runs in 97 s
+again.
 
 3 Bias generator and switches
 =============================

@@ -37,9 +37,11 @@ following table.
      - Six-bit trim of the replica load, found by a trim search with RF off
        and held by the sequencer through a frame. Offset reported before the
        search.
-     - chan with ten mismatch samples at tt, trim search in the deck:
-       4.60 to 7.00 MV/W. The 30-sample record leaves residuals of -93 to
-       +76 mV, each within half of that part's own step (case A3).
+     - chan with mismatch samples at tt, trim search in the deck. The
+       30-sample record of 2026-12-24 (runs/chan_mismatch30.log) reads
+       3.864 to 5.158 MV/W, finds codes 18 to 63 (one sigma 10.8 codes) and
+       leaves residuals of -66.86 to +202.43 mV. The trim covers about
+       3 sigma, and a part beyond code 63 keeps its offset at out (case A3).
    * - R2
      - A single L-section match cannot hold S11 under -8 dB from 88 to
        100 GHz with inductors of Q 15 (best -4.7 to -5.6 dB).
@@ -215,10 +217,11 @@ each case is now a row or a phase of a bench.
      - moderate
      - The offset is ten times rep_out - det_out at the mid code, ahead of
        the gain. The residual is quoted from the record.
-     - channel_offset from ten samples: a 3 sigma band of -5.47 V to
-       +5.69 V. The 30-sample record of 2026-12-23 (runs/chan_mismatch30.log)
-       leaves residuals of -93 mV to +76 mV. The -93 mV sample is within half
-       of its own step (191 mV), which grows with the replica's current.
+     - channel_offset, a 3 sigma band of -4.96 V to +4.53 V in the
+       30-sample record of 2026-12-24 (runs/chan_mismatch30.log), which
+       leaves residuals of -66.86 mV to +202.43 mV. The +202.43 mV sample
+       lies beyond the trim's range and ends at code 63 with that offset
+       left at out (datasheet, section 4).
    * - A4
      - Channel awake, vdd_logic lost. Both pull-downs of every level
        shifter lose their drive and the weak default is gated off by
@@ -554,3 +557,26 @@ four corners on its extracted core. The cases of the next table were found.
        response enters the model's noise bandwidth.
      - The band plot of the datasheet's section 6, drawn with the row's
        limit marked at 140 GHz only
+
+9 Review of the documents
+=========================
+
+The next table holds the case that a reading of the documents against the
+project's records found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 27 32
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test
+   * - E1
+     - tt, mismatch. One of 30 samples ends at code 63 with 202 mV at out,
+       while the documents said the trim removed every offset. Wake and
+       power-down rows lacked their conditions.
+     - minor
+     - Documents corrected.
+     - runs/chan_mismatch30.log

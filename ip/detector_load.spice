@@ -9,7 +9,7 @@
 * Units are 2 um wide because the rhigh flicker term at 0.5 um breaks
 * the noise budget. Segment K is 2^K LSBs (1.53 kOhm) plus one switch
 * on-resistance (160 Ohm), so a carry that swaps on-switches leaves the
-* code-to-load curve linear to within 0.2 LSB over the corners. Mid code
+* code-to-load curve linear to within 0.2 LSB at typical. Mid code
 * 32 is 100 kOhm at typical.
 
 * Segment 5

@@ -1,6 +1,6 @@
 # babyradiometer
 
-babyradiometer is one pixel of a passive millimetre-wave imager on IHP SG13G2: a duty-cycled 94 GHz direct-detection front end. An npn13G2 square-law detector at about 10 uA, buffered by an sg13_hv cascode that holds its collector near 0.9 V, turns the available RF power into a change of its mean collector current across a 100 kOhm rhigh load. An identical undriven replica gives the DC reference, and its six-bit trimmed load removes the detector-to-replica offset. A two-stage differential-difference amplifier gains the difference by ten. A PTAT bias generator, sg13_hv power-down and precharge switches, level shifters from the 1.2 V logic and a SystemVerilog sequencer wake the channel from power-down within 5 us.
+babyradiometer is one pixel of a passive millimetre-wave imager on IHP SG13G2: a duty-cycled 94 GHz direct-detection front end. An npn13G2 square-law detector at about 10 uA, buffered by an sg13_hv cascode that holds its collector near 0.9 V, turns the available RF power into a change of its mean collector current across a 100 kOhm rhigh load. An identical undriven replica gives the DC reference, and its six-bit trimmed load removes the detector-to-replica offset over about 3 sigma of the kit's mismatch. A part beyond that range ends at the end code with its offset left at the output. A two-stage differential-difference amplifier gains the difference by ten. A PTAT bias generator, sg13_hv power-down and precharge switches, level shifters from the 1.2 V logic and a SystemVerilog sequencer wake the channel from power-down within 5 us.
 
 A D-band variant (dband_channel) detects at 140 GHz, from 130 to 150 GHz, with the same blocks around a drawn core of its own (dband_core), whose DC block and collector short are sized for 140 GHz, behind a lumped 140 GHz match (dband_match).
 
@@ -24,6 +24,8 @@ The detector, replica, bias generator and switches are drawn (radiometer_core, l
 The tables below are written by tools/results_tables.py (`make results`) from the values of the whole sign-off run that each table names (spec/values.csv and report.json of each configuration, and the wall and CPU time of each configuration's run). The Bench column names the deck or command of each row. The Source column gives the view of every block that the row's runs held, as the cells.spice files of the run folders name them. The datasheet's curves are drawn from the same run by tools/plot_datasheet.py (`make plots`).
 
 The channels' configurations list the amplifier and level shifters as schematics, so signoff's own table in the CI log prints "met on the schematic" for every row of babyradiometer.toml and dband.toml, also for rows whose runs held the extracted core. The cores' own configurations (radiometer_core.toml, dband_core.toml) have a layout alone and print "met". The D-band's rows (dband.toml) are the project's own, set to beat the reference document's measured D-band detector (132 kV/W and 4.2 pW/rtHz). Both are true of the same runs: in the channel's rows the core is extracted and the amplifier and shifters are schematics, as the Source column says.
+
+The wake rows (wake_time, detector_settling, ready_settled and ready_in_detector_band, and the D-band's dband_wake_time) are taken with RF off and the replica one code low. A larger settled output, as -40 dBm at rf_in gives, takes longer to settle, so out is read at ready. The power-down rows (powerdown_current and hbt_voltage_powerdown, and the D-band's) are taken at 85 C at both corners, so their ff_cold figures are those of ff, 3.6 V and 85 C with bcs passives.
 
 <!-- results: written by tools/results_tables.py -->
 radiometer_core.toml (verdict PASS, make test in .ci/run on a clean clone of 28a0247, 2026-12-24):
