@@ -507,6 +507,18 @@ gain rows had no value there, so the fault could not be caught. The slope
 is now taken in magnitude with a floor, and the planted fault gives a gain
 of 4.98 to 5.03 at every corner, which fails.
 
+5.9 main past its time limit on a slower machine
+------------------------------------------------
+
+On a machine where every bench ran about twice as long (det at tt 241 s in
+a whole sign-off run), main had not finished after its 10-minute limit, so
+channel_responsivity_typical had no value and the run failed. main took
+9.9 minutes alone at tt on that machine (make main), and more inside the
+whole run. The model benches took up to 713 s (W-band) and 919 s (D-band) a
+corner against their 30 minutes. Each limit is now at least three times the
+longest run seen: main and the W-band model bench 40 minutes, the D-band
+model bench 50.
+
 6 Drawn core
 ============
 
