@@ -517,7 +517,9 @@ channel_responsivity_typical had no value and the run failed. main took
 whole run. The model benches took up to 713 s (W-band) and 919 s (D-band) a
 corner against their 30 minutes. Each limit is now at least three times the
 longest run seen: main and the W-band model bench 40 minutes, the D-band
-model bench 50.
+model bench 50. The clean-clone run of 7e56d2d on the same machine passed,
+with main at 719 s and the model benches at up to 763 s (W-band) and 772 s
+(D-band) a corner.
 
 6 Drawn core
 ============
