@@ -61,22 +61,26 @@ flow:
 	signoff sim $(CONFIG) flow --out $(BUILD)/flow-bench
 	@echo; cat $(BUILD)/flow-bench/spec/table.md
 
-# The configurations run side by side. The W-band and D-band channels take
-# half the cores each, and the drawn cores one more each for their first
-# minute. Sharing the cores by count keeps a bench's time limit from being
-# spent waiting for a core.
-DBAND       := signoff/dband.toml
-HALF_JOBS   := $(shell echo $$(( $(JOBS) / 2 > 1 ? $(JOBS) / 2 : 1 )))
-CONFIG_JOBS := signoff/radiometer_core.toml:1 signoff/dband_core.toml:1 $(CONFIG):$(HALF_JOBS) $(DBAND):$(HALF_JOBS)
-SIGNOFF_LOGS := $(BUILD)/signoff-logs
+# Two lines of configurations run side by side, each on half the cores, so
+# that the shares never add to more than the cores. The drawn cores' short
+# runs go ahead of the D-band channel, which ends well before the W-band's.
+# Sharing the cores by count keeps a bench's time limit from being spent
+# waiting for a core.
+DBAND         := signoff/dband.toml
+HALF_JOBS     := $(shell echo $$(( $(JOBS) / 2 > 1 ? $(JOBS) / 2 : 1 )))
+CONFIG_LINES  := signoff/radiometer_core.toml:1+signoff/dband_core.toml:1+$(DBAND):$(HALF_JOBS) $(CONFIG):$(HALF_JOBS)
+CONFIG_JOBS   := $(subst +, ,$(CONFIG_LINES))
+SIGNOFF_LOGS  := $(BUILD)/signoff-logs
 
 signoff: cosim layout
 	@mkdir -p $(SIGNOFF_LOGS)
-	@for entry in $(CONFIG_JOBS); do \
-		config=$${entry%:*}; jobs=$${entry##*:}; name=$$(basename $$config .toml); \
-		( /usr/bin/time -f "$$name: wall %e s, CPU %U s user and %S s system, on $$jobs cores" \
-			-o $(SIGNOFF_LOGS)/$$name.time signoff run $$config -j $$jobs \
-			> $(SIGNOFF_LOGS)/$$name.log 2>&1; echo $$? > $(SIGNOFF_LOGS)/$$name.status ) & \
+	@for line in $(CONFIG_LINES); do \
+		( for entry in $$(echo $$line | tr + ' '); do \
+			config=$${entry%:*}; jobs=$${entry##*:}; name=$$(basename $$config .toml); \
+			/usr/bin/time -f "$$name: wall %e s, CPU %U s user and %S s system, on $$jobs cores" \
+				-o $(SIGNOFF_LOGS)/$$name.time signoff run $$config -j $$jobs \
+				> $(SIGNOFF_LOGS)/$$name.log 2>&1; echo $$? > $(SIGNOFF_LOGS)/$$name.status; \
+		done ) & \
 	done; wait
 	@status=0; for entry in $(CONFIG_JOBS); do \
 		name=$$(basename $${entry%:*} .toml); \

@@ -809,8 +809,11 @@ Every row of the specification and every row of the project's own is met in
 the run of section 4, the D-band's too. The open items are the later blocks
 of the plan that are not built yet: the four-pixel column (its pixel core,
 shared bias generator and column), and the drawn amplifier and level
-shifters. Each stands in signoff/pending with
-its reason, and CI prints that list after the runs.
+shifters. The plan's trim range of 4.5 sigma and largest step of 1.6% at
+every corner, its input match with the wiring at 0.5 and 2 times the
+estimate, its collector shorts beside each Q1 and its CI time of 50 times
+det at tt are not met yet either. Each stands in signoff/pending with its
+reason, and CI prints that list after the runs.
 
 The model's Dicke integrator takes its first sample after each switch while
 the output still carries about 14% of the Dicke step, which gives a

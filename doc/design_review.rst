@@ -573,7 +573,7 @@ project's records found.
      - Severity
      - Fix
      - Test
-   * - E1
+   * - W1
      - tt, mismatch. One of 30 samples ends at code 63 with 202 mV at out,
        while the documents said the trim removed every offset. Wake and
        power-down rows lacked their conditions.

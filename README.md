@@ -113,7 +113,7 @@ The datasheet (doc/datasheet.rst) gives the same tables with the figures that ar
 
 ## Commands
 
-`make` builds the sequencer's co-simulation module and the cores' GDS and runs the quick benches at the typical corner side by side on the machine's cores through `signoff sim`, without mismatch samples, and prints one results table. main (the whole sequenced channel with a 94 GHz burst, the longest run of the sign-off), the model bench and the stock flow have targets of their own. `make test` is the continuous-integration command: unit tests of the project's own measurements, a lint and synthesis check of the sequencer, the core's GDS, and the whole `signoff run` of each configuration in signoff/. The configurations run side by side, each with its own share of the cores (the W-band and D-band channels half each, and the drawn cores' short runs one more each), and `make test` prints each run's log, each configuration's wall and CPU time, and then the open items of `signoff/pending`. It fails when any run fails. `.ci/run` installs what it needs and calls `make test`. The time of each configuration in the run that the tables name is in the last results table.
+`make` builds the sequencer's co-simulation module and the cores' GDS and runs the quick benches at the typical corner side by side on the machine's cores through `signoff sim`, without mismatch samples, and prints one results table. main (the whole sequenced channel with a 94 GHz burst, the longest run of the sign-off), the model bench and the stock flow have targets of their own. `make test` is the continuous-integration command: unit tests of the project's own measurements, a lint and synthesis check of the sequencer, the core's GDS, and the whole `signoff run` of each configuration in signoff/. The configurations run in two lines side by side, each on half the cores, so their shares never add to more than the cores: the W-band channel in one, and the drawn cores' short runs and then the D-band channel in the other. `make test` prints each run's log, each configuration's wall and CPU time, and then the open items of `signoff/pending`. It fails when any run fails. `.ci/run` installs what it needs and calls `make test`. The time of each configuration in the run that the tables name is in the last results table.
 
 | Target | What it does |
 |---|---|
