@@ -1,6 +1,6 @@
 .. Written by tools/results_tables.py from the values of a whole sign-off run. Do not edit.
 
-radiometer_core.toml (verdict PASS, make test in .ci/run on a clean clone of 28a0247, 2026-12-24):
+radiometer_core.toml (verdict PASS, make test in .ci/run on a clean clone of bebe01c, 2026-12-25):
 
 .. list-table::
    :header-rows: 1
@@ -28,7 +28,7 @@ radiometer_core.toml (verdict PASS, make test in .ci/run on a clean clone of 28a
      - extracted core
      - pass
 
-babyradiometer.toml (verdict PASS, make test in .ci/run on a clean clone of 28a0247, 2026-12-24):
+babyradiometer.toml (verdict PASS, make test in .ci/run on a clean clone of bebe01c, 2026-12-25):
 
 .. list-table::
    :header-rows: 1
@@ -179,10 +179,10 @@ babyradiometer.toml (verdict PASS, make test in .ci/run on a clean clone of 28a0
    * - bias_startup
      - at most 5
      - us
-     - 0.5599
-     - 0.5193
-     - 0.6533
-     - 0.577
+     - 0.5567
+     - 0.5128
+     - 0.6505
+     - 0.5771
      -
      - startup (benches/startup.sp)
      - extracted core with the schematic amplifier and level shifters
@@ -441,7 +441,7 @@ babyradiometer.toml (verdict PASS, make test in .ci/run on a clean clone of 28a0
      - extracted core with the schematic amplifier, level shifters and sg13g2_inv_1
      - pass
 
-dband_core.toml (verdict PASS, make test in .ci/run on a clean clone of 28a0247, 2026-12-24):
+dband_core.toml (verdict PASS, make test in .ci/run on a clean clone of bebe01c, 2026-12-25):
 
 .. list-table::
    :header-rows: 1
@@ -469,7 +469,7 @@ dband_core.toml (verdict PASS, make test in .ci/run on a clean clone of 28a0247,
      - extracted D-band core
      - pass
 
-dband.toml (verdict PASS, make test in .ci/run on a clean clone of 28a0247, 2026-12-24):
+dband.toml (verdict PASS, make test in .ci/run on a clean clone of bebe01c, 2026-12-25):
 
 .. list-table::
    :header-rows: 1
@@ -566,7 +566,7 @@ dband.toml (verdict PASS, make test in .ci/run on a clean clone of 28a0247, 2026
      - at most 200
      - nA
      -
-     - 0.503
+     - 0.5031
      -
      - 3.664
      -
@@ -618,7 +618,7 @@ dband.toml (verdict PASS, make test in .ci/run on a clean clone of 28a0247, 2026
      - extracted D-band core with the schematic amplifier, level shifters, sg13g2_buf_1 and sg13g2_inv_1
      - pass
 
-Figures of the wake bench of babyradiometer.toml (make test in .ci/run on a clean clone of 28a0247, 2026-12-24):
+Figures of the wake bench of babyradiometer.toml (make test in .ci/run on a clean clone of bebe01c, 2026-12-25):
 
 .. list-table::
    :header-rows: 1
@@ -660,11 +660,11 @@ Figures of the wake bench of babyradiometer.toml (make test in .ci/run on a clea
      - 103.2
    * - wake.vref_excursion_mv
      - 0.1479
-     - 0.1392
+     - 0.1393
      - 0.1448
-     - 0.1805
+     - 0.1806
 
-Figures of the model bench of babyradiometer.toml (make test in .ci/run on a clean clone of 28a0247, 2026-12-24):
+Figures of the model bench of babyradiometer.toml (make test in .ci/run on a clean clone of bebe01c, 2026-12-25):
 
 .. list-table::
    :header-rows: 1
@@ -731,7 +731,7 @@ Figures of the model bench of babyradiometer.toml (make test in .ci/run on a cle
      - 2530
    * - model.wake_tau_us
      - 0.2748
-     - 0.364
+     - 0.3642
      - 0.3516
      - 0.2219
    * - model.precharge_offset_mv
@@ -762,10 +762,10 @@ Figures of the model bench of babyradiometer.toml (make test in .ci/run on a cle
    * - model.i_pd_na
      - 0.3851
      - 0.503
-     - 0.1548
-     - 0.6553
+     - 0.1549
+     - 0.6554
 
-Figures of the supply bench of babyradiometer.toml (make test in .ci/run on a clean clone of 28a0247, 2026-12-24):
+Figures of the supply bench of babyradiometer.toml (make test in .ci/run on a clean clone of bebe01c, 2026-12-25):
 
 .. list-table::
    :header-rows: 1
@@ -801,7 +801,7 @@ Figures of the supply bench of babyradiometer.toml (make test in .ci/run on a cl
      - -30
      - -27.54
 
-Figures of the wake bench of dband.toml (make test in .ci/run on a clean clone of 28a0247, 2026-12-24):
+Figures of the wake bench of dband.toml (make test in .ci/run on a clean clone of bebe01c, 2026-12-25):
 
 .. list-table::
    :header-rows: 1
@@ -824,7 +824,7 @@ Figures of the wake bench of dband.toml (make test in .ci/run on a clean clone o
    * - wake.out_at_ready_band_pct
      - 0.5772
      - 0.4191
-     - 0.7119
+     - 0.712
      - 0.1869
    * - wake.t_wake_us
      - 3.252
@@ -845,9 +845,9 @@ Figures of the wake bench of dband.toml (make test in .ci/run on a clean clone o
      - 0.1479
      - 0.1392
      - 0.1449
-     - 0.181
+     - 0.1811
 
-Figures of the model bench of dband.toml (make test in .ci/run on a clean clone of 28a0247, 2026-12-24):
+Figures of the model bench of dband.toml (make test in .ci/run on a clean clone of bebe01c, 2026-12-25):
 
 .. list-table::
    :header-rows: 1
@@ -913,8 +913,8 @@ Figures of the model bench of dband.toml (make test in .ci/run on a clean clone 
      - 3646
      - 2527
    * - model.wake_tau_us
-     - 0.2742
-     - 0.3639
+     - 0.2745
+     - 0.3637
      - 0.351
      - 0.2216
    * - model.precharge_offset_mv
@@ -944,11 +944,11 @@ Figures of the model bench of dband.toml (make test in .ci/run on a clean clone 
      - 125.6
    * - model.i_pd_na
      - 0.3851
-     - 0.503
-     - 0.1549
-     - 0.6554
+     - 0.5031
+     - 0.1548
+     - 0.6553
 
-Time of each configuration's sign-off run (make test in .ci/run on a clean clone of 28a0247, 2026-12-24):
+Time of each configuration's sign-off run (make test in .ci/run on a clean clone of bebe01c, 2026-12-25):
 
 .. list-table::
    :header-rows: 1
@@ -961,31 +961,31 @@ Time of each configuration's sign-off run (make test in .ci/run on a clean clone
      - Faults group (min)
    * - radiometer_core
      - 1
-     - 1.0
-     - 0.8
      - 0.7
-     - 0.3
+     - 0.8
+     - 0.5
+     - 0.2
    * - babyradiometer
      - 4
-     - 23.4
-     - 84.2
-     - 20.3
-     - 3.1
+     - 23.8
+     - 86.0
+     - 20.5
+     - 3.3
    * - dband_core
      - 1
-     - 1.0
-     - 0.8
      - 0.7
+     - 0.8
+     - 0.4
      - 0.2
    * - dband
      - 4
-     - 14.1
-     - 49.8
-     - 14.0
+     - 14.6
+     - 51.5
+     - 14.5
      - 0.1
    * - all, side by side
      -
-     - 23.4
-     - 135.7
+     - 23.8
+     - 139.0
      -
      -

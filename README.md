@@ -28,13 +28,13 @@ The channels' configurations list the amplifier and level shifters as schematics
 The wake rows (wake_time, detector_settling, ready_settled and ready_in_detector_band, and the D-band's dband_wake_time) are taken with RF off and the replica one code low. A larger settled output, as -40 dBm at rf_in gives, takes longer to settle, so out is read at ready. The power-down rows (powerdown_current and hbt_voltage_powerdown, and the D-band's) are taken at 85 C at both corners, so their ff_cold figures are those of ff, 3.6 V and 85 C with bcs passives.
 
 <!-- results: written by tools/results_tables.py -->
-radiometer_core.toml (verdict PASS, make test in .ci/run on a clean clone of 28a0247, 2026-12-24):
+radiometer_core.toml (verdict PASS, make test in .ci/run on a clean clone of bebe01c, 2026-12-25):
 
 | Row | Limit | Unit | tt | ss_hot | ss_cold | ff_cold | Mismatch samples | Bench | Source | Status |
 |---|---|---|---|---|---|---|---|---|---|---|
 | q1_bias_current | at least 5 and at most 15 | uA | 9.872 | 10.62 | 7.552 | 9.269 |  | core (benches/core.sp) | extracted core | pass |
 
-babyradiometer.toml (verdict PASS, make test in .ci/run on a clean clone of 28a0247, 2026-12-24):
+babyradiometer.toml (verdict PASS, make test in .ci/run on a clean clone of bebe01c, 2026-12-25):
 
 | Row | Limit | Unit | tt | ss_hot | ss_cold | ff_cold | Mismatch samples | Bench | Source | Status |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -50,7 +50,7 @@ babyradiometer.toml (verdict PASS, make test in .ci/run on a clean clone of 28a0
 | channel_responsivity | at least 1 | MV/W | 4.453 | 2.69 | 5.245 | 6.45 |  | chan (benches/chan.sp) | extracted core with the schematic amplifier, level shifters and sg13g2_inv_1 | pass |
 | channel_responsivity_mismatch | at least 1 | MV/W |  |  |  |  | 3.864 to 4.692 (10) | chan (benches/chan.sp) | extracted core with the schematic amplifier, level shifters and sg13g2_inv_1 | pass |
 | channel_offset | reported (stretch) | mV |  |  |  |  | -3865 to 3321 (3sigma of 10) | chan (benches/chan.sp) | extracted core with the schematic amplifier, level shifters and sg13g2_inv_1 | stretch |
-| bias_startup | at most 5 | us | 0.5599 | 0.5193 | 0.6533 | 0.577 |  | startup (benches/startup.sp) | extracted core with the schematic amplifier and level shifters | pass |
+| bias_startup | at most 5 | us | 0.5567 | 0.5128 | 0.6505 | 0.5771 |  | startup (benches/startup.sp) | extracted core with the schematic amplifier and level shifters | pass |
 | model_agreement | at most 0.5 | dB | 0.001199 | 0.05912 | 0.005176 | 0.08976 |  | model (python3 tools/model_bench.py) | model (extracted core with the schematic amplifier, level shifters, sg13g2_buf_1 and sg13g2_inv_1) | pass |
 | model_netd | reported (stretch) | K | 28.38 | 54.21 | 28.45 | 16.01 |  | model (python3 tools/model_bench.py) | model (extracted core with the schematic amplifier, level shifters, sg13g2_buf_1 and sg13g2_inv_1) | stretch |
 | sequencer_bench | at most 0 |  | 0 |  |  |  |  | logic (make -s logic-bench) | model | pass |
@@ -75,13 +75,13 @@ babyradiometer.toml (verdict PASS, make test in .ci/run on a clean clone of 28a0
 | supply_rejection_1khz | at most -60 | dB | -87.76 | -75.07 | -88.7 | -91.49 |  | supply (benches/supply.sp) | extracted core with the schematic amplifier, level shifters and sg13g2_inv_1 | pass |
 | supply_rejection_1mhz | at most -20 | dB | -32.3 | -38.67 | -31.23 | -28.4 |  | supply (benches/supply.sp) | extracted core with the schematic amplifier, level shifters and sg13g2_inv_1 | pass |
 
-dband_core.toml (verdict PASS, make test in .ci/run on a clean clone of 28a0247, 2026-12-24):
+dband_core.toml (verdict PASS, make test in .ci/run on a clean clone of bebe01c, 2026-12-25):
 
 | Row | Limit | Unit | tt | ss_hot | ss_cold | ff_cold | Mismatch samples | Bench | Source | Status |
 |---|---|---|---|---|---|---|---|---|---|---|
 | q1_bias_current | at least 5 and at most 15 | uA | 9.872 | 10.62 | 7.552 | 9.269 |  | core (benches/dband/core.sp) | extracted D-band core | pass |
 
-dband.toml (verdict PASS, make test in .ci/run on a clean clone of 28a0247, 2026-12-24):
+dband.toml (verdict PASS, make test in .ci/run on a clean clone of bebe01c, 2026-12-25):
 
 | Row | Limit | Unit | tt | ss_hot | ss_cold | ff_cold | Mismatch samples | Bench | Source | Status |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -92,21 +92,21 @@ dband.toml (verdict PASS, make test in .ci/run on a clean clone of 28a0247, 2026
 | dband_input_match | at most -8 | dB | -10.38 | -11.75 | -11.31 | -9.277 |  | s11 (benches/dband/s11.sp) | extracted D-band core with the schematic amplifier | pass |
 | dband_model_agreement | at most 0.5 | dB | 0.007612 | 0.1559 | 0.2002 | 0.01656 |  | model (python3 tools/model_bench.py dband) | model (extracted D-band core with the schematic amplifier, level shifters, sg13g2_buf_1 and sg13g2_inv_1) | pass |
 | dband_wake_time | at most 5 | us | 3.252 | 3.636 | 3.63 | 3.006 |  | wake (benches/dband/wake.sp) | extracted D-band core with the schematic amplifier, level shifters, sg13g2_buf_1 and sg13g2_inv_1 | pass |
-| dband_powerdown_current | at most 200 | nA |  | 0.503 |  | 3.664 |  | pd (benches/dband/pd.sp) | extracted D-band core with the schematic amplifier, level shifters, sg13g2_buf_1 and sg13g2_inv_1 | pass |
+| dband_powerdown_current | at most 200 | nA |  | 0.5031 |  | 3.664 |  | pd (benches/dband/pd.sp) | extracted D-band core with the schematic amplifier, level shifters, sg13g2_buf_1 and sg13g2_inv_1 | pass |
 | dband_active_power | at most 1 | mW | 0.4382 |  |  |  |  | wake (benches/dband/wake.sp) | extracted D-band core with the schematic amplifier, level shifters, sg13g2_buf_1 and sg13g2_inv_1 | pass |
 | dband_amplifier_phase_margin | at least 55 | deg | 68.43 | 72.25 | 70.13 | 65.11 |  | amp (benches/dband/amp.sp) | extracted D-band core with the schematic amplifier | pass |
 | dband_hbt_voltage_awake | at most 1.5 | V | 1.147 | 1.093 | 1.13 | 1.206 |  | wake (benches/dband/wake.sp) | extracted D-band core with the schematic amplifier, level shifters, sg13g2_buf_1 and sg13g2_inv_1 | pass |
 | dband_hbt_voltage_powerdown | at most 1.5 | V |  | 1.093 |  | 1.144 |  | pd (benches/dband/pd.sp) | extracted D-band core with the schematic amplifier, level shifters, sg13g2_buf_1 and sg13g2_inv_1 | pass |
 
-Time of each configuration's sign-off run (make test in .ci/run on a clean clone of 28a0247, 2026-12-24):
+Time of each configuration's sign-off run (make test in .ci/run on a clean clone of bebe01c, 2026-12-25):
 
 | Configuration | Cores | Wall (min) | CPU (min) | Spec group (min) | Faults group (min) |
 |---|---|---|---|---|---|
-| radiometer_core | 1 | 1.0 | 0.8 | 0.7 | 0.3 |
-| babyradiometer | 4 | 23.4 | 84.2 | 20.3 | 3.1 |
-| dband_core | 1 | 1.0 | 0.8 | 0.7 | 0.2 |
-| dband | 4 | 14.1 | 49.8 | 14.0 | 0.1 |
-| all, side by side |  | 23.4 | 135.7 |  |  |
+| radiometer_core | 1 | 0.7 | 0.8 | 0.5 | 0.2 |
+| babyradiometer | 4 | 23.8 | 86.0 | 20.5 | 3.3 |
+| dband_core | 1 | 0.7 | 0.8 | 0.4 | 0.2 |
+| dband | 4 | 14.6 | 51.5 | 14.5 | 0.1 |
+| all, side by side |  | 23.8 | 139.0 |  |  |
 <!-- end of results -->
 
 The datasheet (doc/datasheet.rst) gives the same tables with the figures that are not rows. The open items are listed in signoff/pending, which CI prints after the runs.
