@@ -542,10 +542,12 @@ its vss track. Every nMOS ring is wired to vss.
 
 The bulk tap of the ten-finger trim switches landed 0.2 um from the gate
 stub, and the 0.4 um source and drain landings of 0.5 um wide devices came
-within 0.125 um of the generator's gate metal (M2.b). Taps are placed at the
-far end of the ring with their stub at least 0.64 um from the gate stub, so
-that the two 0.4 um wide stubs keep the 0.24 um of M2.e, narrow devices use
-0.2 um tall landings, and stubs start exactly at their terminal.
+within 0.125 um of the generator's gate metal (M2.b). On the 0.5 um long pMOS
+of 1 and 2 um the far end of the ring is only 0.63 um from the gate stub, so
+the two 0.4 um wide stubs would stand 0.23 um apart (M2.e asks 0.24 um).
+Taps are placed at the far end of the ring and at least 0.64 um from the gate
+stub, narrow devices use 0.2 um tall landings, and stubs start exactly at
+their terminal.
 
 6.4 Notches between tracks and stubs
 ------------------------------------

@@ -119,21 +119,22 @@ proc mos {name type w l nf} {
     set ::T($name/G) [pin $name G]
 
     # bulk tap just above the ring, at the end away from the gate tap, and
-    # its stub at least 0.64 um from the gate's: two 0.4 um wide metal2
-    # stubs side by side keep 0.24 um (M2.e). On the 0.5 um long pMOS of
+    # its stub a stub width plus 0.24 um (M2.e) from the gate's, as two
+    # 0.4 um wide metal2 stubs run side by side. On the 0.5 um long pMOS of
     # 1 and 2 um (xmpd1, xmpp) the ring's end alone leaves 0.63 um.
     set inset [expr {[string match *pmos $type] ? 0.69 : 0.34}]
     set ring [expr {$y2 - $inset}]
     set xg [lindex $::T($name/G) 0]
+    set clear [expr {0.4 + 0.24}]
     if {$xg - $x1 > $x2 - $xg} {
-        set xb [expr {min($x1 + $inset + 0.4, $xg - 0.64)}]
+        set xb [expr {min($x1 + $inset + 0.4, $xg - $clear)}]
         set spare [expr {$xb - $x1 - $inset}]
     } else {
-        set xb [expr {max($x2 - $inset - 0.4, $xg + 0.64)}]
+        set xb [expr {max($x2 - $inset - 0.4, $xg + $clear)}]
         set spare [expr {$x2 - $inset - $xb}]
     }
     # the tap must stay on the ring's top bar, clear of its corner
-    if {$spare < 0.3} {error "$name: no room on the ring for a bulk tap 0.64 um from the gate"}
+    if {$spare < 0.3} {error "$name: no room on the ring for a bulk tap $clear um from the gate"}
     rect metal1 [expr {$xb - 0.15}] [expr {$ring - 0.16}] [expr {$xb + 0.15}] [expr {$ring + 0.55}]
     via 1 $xb [expr {$ring + 0.4}]
     set ::T($name/B) [list $xb [expr {$ring + 0.4}]]
